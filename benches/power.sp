@@ -1,0 +1,30 @@
+* column power over a whole row at 10 MHz
+.include $ROOT/cells/column.sp
+.include $ROOT/benches/row_sources.sp
+.include $ROOT/benches/photodiode.sp
+
+Vvddh vddh 0 {vddh}
+Vvdda vdda 0 {vdd}
+Xreference ibias vddh 0 bias_reference
+
+Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources
+Xpd pd 0 photodiode iph=2n t_on=8.7u t_off=10.1u
+Xcol pd rst_n sel ibias ramp clk clamp out vddh vdda 0 column
+
+.control
+save v(vddh) v(vdda) i(vvddh) i(vvdda) v(out) v(xcol.col)
+tran 2n 42.7u 0 20n
+
+* count 0 to the end of count 424
+meas tran vddh_v avg v(vddh) from=0.1u to=42.6u
+meas tran vdda_v avg v(vdda) from=0.1u to=42.6u
+meas tran vddh_a avg i(vvddh) from=0.1u to=42.6u
+meas tran vdda_a avg i(vvdda) from=0.1u to=42.6u
+let vddh_uw = -vddh_a * vddh_v * 1e6
+let vdda_uw = -vdda_a * vdda_v * 1e6
+let analog_uw = vddh_uw + vdda_uw
+echo "vddh_uw = $&vddh_uw"
+echo "vdda_uw = $&vdda_uw"
+echo "analog_uw = $&analog_uw"
+.endc
+.end

@@ -1,0 +1,44 @@
+* row drive for whole-column benches
+* Count k starts at 100 ns + k * 100 ns. The clock rises at the start of each count and falls 50 ns later.
+* Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
+.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1
+.param tick=100n start=100n edge=1n
+.param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
+.param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
+
+* ramp levels
+.param window_start=0.300 clamp_level={window_start+64m} reset_top={window_start+128m} signal_top={window_start+640m}
+
+* clock and clamp
+Vclk clk_source vss pulse(0 {vdd*clocked} {start} {edge} {edge} {tick/2-edge} {tick})
+Rclk clk_source clk 1k
+Vclamp clamp_source vss pwl(0 {vdd} {t20} {vdd} {t20+edge} 0)
+Rclamp clamp_source clamp 1k
+
+* pixel row lines, rst_n low level vddh - 3.0 V
+Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+edge} {vddh})
+Rrst rst_source rst_n 1k
+Vsel sel_source vss {vddh}
+Rsel sel_source sel 1k
+
+* Ramp starts each window half a count before the first evaluation, so evaluations see window_start + 1 mV, + 3 mV, ...
+Vramp ramp_source vss pwl(0 {clamp_level} {t20} {clamp_level} {t20+edge} {window_start}
++ {t20+tick/2} {window_start} {t85-tick/2} {reset_top} {t85} {window_start}
++ {t105-tick/2} {window_start} {t425-tick/2} {signal_top})
+Rramp ramp_source ramp 5k
+
+* counter controls, switched on rising clock edges away from the sampling edge
+Vlogic_rst logic_rst_source vss pwl(0 0 {t5} 0 {t5+edge} {vdd})
+Rlogic_rst logic_rst_source logic_rst_n 1k
+Ven en_source vss pwl(0 0 {t21} 0 {t21+edge} {vdd} {t85} {vdd} {t85+edge} 0 {t105} 0 {t105+edge} {vdd} {t425} {vdd} {t425+edge} 0)
+Ren en_source count_en 1k
+Vphase phase_source vss pwl(0 0 {t95} 0 {t95+edge} {vdd})
+Rphase phase_source phase 1k
+.ends row_sources
+
+* per-column bias reference: 0.5 uA from the sensor-wide mirror, with its output resistance and line load
+.subckt bias_reference ibias vddh vss
+Ireference vddh ibias 0.5u
+Routput vddh ibias 1G
+Xline ibias vss cparasitic c=100f
+.ends bias_reference

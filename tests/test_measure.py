@@ -1,0 +1,151 @@
+import os
+import tempfile
+import unittest
+
+from tyrslope import measure
+
+VDD = 1.2
+BITS = [f"v(result{index})" for index in range(10)]
+
+
+def edge_time(count, late=0.0):
+    return measure.START_S + count * measure.TICK_S + late
+
+
+def synthetic_row(reset_count, signal_count, column_reset, column_signal, result, out_delay=20e-9, last_count=None):
+    """A clocked row whose comparator output rises out_delay after its deciding edge and falls at the next clock."""
+    last_count = last_count or signal_count + 3
+    times, clock, out, column = [], [], [], []
+    for count in range(0, last_count + 1):
+        base = edge_time(count)
+        for offset, level in ((0.0, 0.0), (1e-9, VDD), (50e-9, VDD), (51e-9, 0.0)):
+            times.append(base + offset)
+            clock.append(level)
+    times.append(edge_time(last_count + 1))
+    clock.append(0.0)
+
+    for when in times:
+        count = measure.count_of(when)
+        decided = (measure.RESET_WINDOW[0] <= reset_count <= count <= measure.RESET_WINDOW[1]) or count >= signal_count
+        if count == reset_count or count == signal_count:
+            decided = when >= edge_time(count, out_delay)
+        out.append(VDD if decided else 0.0)
+        column.append(column_reset if count < 90 else column_signal)
+
+    table = {"time": times, "v(clk)": clock, "v(out)": out, "v(col)": column}
+    code = result & 0x3FF
+    for index, name in enumerate(BITS):
+        table[name] = [VDD if (code >> index) & 1 else 0.0] * len(times)
+    return table
+
+
+def write_table(folder, table, name="row.txt"):
+    path = os.path.join(folder, name)
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[key] for key in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+class ConversionTest(unittest.TestCase):
+    def test_mid_scale_known_answer(self):
+        table = synthetic_row(53, 266, 1.700, 1.700 - 0.257, 129)
+        figures = measure.conversion(table, VDD, BITS)
+        self.assertEqual(figures["reset_count"], 32)
+        self.assertEqual(figures["signal_count"], 161)
+        self.assertEqual(figures["analog_result"], 129)
+        self.assertAlmostEqual(figures["column_diff_lsb"], 128.5, places=6)
+        self.assertAlmostEqual(figures["error_lsb"], 0.5, places=6)
+
+    def test_bright_pixel_gives_positive_difference(self):
+        table = synthetic_row(53, 137 + 10, 1.6, 1.58, 10)
+        figures = measure.conversion(table, VDD, BITS)
+        self.assertAlmostEqual(figures["column_diff_lsb"], 10.0, places=6)
+
+    def test_negative_result(self):
+        table = synthetic_row(53, 134, 1.6, 1.606, -3)
+        figures = measure.conversion(table, VDD, BITS)
+        self.assertEqual(figures["result"], -3)
+        self.assertEqual(figures["analog_result"], -3)
+        self.assertAlmostEqual(figures["error_lsb"], 0.0, places=6)
+
+    def test_decision_read_on_falling_edge(self):
+        # An output that rises 60 ns after the evaluating edge misses that count's falling edge.
+        table = synthetic_row(53, 266, 1.7, 1.443, 129, out_delay=60e-9)
+        figures = measure.conversion(table, VDD, BITS)
+        self.assertEqual(figures["reset_count"], 33)
+        self.assertEqual(figures["signal_count"], 162)
+
+    def test_window_with_no_decision_fails(self):
+        table = synthetic_row(53, 300, 1.7, 1.2, 0, last_count=250)
+        with self.assertRaises(measure.MeasureError):
+            measure.conversion(table, VDD, BITS)
+
+    def test_floating_bit_fails(self):
+        table = synthetic_row(53, 266, 1.7, 1.443, 129)
+        table[BITS[3]][-1] = 0.62
+        with self.assertRaises(measure.MeasureError):
+            measure.conversion(table, VDD, BITS)
+
+
+class ReadTableTest(unittest.TestCase):
+    def test_round_trip(self):
+        table = synthetic_row(53, 140, 1.7, 1.68, 10)
+        with tempfile.TemporaryDirectory() as folder:
+            read = measure.read_table(write_table(folder, table))
+        self.assertEqual(read["time"][-1], table["time"][-1])
+        self.assertEqual(len(read["v(out)"]), len(table["v(out)"]))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table("/nonexistent/row.txt")
+
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "row.txt")
+            with open(path, "w") as handle:
+                handle.write("time v(col)\n0 1.0\n1e-9 1.0\n2e-9 nan?\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path)
+
+    def test_short_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "row.txt")
+            with open(path, "w") as handle:
+                handle.write("time v(col)\n0 1.0\n1e-9\n2e-9 1.0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path)
+
+    def test_missing_header_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "row.txt")
+            with open(path, "w") as handle:
+                handle.write("0 1.0\n1e-9 1.0\n2e-9 1.0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path)
+
+
+class CrossingTest(unittest.TestCase):
+    def test_rise_and_fall_are_told_apart(self):
+        times = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 1.0, 1.0, 0.0]
+        self.assertEqual(measure.crossings(times, values, 0.5, "rise"), [0.5])
+        self.assertEqual(measure.crossings(times, values, 0.5, "fall"), [2.5])
+
+    def test_value_at_interpolates(self):
+        self.assertAlmostEqual(measure.value_at([0.0, 2.0], [1.0, 3.0], 0.5), 1.5)
+
+    def test_value_outside_span_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at([0.0, 2.0], [1.0, 3.0], 2.5)
+
+    def test_signed_result(self):
+        self.assertEqual(measure.signed_result([1, 0, 1, 0, 0, 0, 0, 0, 0, 0]), 5)
+        self.assertEqual(measure.signed_result([1] * 10), -1)
+        self.assertEqual(measure.signed_result([0] * 6 + [0, 0, 1, 0]), 256)
+
+
+if __name__ == "__main__":
+    unittest.main()

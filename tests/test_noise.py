@@ -1,0 +1,118 @@
+import math
+import os
+import tempfile
+import unittest
+
+from tyrslope import noise
+from tyrslope.measure import MeasureError
+
+
+def log_grid(low, high, per_decade):
+    count = int(round(math.log10(high / low) * per_decade))
+    return [low * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def brute_force(frequencies, density, spacing, steps=400000):
+    """Midpoint sum on a linear grid fine enough to resolve the CDS ripple."""
+    low, high = frequencies[0], frequencies[-1]
+    width = (high - low) / steps
+    total = 0.0
+    for index in range(steps):
+        frequency = low + (index + 0.5) * width
+        total += density(frequency) * 4 * math.sin(math.pi * frequency * spacing) ** 2 * width
+    return total
+
+
+class VarianceTest(unittest.TestCase):
+    def test_white_noise_doubles_across_two_conversions(self):
+        frequencies = log_grid(1.0, 1e9, 20)
+        variance = noise.cds_variance(frequencies, [1e-16] * len(frequencies))
+        self.assertAlmostEqual(variance / (2 * 1e-16 * 1e9), 1.0, places=3)
+
+    def test_integration_window_sets_bandwidth(self):
+        # An integrator over T has a noise bandwidth of 1/(2T); two conversions double it.
+        frequencies = log_grid(1.0, 1e12, 50)
+        window = 5e-9
+        variance = noise.cds_variance(frequencies, [1e-16] * len(frequencies), integration=window)
+        self.assertAlmostEqual(variance / (2 * 1e-16 / (2 * window)), 1.0, places=2)
+
+    def test_flicker_noise_against_brute_force(self):
+        frequencies = log_grid(10.0, 2e5, 10)
+        coefficient = 1e-12
+        variance = noise.cds_variance(frequencies, [coefficient / frequency for frequency in frequencies])
+        expected = brute_force(frequencies, lambda frequency: coefficient / frequency, noise.CDS_SPACING_S)
+        self.assertAlmostEqual(variance / expected, 1.0, delta=0.05)
+
+    def test_slow_drift_is_cancelled(self):
+        # Below 1/dt the difference of two samples removes nearly all of the noise.
+        frequencies = log_grid(1.0, 100.0, 20)
+        variance = noise.cds_variance(frequencies, [1e-10] * len(frequencies))
+        self.assertLess(variance, 1e-10 * 100 * 1e-3)
+
+    def test_longer_spacing_keeps_more_flicker(self):
+        frequencies = log_grid(1.0, 1e6, 20)
+        densities = [1e-12 / frequency for frequency in frequencies]
+        short = noise.cds_variance(frequencies, densities, spacing=10e-6)
+        long = noise.cds_variance(frequencies, densities, spacing=34e-6)
+        self.assertGreater(long, short)
+
+    def test_bad_spectra_fail(self):
+        with self.assertRaises(MeasureError):
+            noise.cds_variance([1.0], [1e-16])
+        with self.assertRaises(MeasureError):
+            noise.cds_variance([1.0, 10.0, 5.0], [1e-16] * 3)
+        with self.assertRaises(MeasureError):
+            noise.cds_variance([1.0, 10.0], [1e-16, -1e-16])
+        with self.assertRaises(MeasureError):
+            noise.cds_variance([1.0, 10.0], [1e-16, float("nan")])
+
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def white_spectrum(column, density, low=1.0, high=1e9):
+    lines = [f"frequency {column}"]
+    lines += [f"{frequency:.6e} {density:.6e}" for frequency in log_grid(low, high, 20)]
+    return "\n".join(lines) + "\n"
+
+
+class EstimateTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        write(self.folder, "noise_scalars.txt", "alpha = 0.45\nintegration_s = 4e-9\n")
+        write(self.folder, "chain_noise.txt", white_spectrum("onoise_spectrum", 4.5e-9, high=1e7))
+        write(self.folder, "comparator_noise.txt", white_spectrum("inoise_spectrum", 2e-8, high=1e11))
+
+    def test_known_answer(self):
+        figures = noise.estimate(self.folder)
+        chain = math.sqrt(2 * (4.5e-9 / 0.45) ** 2 * 1e7) * 1e3
+        comparator = math.sqrt(2 * (2e-8) ** 2 / (2 * 4e-9)) * 1e3
+        self.assertAlmostEqual(figures["chain_mv"] / chain, 1.0, delta=0.01)
+        self.assertAlmostEqual(figures["comparator_mv"] / comparator, 1.0, delta=0.02)
+        self.assertAlmostEqual(figures["read_noise_mv"], math.hypot(figures["chain_mv"], figures["comparator_mv"]), places=9)
+
+    def test_missing_spectrum_fails(self):
+        os.remove(os.path.join(self.folder, "comparator_noise.txt"))
+        with self.assertRaises(MeasureError):
+            noise.estimate(self.folder)
+
+    def test_wrong_column_fails(self):
+        write(self.folder, "chain_noise.txt", white_spectrum("inoise_spectrum", 4.5e-9))
+        with self.assertRaises(MeasureError):
+            noise.estimate(self.folder)
+
+    def test_garbled_scalars_fail(self):
+        write(self.folder, "noise_scalars.txt", "alpha = 0.45\nintegration_s = four\n")
+        with self.assertRaises(MeasureError):
+            noise.estimate(self.folder)
+
+    def test_implausible_gain_fails(self):
+        write(self.folder, "noise_scalars.txt", "alpha = 0.9\nintegration_s = 4e-9\n")
+        with self.assertRaises(MeasureError):
+            noise.estimate(self.folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,215 @@
+"""Whole-column conversions on transistors with the counter in the loop (signoff command benches)."""
+
+import os
+import re
+import subprocess
+import sys
+
+from tyrslope import logic, measure
+from tyrslope.measure import LSB_V, MeasureError, START_S, TICK_S
+
+# Codes whose column-line difference the benches put at a code centre
+TARGET_CODES = {"mid": 128, "full": 250}
+
+BITS = [f"result{index}" for index in range(10)]
+COUNTER_PORTS = "clk logic_rst_n phase count_en out " + " ".join(BITS) + " " + " ".join(
+    f"code{index}" for index in range(8)) + " over under valid vddd 0"
+
+# Exposure in counts 86 to 99; the column settles for five counts before the signal window.
+EXPOSURE_ON = START_S + 86 * TICK_S
+EXPOSURE_OFF = START_S + 100 * TICK_S
+
+CALIBRATION_CURRENTS = (1e-9, 2.5e-9, 4e-9)
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                         r"interrupted due to error|could not find|unable to open", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def instant(count):
+    return START_S + count * TICK_S
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def run_spice(deck_text, folder, name):
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(log, "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    found = SPICE_ERROR.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    return log
+
+
+def common_lines(env, root):
+    return [
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {root}/cells/column.sp",
+        f".include {root}/benches/row_sources.sp",
+        f".include {root}/benches/photodiode.sp",
+        "Vvddh vddh 0 {vddh}",
+        "Vvdda vdda 0 {vdd}",
+        "Vvddd vddd 0 {vdd}",
+    ]
+
+
+def calibration_deck(env, root, currents, probe_counts):
+    """Columns with the clock stopped, one a photocurrent, to find the exposure of a code centre."""
+    lines = [f"* exposure calibration at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
+    lines += ["Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0"]
+    for index, current in enumerate(currents):
+        lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
+                  f"Xpd{index} pd{index} 0 photodiode iph={current:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
+                  f"Xcol{index} pd{index} rst_n sel ibias{index} ramp clk clamp out{index} vddh vdda 0 column"]
+    stop = instant(max(probe_counts) + 1)
+    lines += [".control", "tran 2n {:.6e} 0 20n".format(stop)]
+    for index in range(len(currents)):
+        for count in probe_counts:
+            lines.append(f"meas tran col{index}_{count} find v(xcol{index}.col) at={instant(count):.6e}")
+            lines.append(f"echo \"col{index}_{count} = $&col{index}_{count}\"")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_figures(log_path):
+    figures = {}
+    with open(log_path) as handle:
+        for line in handle:
+            match = re.match(r"^(\w+) = (\S+)\s*$", line)
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    raise BenchError(f"unreadable figure line: {line.strip()}") from None
+    return figures
+
+
+def interpolate(points, target):
+    """Current at which a monotonic drop-versus-current curve reaches the target drop."""
+    points = sorted(points)
+    for (current_low, drop_low), (current_high, drop_high) in zip(points, points[1:]):
+        if drop_low <= target <= drop_high and drop_high > drop_low:
+            return current_low + (target - drop_low) * (current_high - current_low) / (drop_high - drop_low)
+    (current_low, drop_low), (current_high, drop_high) = (points[0], points[1]) if target < points[0][1] else (points[-2], points[-1])
+    if drop_high <= drop_low:
+        raise BenchError("column drop does not grow with photocurrent")
+    return current_low + (target - drop_low) * (current_high - current_low) / (drop_high - drop_low)
+
+
+def calibrate(env, root, folder, code):
+    """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner."""
+    target = (code + 0.5) * LSB_V
+    reset_count = measure.RESET_WINDOW[0] + 32
+    signal_count = measure.SIGNAL_WINDOW[0] + 32 + code
+    currents = list(CALIBRATION_CURRENTS)
+    for attempt in range(3):
+        log = run_spice(calibration_deck(env, root, currents, (reset_count, signal_count)), folder, f"calibration{attempt}")
+        figures = parse_figures(log)
+        points = []
+        for index, current in enumerate(currents):
+            try:
+                drop = figures[f"col{index}_{reset_count}"] - figures[f"col{index}_{signal_count}"]
+            except KeyError as missing:
+                raise BenchError(f"calibration printed no {missing}") from None
+            points.append((current, drop))
+        estimate = interpolate(points, target)
+        if estimate <= 0:
+            raise BenchError(f"calibration found no positive photocurrent for code {code}")
+        nearest = min(abs(drop - target) for _, drop in points)
+        if nearest < 0.02 * LSB_V:
+            return min(points, key=lambda point: abs(point[1] - target))[0], points
+        currents = [estimate * 0.98, estimate, estimate * 1.02]
+    return estimate, points
+
+
+def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd):
+    lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
+    lines.append(logic.counter_subcircuit(vvp))
+    lines += [
+        "Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources",
+        "Xreference ibias vddh 0 bias_reference",
+        f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
+        "Xcol pd rst_n sel ibias ramp clk clamp out vddh vdda 0 column",
+        f"Xcounter {COUNTER_PORTS} column_counter_digital",
+        # Stop flag for the run only: high once the signal window has decided.
+        "Bstop signal_decided 0 v = v(out) * v(phase) / {vdd}",
+        # XSPICE cuts the truncation tolerance to 1. At 2 the run is 15% shorter with the same code, and 7 stops on timestep too small.
+        ".option xtrtol=2",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save time v(clk) v(out) v(xcol.col) v(signal_decided) " + " ".join(f"v({bit})" for bit in BITS),
+        f"stop when v(signal_decided) > {vdd / 2:.4f}",
+    ]
+    lines += [
+        f"tran 2n {instant(measure.SIGNAL_WINDOW[1] + 2):.6e} 0 20n",
+        "let decided_at = time[length(time) - 1]",
+        f"let end_at = decided_at + {stop_margin:.6e}",
+        "delete all",
+        "stop when time > $&end_at",
+        "resume",
+        "wrdata row.txt v(clk) v(out) v(xcol.col) " + " ".join(f"v({bit})" for bit in BITS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def convert(kind):
+    env = environment()
+    root = os.getcwd()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    vvp = logic.build_cosim(folder)
+
+    photocurrent = 0.0
+    if kind in TARGET_CODES:
+        photocurrent, points = calibrate(env, root, folder, TARGET_CODES[kind])
+        print(f"photocurrent_na = {photocurrent * 1e9:.6f}")
+
+    run_spice(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd), folder, "conversion")
+    table = measure.read_table(os.path.join(folder, "row.txt"))
+    table["v(col)"] = table.pop("v(xcol.col)")
+    figures = measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
+    return figures
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("dark", "mid", "full", "dark_offset"):
+        print("usage: python3 -m tyrslope.conversion dark|mid|full|dark_offset", file=sys.stderr)
+        return 2
+    kind = argv[0]
+    try:
+        figures = convert("dark" if kind == "dark_offset" else kind)
+    except (BenchError, MeasureError, logic.LogicError, OSError) as error:
+        print(f"conversion {kind} failed: {error}", file=sys.stderr)
+        return 1
+
+    if kind == "dark_offset":
+        print(f"code_lsb = {figures['result']}")
+    for name in ("result", "analog_result", "reset_count", "signal_count"):
+        print(f"{name} = {figures[name]}")
+    for name in ("column_diff_lsb", "error_lsb", "column_reset_v", "column_signal_v"):
+        print(f"{name} = {figures[name]:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
