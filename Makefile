@@ -1,4 +1,6 @@
 # tyrslopecolumn build and checks
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)

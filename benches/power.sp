@@ -13,7 +13,7 @@ Xcol pd rst_n sel ibias ramp clk clamp out vddh vdda 0 column
 
 .control
 save v(vddh) v(vdda) i(vvddh) i(vvdda) v(out) v(xcol.col)
-tran 2n 42.7u 0 20n
+tran 2n 42.7u 0 10n
 
 * count 0 to the end of count 424
 meas tran vddh_v avg v(vddh) from=0.1u to=42.6u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. R6 and R7 are handled with the overexposure and anti-eclipse work that follows the first whole-column conversion, and are not covered yet.
+The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. The overexposed case of R6 and the anti-eclipse mode of R7 follow the first whole-column conversion and are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The column plan was reviewed before design work against the specification alone.
      - fast_hot, near full scale. With vcm at 0.62 vdda the thin-oxide input gates stay inverted while they float for up to 37 us. A 1.5 um2 gate leaks 277 pA at ff and 70 C, and the two inputs drift apart by about 11 mV at the gates (12 LSB at code 250).
      - high
      - vcm comes from a diode-connected replica of the input device, so the pair sits about 0.1 V above threshold, where gate current is about 30 times lower. Both inputs carry the same gate area and the same capacitance, and each capacitor unit is 300 to 500 fF.
-     - hold bench at fast_hot over 40 us (``make hold``); conversion_full at every corner
+     - hold bench at fast_hot (``make hold``, records/hold_fast_hot.txt): 0.151 mV of differential droop at the gates over 33 us on the schematic, against 0.18 mV; conversion_full at every corner
    * - R2
      - typical, vcm 0.744 V. A pair with 0.44 V of overdrive sits in triode through integration and its noise grows about 16 times. At fast_hot the kT terms alone pass 1.0 mV, and the ramp source, latch reset and 1/f terms were missing from the budget.
      - high
@@ -40,8 +40,8 @@ The column plan was reviewed before design work against the specification alone.
    * - R6
      - vddh 3.6 V. rst_n at 0 V puts 3.6 V on the reset PMOS gate, and an overexposed pixel lets the column fall to about 0.1 V.
      - medium
-     - rst_n low level at vddh minus 3.0 V (in every bench now). The column floor follower at about vddh minus 2.7 V and an overexposed bench case come with the next piece of work.
-     - not yet covered (listed in signoff/pending)
+     - rst_n low level at vddh minus 3.0 V, in every bench. A column floor follower in column_load holds the column line at 0.30 V (slow_cold) to 1.14 V (fast_hot), below the compliance edge at 3.0 V. The overexposed bench case is not built yet.
+     - swing bench (floor off through the normal swing); the overexposed case is listed in signoff/pending
    * - R7
      - slow_cold, light during reset sampling. The photodiode empties before the clamp releases, and the code folds back toward 0.
      - low

@@ -149,3 +149,32 @@ class CrossingTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CalibrationTest(unittest.TestCase):
+    def test_interpolation_known_answer(self):
+        from tyrslope import conversion
+        points = [(1e-9, 0.1), (2e-9, 0.2), (4e-9, 0.4)]
+        self.assertAlmostEqual(conversion.interpolate(points, 0.257), 2.57e-9, delta=1e-15)
+
+    def test_interpolation_in_either_order(self):
+        from tyrslope import conversion
+        points = [(1e-9, 0.1), (2e-9, 0.22), (4e-9, 0.40)]
+        forward = conversion.interpolate(points, 0.3)
+        backward = conversion.interpolate(list(reversed(points)), 0.3)
+        self.assertAlmostEqual(forward, backward, delta=1e-18)
+        self.assertAlmostEqual(forward, 2e-9 + 0.08 / 0.18 * 2e-9, delta=1e-15)
+
+    def test_flat_response_fails(self):
+        from tyrslope import conversion
+        with self.assertRaises(conversion.BenchError):
+            conversion.interpolate([(1e-9, 0.1), (2e-9, 0.1)], 0.3)
+
+    def test_garbled_figure_fails(self):
+        from tyrslope import spice
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "calibration.log")
+            with open(path, "w") as handle:
+                handle.write("col0_53 = 2.07\ncol0_265 = 1.8x\n")
+            with self.assertRaises(spice.SpiceError):
+                spice.figures(path)

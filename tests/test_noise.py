@@ -78,40 +78,52 @@ def white_spectrum(column, density, low=1.0, high=1e9):
     return "\n".join(lines) + "\n"
 
 
+VALUES = {"alpha": 0.45, "comparator_alpha": 0.5, "integration_s": 4e-9, "side_current_a": 1e-6, "output_gain": 1.5}
+
+
 class EstimateTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        write(self.folder, "noise_scalars.txt", "alpha = 0.45\nintegration_s = 4e-9\n")
         write(self.folder, "chain_noise.txt", white_spectrum("onoise_spectrum", 4.5e-9, high=1e7))
         write(self.folder, "comparator_noise.txt", white_spectrum("inoise_spectrum", 2e-8, high=1e11))
 
     def test_known_answer(self):
-        figures = noise.estimate(self.folder)
+        figures = noise.estimate(self.folder, VALUES, 27.0)
         chain = math.sqrt(2 * (4.5e-9 / 0.45) ** 2 * 1e7) * 1e3
-        comparator = math.sqrt(2 * (2e-8) ** 2 / (2 * 4e-9)) * 1e3
+        integration = math.sqrt(2 * (2e-8) ** 2 / (2 * 4e-9)) * 1e3
+        # gm = 1.5 / (0.5 * 10 kOhm) = 300 uS; kT/C of the outputs over the integration gain, both conversions
+        kt = 1.380649e-23 * 300.15
+        reset = math.sqrt(2 * 2 * kt * 1e-6 / (0.35 * 300e-6 ** 2 * 4e-9) / 0.5 ** 2) * 1e3
         self.assertAlmostEqual(figures["chain_mv"] / chain, 1.0, delta=0.01)
-        self.assertAlmostEqual(figures["comparator_mv"] / comparator, 1.0, delta=0.02)
-        self.assertAlmostEqual(figures["read_noise_mv"], math.hypot(figures["chain_mv"], figures["comparator_mv"]), places=9)
+        self.assertAlmostEqual(figures["integration_mv"] / integration, 1.0, delta=0.02)
+        self.assertAlmostEqual(figures["latch_reset_mv"] / reset, 1.0, delta=1e-6)
+        total = math.sqrt(figures["chain_mv"] ** 2 + figures["integration_mv"] ** 2 + figures["latch_reset_mv"] ** 2)
+        self.assertAlmostEqual(figures["read_noise_mv"], total, places=9)
+
+    def test_hotter_is_noisier(self):
+        cold = noise.estimate(self.folder, VALUES, 0.0)["latch_reset_mv"]
+        hot = noise.estimate(self.folder, VALUES, 70.0)["latch_reset_mv"]
+        self.assertGreater(hot, cold)
 
     def test_missing_spectrum_fails(self):
         os.remove(os.path.join(self.folder, "comparator_noise.txt"))
         with self.assertRaises(MeasureError):
-            noise.estimate(self.folder)
+            noise.estimate(self.folder, VALUES, 27.0)
 
     def test_wrong_column_fails(self):
         write(self.folder, "chain_noise.txt", white_spectrum("inoise_spectrum", 4.5e-9))
         with self.assertRaises(MeasureError):
-            noise.estimate(self.folder)
+            noise.estimate(self.folder, VALUES, 27.0)
 
-    def test_garbled_scalars_fail(self):
-        write(self.folder, "noise_scalars.txt", "alpha = 0.45\nintegration_s = four\n")
+    def test_missing_value_fails(self):
+        values = dict(VALUES)
+        del values["integration_s"]
         with self.assertRaises(MeasureError):
-            noise.estimate(self.folder)
+            noise.estimate(self.folder, values, 27.0)
 
     def test_implausible_gain_fails(self):
-        write(self.folder, "noise_scalars.txt", "alpha = 0.9\nintegration_s = 4e-9\n")
         with self.assertRaises(MeasureError):
-            noise.estimate(self.folder)
+            noise.estimate(self.folder, dict(VALUES, alpha=0.9), 27.0)
 
 
 if __name__ == "__main__":

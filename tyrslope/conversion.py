@@ -1,11 +1,9 @@
 """Whole-column conversions on transistors with the counter in the loop (signoff command benches)."""
 
 import os
-import re
-import subprocess
 import sys
 
-from tyrslope import logic, measure
+from tyrslope import logic, measure, spice
 from tyrslope.measure import LSB_V, MeasureError, START_S, TICK_S
 
 # Codes whose column-line difference the benches put at a code centre
@@ -20,8 +18,10 @@ EXPOSURE_ON = START_S + 86 * TICK_S
 EXPOSURE_OFF = START_S + 100 * TICK_S
 
 CALIBRATION_CURRENTS = (1e-9, 2.5e-9, 4e-9)
-SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                         r"interrupted due to error|could not find|unable to open", re.I | re.M)
+
+# Largest time steps tried in turn. A full-scale run at typical stopped on "timestep too small" at a clock
+# edge with 20 ns and ran through with 10 ns, so a second, smaller step stands by.
+MAX_STEPS = (10e-9, 7e-9)
 
 
 class BenchError(Exception):
@@ -30,29 +30,6 @@ class BenchError(Exception):
 
 def instant(count):
     return START_S + count * TICK_S
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-def run_spice(deck_text, folder, name):
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(deck_text)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(log, "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    found = SPICE_ERROR.search(done.stdout + done.stderr)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
-    return log
 
 
 def common_lines(env, root):
@@ -86,19 +63,6 @@ def calibration_deck(env, root, currents, probe_counts):
     return "\n".join(lines)
 
 
-def parse_figures(log_path):
-    figures = {}
-    with open(log_path) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+) = (\S+)\s*$", line)
-            if match:
-                try:
-                    figures[match[1]] = float(match[2])
-                except ValueError:
-                    raise BenchError(f"unreadable figure line: {line.strip()}") from None
-    return figures
-
-
 def interpolate(points, target):
     """Current at which a monotonic drop-versus-current curve reaches the target drop."""
     points = sorted(points)
@@ -118,8 +82,8 @@ def calibrate(env, root, folder, code):
     signal_count = measure.SIGNAL_WINDOW[0] + 32 + code
     currents = list(CALIBRATION_CURRENTS)
     for attempt in range(3):
-        log = run_spice(calibration_deck(env, root, currents, (reset_count, signal_count)), folder, f"calibration{attempt}")
-        figures = parse_figures(log)
+        log = spice.run(calibration_deck(env, root, currents, (reset_count, signal_count)), folder, f"calibration{attempt}")
+        figures = spice.figures(log)
         points = []
         for index, current in enumerate(currents):
             try:
@@ -137,7 +101,7 @@ def calibrate(env, root, folder, code):
     return estimate, points
 
 
-def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd):
+def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines.append(logic.counter_subcircuit(vvp))
     lines += [
@@ -157,7 +121,7 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd):
         f"stop when v(signal_decided) > {vdd / 2:.4f}",
     ]
     lines += [
-        f"tran 2n {instant(measure.SIGNAL_WINDOW[1] + 2):.6e} 0 20n",
+        f"tran 2n {instant(measure.SIGNAL_WINDOW[1] + 2):.6e} 0 {max_step:.3e}",
         "let decided_at = time[length(time) - 1]",
         f"let end_at = decided_at + {stop_margin:.6e}",
         "delete all",
@@ -172,7 +136,7 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd):
 
 
 def convert(kind):
-    env = environment()
+    env = spice.signoff_environment("SIGNOFF_VDD")
     root = os.getcwd()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -184,7 +148,15 @@ def convert(kind):
         photocurrent, points = calibrate(env, root, folder, TARGET_CODES[kind])
         print(f"photocurrent_na = {photocurrent * 1e9:.6f}")
 
-    run_spice(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd), folder, "conversion")
+    for attempt, max_step in enumerate(MAX_STEPS, start=1):
+        try:
+            spice.run(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, max_step), folder, "conversion")
+            break
+        except spice.SpiceError as error:
+            if attempt == len(MAX_STEPS) or "timestep too small" not in str(error).lower():
+                raise
+            print(f"conversion attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
+    print(f"attempts = {attempt}")
     table = measure.read_table(os.path.join(folder, "row.txt"))
     table["v(col)"] = table.pop("v(xcol.col)")
     figures = measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
@@ -198,7 +170,7 @@ def main(argv):
     kind = argv[0]
     try:
         figures = convert("dark" if kind == "dark_offset" else kind)
-    except (BenchError, MeasureError, logic.LogicError, OSError) as error:
+    except (BenchError, MeasureError, spice.SpiceError, logic.LogicError, OSError) as error:
         print(f"conversion {kind} failed: {error}", file=sys.stderr)
         return 1
 

@@ -1,13 +1,19 @@
-"""Read-chain noise estimate from the .noise spectra of benches/noise.sp (run as its post script)."""
+"""Read-chain noise estimate from .noise: benches/noise_chain.sp and benches/noise_comparator.sp (a command bench)."""
 
 import math
 import os
 import sys
 
+from tyrslope import spice
 from tyrslope.measure import MeasureError, read_table
 
 # Reset decision at count 53 to the signal decision of code 255 at count 392
 CDS_SPACING_S = 33.9e-6
+
+BOLTZMANN = 1.380649e-23
+HOLD_OHMS = 10e3
+INTEGRATION_SWING_V = 0.35
+PARTS = ("chain", "comparator")
 
 
 def cds_weight_integral(f_low, f_high, spacing):
@@ -55,57 +61,68 @@ def spectrum(path, name):
     return frequency, density
 
 
-def scalars(path):
-    values = {}
-    try:
-        with open(path) as handle:
-            for line in handle:
-                words = line.split("=")
-                if len(words) != 2:
-                    raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
-                values[words[0].strip()] = float(words[1])
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    return values
+def require(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"the noise decks printed no {', '.join(missing)}")
+    return [values[name] for name in names]
 
 
-def estimate(folder):
-    """Column-referred read noise in V rms, with its parts."""
-    values = scalars(os.path.join(folder, "noise_scalars.txt"))
-    for name in ("alpha", "integration_s"):
-        if name not in values:
-            raise MeasureError(f"noise_scalars.txt has no {name}")
-    alpha, integration = values["alpha"], values["integration_s"]
-    if not 0.2 < alpha < 0.6:
-        raise MeasureError(f"coupling gain {alpha:.3f} is outside 0.2 to 0.6")
-    if not 0 < integration < 50e-9:
-        raise MeasureError(f"integration time {integration:.3g} s is outside 0 to 50 ns")
+def estimate(folder, values, temperature_c):
+    """Column-referred read noise in V rms over both conversions, with its parts.
 
-    # Chain at the comparator gates, referred back through the coupling network
+    chain: follower, select, load, bias and ramp source, seen at the comparator inputs.
+    integration: the comparator's input-referred noise through its integration window.
+    latch reset: kT/C of the precharged outputs, divided by the integration gain.
+    """
+    alpha, comparator_alpha, integration, side_current, output_gain = require(
+        values, ("alpha", "comparator_alpha", "integration_s", "side_current_a", "output_gain"))
+    for name, value, low, high in (("alpha", alpha, 0.2, 0.6), ("comparator_alpha", comparator_alpha, 0.2, 0.6),
+                                   ("integration_s", integration, 0.0, 50e-9), ("side_current_a", side_current, 0.0, 20e-6)):
+        if not low < value < high:
+            raise MeasureError(f"{name} = {value:.4g} lies outside {low:g} to {high:g}")
+
     frequencies, densities = spectrum(os.path.join(folder, "chain_noise.txt"), "onoise_spectrum")
     chain = cds_variance(frequencies, [density ** 2 for density in densities]) / alpha ** 2
 
-    # Comparator, already referred to the column source
     frequencies, densities = spectrum(os.path.join(folder, "comparator_noise.txt"), "inoise_spectrum")
-    comparator = cds_variance(frequencies, [density ** 2 for density in densities], integration=integration)
+    integration_noise = cds_variance(frequencies, [density ** 2 for density in densities], integration=integration)
 
+    transconductance = output_gain / (comparator_alpha * HOLD_OHMS)
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    reset_at_gates = 2 * kt * side_current / (INTEGRATION_SWING_V * transconductance ** 2 * integration)
+    latch_reset = 2 * reset_at_gates / comparator_alpha ** 2
+
+    total = chain + integration_noise + latch_reset
     return {
+        "alpha": alpha,
+        "integration_ns": integration * 1e9,
         "chain_mv": math.sqrt(chain) * 1e3,
-        "comparator_mv": math.sqrt(comparator) * 1e3,
-        "read_noise_mv": math.sqrt(chain + comparator) * 1e3,
+        "integration_mv": math.sqrt(integration_noise) * 1e3,
+        "latch_reset_mv": math.sqrt(latch_reset) * 1e3,
+        "read_noise_mv": math.sqrt(total) * 1e3,
     }
 
 
+def run_decks(root, folder, env):
+    values = {}
+    for part in PARTS:
+        with open(os.path.join(root, "benches", f"noise_{part}.sp")) as handle:
+            body = handle.read().replace("$ROOT", root)
+        title, _, rest = body.partition("\n")
+        deck = f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}"
+        log = spice.run(deck, folder, f"noise_{part}")
+        values.update(spice.figures(log))
+    return values
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is unset", file=sys.stderr)
-        return 1
     try:
-        figures = estimate(folder)
-    except MeasureError as error:
+        env = spice.signoff_environment("SIGNOFF_TEMP")
+        folder = env["SIGNOFF_DIR"]
+        values = run_decks(os.getcwd(), folder, env)
+        figures = estimate(folder, values, float(env["SIGNOFF_TEMP"]))
+    except (MeasureError, spice.SpiceError, OSError, ValueError) as error:
         print(f"noise estimate failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,0 +1,61 @@
+* read-chain noise, part 2: the comparator through its integration phase
+* Run by tyrslope.noise, which puts the models and cells ahead of this text.
+.include $ROOT/benches/row_sources.sp
+
+Vvddh vddh 0 {vddh}
+Vvdda vdda 0 {vdd}
+Vcol col 0 1.8 ac 1
+Vramp ramp_source 0 0.364
+Rramp ramp_source ramp 5k
+
+* Clock held high, inputs tied to vcm, and both outputs held just below vdda by noiseless 10 kOhm loads:
+* the pair, isolation devices and latch nmos then sit as in the first nanoseconds of an evaluation.
+Xreference ibias vddh 0 bias_reference
+Xbias ibias vbn vbc vfloor ivcm vddh 0 column_bias
+Vclk_high clk_high 0 {vdd}
+Vclamp_low clamp_low 0 0
+Xcmp col ramp ivcm clk_high clamp_low out vdda 0 comparator_core
+Rtie_p xcmp.inp xcmp.vcm 1G noisy=0
+Rtie_n xcmp.inn xcmp.vcm 1G noisy=0
+Rout_p xcmp.latp vdda 10k noisy=0
+Rout_n xcmp.latn vdda 10k noisy=0
+
+* the same core clocked, for its integration time
+Xreference_clocked ibias_clocked vddh 0 bias_reference
+Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked ivcm_clocked vddh 0 column_bias
+Vclk clk_source 0 pulse(0 {vdd} 200n 1n 1n 49n 100n)
+Rclk clk_source clk 1k
+Vclamp clamp_source 0 pwl(0 {vdd} 150n {vdd} 151n 0)
+Rclamp clamp_source clamp 1k
+Xclocked col ramp ivcm_clocked clk clamp out_clocked vdda 0 comparator_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* integration time: clock edge to the output common mode 0.35 V (one PMOS threshold) below vdda
+tran 0.05n 400n 0 0.05n
+let vdda_level = v(vdda)[0]
+let common = (v(xclocked.latp) + v(xclocked.latn)) / 2
+let threshold = vdda_level - 0.35
+let half = vdda_level / 2
+meas tran clock_edge when v(clk)=$&half rise=1 td=250n
+meas tran common_drop when common=$&threshold fall=1 td=250n
+let integration_s = common_drop - clock_edge
+echo "integration_s = $&integration_s"
+
+* evaluation current of each side, gain from the column to the inputs and to the held outputs
+op
+let side_current_a = (v(vdda) - v(xcmp.latp)) / 10k
+echo "side_current_a = $&side_current_a"
+ac lin 1 1k 1k
+let alpha = mag(v(xcmp.inp) - v(xcmp.inn))
+let output_gain = mag(v(xcmp.latp) - v(xcmp.latn))
+echo "comparator_alpha = $&alpha"
+echo "output_gain = $&output_gain"
+
+noise v(xcmp.latp, xcmp.latn) vcol dec 20 1 10g
+setplot noise1
+wrdata comparator_noise.txt inoise_spectrum
+.endc
+.end

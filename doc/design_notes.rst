@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while the first whole column was brought up on the schematic, with its cause and the fix that went in. Figures are schematic unless stated otherwise.
+
+Pixel, bias and load
+--------------------
+
+Column noise over budget
+   With 1u/2u current-source units in moderate inversion the column line carried 174 to 186 uV of noise, most of it the reference's own noise copied four times into the sink. Long 1u/8u units in strong inversion bring it to 110 to 132 uV. An RC filter on vbn was tried and dropped, because its resistor lands in band unless the pole sits below about 5 kHz.
+
+Follower gain of 0.60 at dark
+   With pd at vddh the select device had the same overdrive as the follower and nearly saturated. A follower of W/L 0.5 under a select of W/L 4.4 gives 0.81 to 0.83.
+
+Load current 8% low
+   A 1 um wide reference against a 4 um wide sink gave a narrow-width ratio error (1.84 uA for 2.0). The sink is now four fingers of the reference unit, which gives 2.001 to 2.003 uA.
+
+Photodiode model discharging in the dark
+   The kit's dantenna carries a breakdown fit that leaks 0.2 to 1.4 nA at 3.0 to 3.6 V, so pd fell 0.13 V/us with no light. ddnwpsub stopped the simulator once an overexposed pd went below ground. The bench model uses dpantenna, which behaves in both directions.
+
+gmin across the photodiode
+   ngspice puts gmin across every junction, and the default 1 pS gave -12.6 mV of dark drift over a row at typical. 1 fS cured the drift but left pd so weakly tied that whole-column runs stopped with "timestep too small" at a clock edge (the power bench at 16 us and 20 us). The bench model sets 10 fS.
+
+Reset PMOS size
+   A 0.3u/2u reset device, chosen for low leakage, lifted pd by 330 mV at release and drifted 18 mV at typical. At 0.3u/0.4u the lift is 53 mV and the drift -0.34 mV at typical. At fast_hot the dark column still falls about 13 mV between the two decisions, because the reset gate only reaches vddh. This shows as a dark signal that the conversion measures, not as a code error.
+
+Sink out of saturation and floor too high
+   After the move to long sink units the first vbc left the sink drain at 0.19 V. A stack of three 0.3u/10u diodes gives 0.33 to 0.34 V. The floor first sat at 0.43 V at slow_cold and now sits at 0.30 V with a longer PMOS floor diode, and four reference units in series set the floor branch current.
+
+Floor follower needs a supply
+   The column floor follower can only hold the column line up from a supply, so column_load has a vddh port (col vbn vbc vfloor vddh vss), one more than the first port list.
+
+Comparator core
+---------------
+
+SR latch biasing the decision
+   The NAND inputs loaded latp and latn differently depending on the state the latch held, and the common-mode sag of the outputs crossed the NAND threshold, so a +1 mV input could decide low. Identical low-threshold buffers now sit between the comparator outputs and the SR latch, and the latch PMOS are stronger.
+
+Kick-back of the plain isolation-device comparator
+   A direct adaptation of the isolated sense amplifier kicked 1.0 to 1.1 fC into the column at typical. The pair drains charge-shared up to 0.4 to 0.6 V at each evaluation, and the falling clock pulled the tail and drains 60 mV below ground. A clock-low discharge device on the tail and isolation gates driven only to the ivcm level (one Vgs above vcm) bring it to 0.43 to 0.47 fC.
+
+Narrow vcm replica
+   A 0.15 um wide replica did not track the pair, whose evaluation current then spread from 0.9 to 2.4 uA over the corners. The replica is now 24 copies of the input device in series, so the pair runs at 24 times the replica current (1.75 to 1.91 uA) at every corner.
+
+Hold droop from the clamp NMOS
+   At fast_hot a released clamp NMOS with its gate at vss leaks about 90 pA once a bright column has taken inp to within 30 mV of vss, a droop of 2.9 mV over the signal window. The NMOS halves of the clamps now have their own gate line, which a kick capacitor and a clock-driven pump hold below vss while released, and the capacitor units grew from 400 to 500 fF. The droop is 0.170 mV at the gates over 33 us.
+
+Timestep too small at ivcm
+   A MOS hold capacitor on ivcm, fed by an ideal current source, stopped the simulator. The hold capacitors are MIM, and core-alone benches give the replica current a 1 GOhm output resistance.
+
+Planted fault that stopped the comparator
+   The isolation devices clocked on the inverted clock cut the latch off while evaluating, so the comparator stopped deciding and the kick-back only rose to about 0.6 fC. The planted comparator fault is now the tail discharge device on the wrong phase, which raises the column kick-back to 1.07 fC at slow_cold, and the kickback bench prints no figure when the comparator does not decide.
+
+Benches and simulation
+----------------------
+
+Timestep too small at the bias pin
+   The power bench stopped at 16 us with "trouble with node ibias" while the reference current came from a bare current source. The benches now feed ibias through bias_reference (benches/row_sources.sp), a current source with 1 GOhm output resistance and 100 fF of line load. Plain decks also run at trtol=2, because at the default of 7 the same deck stopped at a clock edge.
+
+XSPICE truncation tolerance
+   With the counter in d_cosim, ngspice cuts trtol to 1 and a mid-scale conversion took 207,000 iterations. At xtrtol=2 it took 176,000 with the same code (128) and a column difference within 0.001 LSB, and at 7 it stopped twice on "timestep too small". The conversion decks set xtrtol=2.
+
+Stop condition firing twice
+   The conversion stops once the signal window has decided and then runs three more counts. The first stop condition was still true at resume, so the run stopped again at once. The breakpoints are deleted before the second stop is set.
+
+Operating points of the noise estimate
+   With the clamps released the comparator inputs float, and with the reset released so does the photodiode. At slow_cold the operating point of the first noise deck (chain and comparator in one circuit) failed and fell back to a transient start, which put the column line on its floor and printed 2450 mV. Noiseless ties now hold the inputs at vcm (1 GOhm, corner at 160 Hz) and the photodiode at vddh (1 TOhm, corner at 16 Hz), both far below 1/dt where the CDS weighting vanishes, and the chain and the comparator run as two decks, each of which converges alone.
+
+Comparator noise at the latch's balanced point
+   The first estimate held the clocked comparator at its balanced point and referred the output noise to the input through the regenerative gain. That counted the latch devices, which are off during integration, and gave 2.7 mV at typical. The estimate now holds both outputs just below vdda with noiseless loads, so the pair, isolation devices and latch NMOS sit as in the first nanoseconds of an evaluation, and adds the outputs' reset kT/C divided by the integration gain. It gives 1.2 mV at typical, still over the 1.0 mV limit (listed in signoff/pending).
+
+Timestep too small in a full-scale conversion
+   The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. The conversions now run at 10 ns and retry once at 7 ns on that error, and print how many attempts they took.
+
+d_cosim
+-------
+
+Threshold band doubling clock edges
+   An adc_bridge with a band between in_low and in_high hands X to Icarus on slow edges, and 1 -> x -> 0 counts as two falling edges. A cosim test read R = 6 for 3. The bridges switch at exactly half the supply.
+
+Vectors over 32 bits
+   A 40-bit output vector came back garbled with no message. Each d_cosim vector stays at 32 bits or fewer (5 in, 21 out).
+
+Wrong node count
+   ngspice only warns "mismatched XSPICE/co-simulator output counts" and exits 0 with shifted bits. The cosim test looks for that warning and checks the read-back values.

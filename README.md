@@ -1,0 +1,72 @@
+# tyrslopecolumn
+
+tyrslopecolumn is a column-readout IP for the image sensor of a wearable or capsule medical camera, on IHP SG13G2. Each column converts its pixel to 8 bits by single-slope conversion with digital CDS. A 3T pixel source follower and a cascoded load run at 3.3 V, a matched pair of MIM capacitors carries the column line and the shared ramp into the 1.2 V domain, a kick-back-reduced sense-amplifier comparator decides once per 10 MHz clock, and a SystemVerilog up/down counter subtracts the reset count from the signal count.
+
+```
+ vddh 3.3 V                                  vdda 1.2 V                          vddd 1.2 V
+  pixel3t            column_load            comparator_core                      column_counter
+ +---------+  col  +-------------+  col  +-------------------------------+ out +------------------+
+ | reset P |---+---| cascoded    |  +--->| C_col --+                     |---->| down, reset win. |--> result[9:0]
+ | follow N|   |   | 2 uA sink,  |       |         +-- inp   isolated    |     | up, signal win.  |--> code[7:0]
+ | select N| 1 pF  | floor       | ramp->| C_ramp -+         sense amp,  |     +------------------+--> over, under, valid
+ +---------+ wire  +-------------+       | vcm replica, clamps  SR latch |
+   pd                column_bias         | inn -- C_ref (two units)      |
+ (photodiode)        ibias 0.5 uA        +-------------------------------+
+```
+
+Both coupling capacitors land on the same comparator input, and the other input carries two units of the same capacitor, so every decision is taken at the same input common mode and the comparator's offset, delay and kick-back cancel in CDS. The comparator's isolation devices sit between the input pair and the latch, so only the outputs are precharged and the pair's drains and tail stay low. That cuts the common-mode kick-back onto the shared ramp, which sets the column-to-column error of a sensor whose columns all hang on one ramp line.
+
+## Results
+
+The figures below come from `signoff run signoff/column.toml` (kind models) at commit RUN_COMMIT, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. Each row holds at every corner (typical, slow_cold, fast_hot) unless its corner is named.
+
+RESULTS_TABLE
+
+Rows not yet met, and parts not yet built, are listed in [signoff/pending](signoff/pending), which CI prints.
+
+## Using it
+
+The project needs these tools, all of which are on the machine image: ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3.11, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
+
+One whole conversion at the typical corner, mid-scale, counter in the loop, printing its code:
+
+    make convert
+
+All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/:
+
+    make test
+
+Both commands build the counter's cosimulation model first. `.ci/run` installs what the checks use and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE: pixel3t, column_bias, column_load, comparator_core, and column (the channel that benches include) |
+| rtl/ | column_counter and its d_cosim wrapper |
+| benches/ | ngspice testbenches, the photodiode model, row drive sources, and the conventional comparator used as the kick-back reference |
+| tyrslope/ | measurement scripts: conversions with the counter in the loop, waveform measures, the noise estimate, the logic checks |
+| tests/ | unit tests, RTL testbenches, test cases, planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| records/ | runs too long for CI, with the command that made them |
+| doc/ | design review and design notes |
+
+## Interface
+
+| Port | Domain | Direction | Use |
+|---|---|---|---|
+| vddh | 3.0 to 3.6 V | supply | pixel, bias, load |
+| vdda | 1.08 to 1.32 V | supply | comparator core |
+| vddd | 1.08 to 1.32 V | supply | counter |
+| vss | 0 V | supply | one ground for every domain |
+| ibias | vddh | input | 0.5 uA sunk into the column's reference |
+| ramp | vdda | input | rising ramp, 2 mV a count, shared by every column through 5 kOhm |
+| clk | vdda | input | 10 MHz counting clock |
+| rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V |
+| sel | vddh | input | row select |
+| clamp | vdda | input | clamps both comparator inputs to vcm while high |
+| result[9:0] | vddd | output | signed S minus R, -64 to 320 |
+| code[7:0], over, under | vddd | output | saturating code and its flags |
+| valid | vddd | output | set when the signal window ends |
+
+One LSB is 2 mV at the column line. The reset window is 64 counts and the signal window 320 counts, and a row takes 425 counts (42.5 us).
