@@ -32,7 +32,8 @@ let column_v = v(xcol.col)
 echo "column_v = $&column_v"
 
 * coupling gain from the ramp to the differential input (C_ramp equals C_col)
-ac lin 1 1k 1k
+* Taken at 100 kHz, because at fast_hot the leakage of the released inputs already shunts them at 1 kHz.
+ac lin 1 100k 100k
 let alpha = mag(v(xcol.xcore.inp) - v(xcol.xcore.inn))
 echo "alpha = $&alpha"
 

@@ -48,7 +48,7 @@ echo "integration_s = $&integration_s"
 op
 let side_current_a = (v(vdda) - v(xcmp.latp)) / 10k
 echo "side_current_a = $&side_current_a"
-ac lin 1 1k 1k
+ac lin 1 100k 100k
 let alpha = mag(v(xcmp.inp) - v(xcmp.inn))
 let output_gain = mag(v(xcmp.latp) - v(xcmp.latn))
 echo "comparator_alpha = $&alpha"

@@ -69,6 +69,9 @@ Operating points of the noise estimate
 Comparator noise at the latch's balanced point
    The first estimate held the clocked comparator at its balanced point and referred the output noise to the input through the regenerative gain. That counted the latch devices, which are off during integration, and gave 2.7 mV at typical. The estimate now holds both outputs just below vdda with noiseless loads, so the pair, isolation devices and latch NMOS sit as in the first nanoseconds of an evaluation, and adds the outputs' reset kT/C divided by the integration gain. It gives 1.2 mV at typical, still over the 1.0 mV limit (listed in signoff/pending).
 
+Coupling gain taken too low at fast_hot
+   The noise decks first took the coupling gain at 1 kHz, where at fast_hot the leakage of the released inputs already shunts them, and read 0.36 for 0.49. Dividing the chain noise by it gave 1.39 mV for 1.00 mV. The gain is now taken at 100 kHz.
+
 Timestep too small in a full-scale conversion
    The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. The conversions now run at 10 ns and retry once at 7 ns on that error, and print how many attempts they took.
 

@@ -102,29 +102,25 @@ class ReadTableTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.read_table("/nonexistent/row.txt")
 
-    def test_garbled_line_fails(self):
+    def assert_unreadable(self, text):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "row.txt")
             with open(path, "w") as handle:
-                handle.write("time v(col)\n0 1.0\n1e-9 1.0\n2e-9 nan?\n")
+                handle.write(text)
             with self.assertRaises(measure.MeasureError):
                 measure.read_table(path)
+
+    def test_garbled_line_fails(self):
+        self.assert_unreadable("time v(col)\n0 1.0\n1e-9 1.0\n2e-9 nan?\n")
 
     def test_short_line_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "row.txt")
-            with open(path, "w") as handle:
-                handle.write("time v(col)\n0 1.0\n1e-9\n2e-9 1.0\n")
-            with self.assertRaises(measure.MeasureError):
-                measure.read_table(path)
+        self.assert_unreadable("time v(col)\n0 1.0\n1e-9\n2e-9 1.0\n")
 
     def test_missing_header_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "row.txt")
-            with open(path, "w") as handle:
-                handle.write("0 1.0\n1e-9 1.0\n2e-9 1.0\n")
-            with self.assertRaises(measure.MeasureError):
-                measure.read_table(path)
+        self.assert_unreadable("0 1.0\n1e-9 1.0\n2e-9 1.0\n")
+
+    def test_time_running_backwards_fails(self):
+        self.assert_unreadable("time v(col)\n0 1.0\n2e-9 1.0\n1e-9 1.0\n")
 
 
 class CrossingTest(unittest.TestCase):

@@ -18,9 +18,27 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-The figures below come from `signoff run signoff/column.toml` (kind models) at commit RUN_COMMIT, on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. Each row holds at every corner (typical, slow_cold, fast_hot) unless its corner is named.
+Every figure below comes from `signoff run signoff/column.toml`, run by `make test` in `.ci/run` on 2026-12-20, and is taken on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| column_power | at most 20 uW | 9.95 uW | typical | schematic |
+| comparator_delay (1 mV overdrive) | at most 15 ns | 4.74 ns | slow_cold | schematic |
+| kickback_ramp | at most 1 fC | 0.27 fC | fast_hot | schematic |
+| kickback_column | at most 1 fC | 0.47 fC | slow_cold | schematic |
+| kickback_ratio (stretch) | at least 3 | 4.75 | typical | schematic |
+| column_swing | at least 550 mV | 1256 mV | slow_cold | schematic |
+| function_typical (code 129 for 128.51 LSB) | within 1 LSB | +0.49 LSB | typical | schematic |
+| code_error_dark | within 1 LSB | +0.59 LSB | fast_hot | schematic |
+| code_error_mid | within 1 LSB | +0.49 LSB | typical | schematic |
+| code_error_full | within 1 LSB | +0.52 LSB | fast_hot | schematic |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.44 LSB | typical | schematic |
+| read_noise (estimate from .noise) | at most 1.0 mV rms | 1.64 mV, not met | fast_hot | schematic |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL in Icarus |
+| model_dark, model_mid, model_full | within 1 LSB | not built | | |
+| flow_setup_slack, flow_hold_slack, flow_violations, counter_power | | not built | | |
+
+The conversion rows compare the signed result with the column-line difference sampled at the two deciding clock edges, and each bench sets that difference half an LSB off a code boundary, so quantization alone accounts for plus or minus 0.5 LSB. At fast_hot the dark column line falls by 6.4 LSB between the two decisions, because the photodiode leaks back after its hard reset, and the code follows it (7 for 6.41 LSB). The hold run (`make hold`, records/hold_fast_hot.txt) shows 0.15 mV of droop between the comparator inputs over 33 us at fast_hot.
 
 Rows not yet met, and parts not yet built, are listed in [signoff/pending](signoff/pending), which CI prints.
 
