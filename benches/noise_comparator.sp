@@ -37,12 +37,14 @@ set wr_vecnames
 tran 0.05n 400n 0 0.05n
 let vdda_level = v(vdda)[0]
 let common = (v(xclocked.latp) + v(xclocked.latn)) / 2
-let threshold = vdda_level - 0.35
+let integration_swing_v = 0.35
+let threshold = vdda_level - integration_swing_v
 let half = vdda_level / 2
 meas tran clock_edge when v(clk)=$&half rise=1 td=250n
 meas tran common_drop when common=$&threshold fall=1 td=250n
 let integration_s = common_drop - clock_edge
 echo "integration_s = $&integration_s"
+echo "integration_swing_v = $&integration_swing_v"
 
 * evaluation current of each side, gain from the column to the inputs and to the held outputs
 op
@@ -50,9 +52,9 @@ let side_current_a = (v(vdda) - v(xcmp.latp)) / 10k
 echo "side_current_a = $&side_current_a"
 ac lin 1 100k 100k
 let alpha = mag(v(xcmp.inp) - v(xcmp.inn))
-let output_gain = mag(v(xcmp.latp) - v(xcmp.latn))
+let pair_gm_s = mag(v(xcmp.latp) - v(xcmp.latn)) / (alpha * 10k)
 echo "comparator_alpha = $&alpha"
-echo "output_gain = $&output_gain"
+echo "pair_gm_s = $&pair_gm_s"
 
 noise v(xcmp.latp, xcmp.latn) vcol dec 20 1 10g
 setplot noise1

@@ -78,7 +78,8 @@ def white_spectrum(column, density, low=1.0, high=1e9):
     return "\n".join(lines) + "\n"
 
 
-VALUES = {"alpha": 0.45, "comparator_alpha": 0.5, "integration_s": 4e-9, "side_current_a": 1e-6, "output_gain": 1.5}
+VALUES = {"alpha": 0.45, "comparator_alpha": 0.5, "integration_s": 4e-9, "integration_swing_v": 0.35,
+          "side_current_a": 1e-6, "pair_gm_s": 300e-6}
 
 
 class EstimateTest(unittest.TestCase):
@@ -91,7 +92,7 @@ class EstimateTest(unittest.TestCase):
         figures = noise.estimate(self.folder, VALUES, 27.0)
         chain = math.sqrt(2 * (4.5e-9 / 0.45) ** 2 * 1e7) * 1e3
         integration = math.sqrt(2 * (2e-8) ** 2 / (2 * 4e-9)) * 1e3
-        # gm = 1.5 / (0.5 * 10 kOhm) = 300 uS; kT/C of the outputs over the integration gain, both conversions
+        # kT/C of the outputs over the integration gain at gm = 300 uS, both conversions
         kt = 1.380649e-23 * 300.15
         reset = math.sqrt(2 * 2 * kt * 1e-6 / (0.35 * 300e-6 ** 2 * 4e-9) / 0.5 ** 2) * 1e3
         self.assertAlmostEqual(figures["chain_mv"] / chain, 1.0, delta=0.01)

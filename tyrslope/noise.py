@@ -11,8 +11,6 @@ from tyrslope.measure import MeasureError, read_table
 CDS_SPACING_S = 33.9e-6
 
 BOLTZMANN = 1.380649e-23
-HOLD_OHMS = 10e3
-INTEGRATION_SWING_V = 0.35
 PARTS = ("chain", "comparator")
 
 
@@ -75,10 +73,11 @@ def estimate(folder, values, temperature_c):
     integration: the comparator's input-referred noise through its integration window.
     latch reset: kT/C of the precharged outputs, divided by the integration gain.
     """
-    alpha, comparator_alpha, integration, side_current, output_gain = require(
-        values, ("alpha", "comparator_alpha", "integration_s", "side_current_a", "output_gain"))
+    alpha, comparator_alpha, integration, swing, side_current, transconductance = require(
+        values, ("alpha", "comparator_alpha", "integration_s", "integration_swing_v", "side_current_a", "pair_gm_s"))
     for name, value, low, high in (("alpha", alpha, 0.2, 0.6), ("comparator_alpha", comparator_alpha, 0.2, 0.6),
-                                   ("integration_s", integration, 0.0, 50e-9), ("side_current_a", side_current, 0.0, 20e-6)):
+                                   ("integration_s", integration, 0.0, 50e-9), ("side_current_a", side_current, 0.0, 20e-6),
+                                   ("integration_swing_v", swing, 0.0, 1.0), ("pair_gm_s", transconductance, 0.0, 1e-2)):
         if not low < value < high:
             raise MeasureError(f"{name} = {value:.4g} lies outside {low:g} to {high:g}")
 
@@ -88,9 +87,8 @@ def estimate(folder, values, temperature_c):
     frequencies, densities = spectrum(os.path.join(folder, "comparator_noise.txt"), "inoise_spectrum")
     integration_noise = cds_variance(frequencies, [density ** 2 for density in densities], integration=integration)
 
-    transconductance = output_gain / (comparator_alpha * HOLD_OHMS)
     kt = BOLTZMANN * (temperature_c + 273.15)
-    reset_at_gates = 2 * kt * side_current / (INTEGRATION_SWING_V * transconductance ** 2 * integration)
+    reset_at_gates = 2 * kt * side_current / (swing * transconductance ** 2 * integration)
     latch_reset = 2 * reset_at_gates / comparator_alpha ** 2
 
     total = chain + integration_noise + latch_reset
