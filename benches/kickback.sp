@@ -11,6 +11,7 @@ Vvddh vddh 0 {vddh}
 Vvdda vdda 0 {vdd}
 Vvddd vddd 0 {vdd}
 Xreference ibias vddh 0 bias_reference
+Xrail vrst vddh 0 reset_rail
 
 * row drive: reset for counts 0 to 9, clamp released at count 20
 Vclk clk_source 0 pulse(0 {vdd*clocked} {start} {edge} {edge} {tick/2-edge} {tick})
@@ -31,7 +32,7 @@ Vramp ramp_source 0 pwl(0 {clamp_level} 1.25u {clamp_level} {1.25u+edge} {clamp_
 Rramp ramp_source ramp 5k
 
 Xpd pd 0 photodiode iph=0
-Xcol pd rst_n sel ibias ramp clk clamp out vddh vdda 0 column
+Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column
 
 * counter input standing in as the load
 XMloadn out_load out 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

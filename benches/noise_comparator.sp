@@ -11,7 +11,7 @@ Rramp ramp_source ramp 5k
 * Clock held high, inputs tied to vcm, and both outputs held just below vdda by noiseless 10 kOhm loads:
 * the pair, isolation devices and latch nmos then sit as in the first nanoseconds of an evaluation.
 Xreference ibias vddh 0 bias_reference
-Xbias ibias vbn vbc vfloor ivcm vddh 0 column_bias
+Xbias ibias vbn vbc vfloor vab ivcm vddh 0 column_bias
 Vclk_high clk_high 0 {vdd}
 Vclamp_low clamp_low 0 0
 Xcmp col ramp ivcm clk_high clamp_low out vdda 0 comparator_core
@@ -22,7 +22,7 @@ Rout_n xcmp.latn vdda 10k noisy=0
 
 * the same core clocked, for its integration time
 Xreference_clocked ibias_clocked vddh 0 bias_reference
-Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked ivcm_clocked vddh 0 column_bias
+Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked vab_clocked ivcm_clocked vddh 0 column_bias
 Vclk clk_source 0 pulse(0 {vdd} 200n 1n 1n 49n 100n)
 Rclk clk_source clk 1k
 Vclamp clamp_source 0 pwl(0 {vdd} 150n {vdd} 151n 0)

@@ -1,13 +1,15 @@
 * row drive for whole-column benches
 * Count k starts at 100 ns + k * 100 ns. The clock rises at the start of each count and falls 50 ns later.
 * Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
-.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1
+.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0
 .param tick=100n start=100n edge=1n
 .param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
 
 * ramp levels
-.param window_start=0.300 clamp_level={window_start+64m} reset_top={window_start+128m} signal_top={window_start+640m}
+* ramp_shift moves both windows against the clamp level, which moves every crossing by a fraction of a count.
+.param clamp_level=0.364 window_start={clamp_level-64m+ramp_shift}
+.param reset_top={window_start+128m} signal_top={window_start+640m}
 
 * clock and clamp
 Vclk clk_source vss pulse(0 {vdd*clocked} {start} {edge} {edge} {tick/2-edge} {tick})
@@ -35,6 +37,13 @@ Ren en_source count_en 1k
 Vphase phase_source vss pwl(0 0 {t95} 0 {t95+edge} {vdd})
 Rphase phase_source phase 1k
 .ends row_sources
+
+* pixel reset rail, 0.2 V below vddh from the array's rail driver, with its output resistance and line load
+.subckt reset_rail vrst vddh vss
+Vdrop vddh rail_source 0.2
+Rrail rail_source vrst 1k
+Xline vrst vss cparasitic c=1p
+.ends reset_rail
 
 * per-column bias reference: 0.5 uA from the sensor-wide mirror, with its output resistance and line load
 .subckt bias_reference ibias vddh vss

@@ -15,11 +15,14 @@ Rrst rst_drive rst_n 1k
 Vsel sel_drive 0 {vddh}
 Rsel sel_drive sel 1k
 
+* reset rail, off in this sweep
+Vrail vrst 0 {vddh-0.2}
+
 * sensor-wide reference
 Ibias bias_supply ibias 0.5u
 
-Xpixel pd col rst_n sel vddh 0 pixel3t
-Xbias ibias vbn vbc vfloor ivcm bias_supply 0 column_bias
+Xpixel pd col rst_n sel vrst vab vddh 0 pixel3t
+Xbias ibias vbn vbc vfloor vab ivcm bias_supply 0 column_bias
 Xload col vbn vbc vfloor floor_supply sink_ground column_load
 Xwire col 0 cparasitic c=1p
 

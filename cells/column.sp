@@ -1,7 +1,7 @@
 * column channel with its wire load
-.subckt column pd rst_n sel ibias ramp clk clamp out vddh vdda vss
-Xpixel pd col rst_n sel vddh vss pixel3t
-Xbias ibias vbn vbc vfloor ivcm vddh vss column_bias
+.subckt column pd rst_n sel ibias ramp clk clamp out vrst vddh vdda vss
+Xpixel pd col rst_n sel vrst vab vddh vss pixel3t
+Xbias ibias vbn vbc vfloor vab ivcm vddh vss column_bias
 Xload col vbn vbc vfloor vddh vss column_load
 Xcore col ramp ivcm clk clamp out vdda vss comparator_core
 

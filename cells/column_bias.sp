@@ -1,5 +1,5 @@
 * column bias: sink, cascode and floor biases, replica current
-.subckt column_bias ibias vbn vbc vfloor ivcm vddh vss
+.subckt column_bias ibias vbn vbc vfloor vab ivcm vddh vss
 
 * reference diode
 * The cascode copy puts the unit's drain at the sink's drain voltage, so the 1:4 ratio carries no
@@ -29,4 +29,9 @@ XMcascode_diode3 cascode_tap2 vbc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad
 
 * replica current
 XMreplica_source ivcm vbp vddh vddh sg13_hv_pmos w=1.2u ng=4 l=4u as=0.318p ad=0.228p ps=3.92u pd=2.72u $ 4 mirror units, 0.1 uA
+
+* anti-blooming level
+XMab_source vab vbp vddh vddh sg13_hv_pmos w=1.2u ng=4 l=4u as=0.318p ad=0.228p ps=3.92u pd=2.72u $ 4 mirror units, 0.1 uA
+XMab_diode1 vab vab ab_tap vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ first cut
+XMab_diode2 ab_tap ab_tap vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends column_bias

@@ -51,8 +51,9 @@ def calibration_deck(env, root, currents, probe_counts):
     lines += ["Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0"]
     for index, current in enumerate(currents):
         lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
+                  f"Xrail{index} vrst{index} vddh 0 reset_rail",
                   f"Xpd{index} pd{index} 0 photodiode iph={current:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
-                  f"Xcol{index} pd{index} rst_n sel ibias{index} ramp clk clamp out{index} vddh vdda 0 column"]
+                  f"Xcol{index} pd{index} rst_n sel ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 column"]
     stop = instant(max(probe_counts) + 1)
     lines += [".control", "tran 2n {:.6e} 0 20n".format(stop)]
     for index in range(len(currents)):
@@ -107,8 +108,9 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
     lines += [
         "Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources",
         "Xreference ibias vddh 0 bias_reference",
+        "Xrail vrst vddh 0 reset_rail",
         f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
-        "Xcol pd rst_n sel ibias ramp clk clamp out vddh vdda 0 column",
+        "Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column",
         f"Xcounter {COUNTER_PORTS} column_counter_digital",
         # Stop flag for the run only: high once the signal window has decided.
         "Bstop signal_decided 0 v = v(out) * v(phase) / {vdd}",
