@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold clean
+.PHONY: all rtl unit test signoff convert hold crossings mismatch clean
 
 all: rtl
 
@@ -33,6 +33,28 @@ hold:
 	@mkdir -p records
 	@echo "$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot" > records/hold_fast_hot.txt
 	$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot | tee -a records/hold_fast_hot.txt
+
+# Each block's shortest bench at the supply, temperature and passive crossings, failures recorded too
+CROSSINGS := slow_cold_high fast_hot_low slow_hot_low fast_cold_high fast_passives_slow slow_passives_fast
+CROSSING_BENCHES := swing comparator_delay kickback
+crossings: rtl
+	@mkdir -p records
+	@: > records/crossings.txt
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$ $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner" >> records/crossings.txt; \
+	  $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --out build/crossings >> records/crossings.txt 2>&1 \
+	    || echo "exit status $$?" >> records/crossings.txt; \
+	done; done
+
+# 20-sample dark offset runs at the two extreme corners
+MISMATCH_CORNERS := slow_cold fast_hot
+mismatch: rtl
+	@mkdir -p records
+	@for corner in $(MISMATCH_CORNERS); do \
+	  echo "$$ $(SIGNOFF) sim signoff/column.toml dark_offset --corner $$corner --samples 20" > records/dark_offset_$$corner.txt; \
+	  $(SIGNOFF) sim signoff/column.toml dark_offset --corner $$corner --samples 20 --out build/mismatch_$$corner >> records/dark_offset_$$corner.txt 2>&1 \
+	    || echo "exit status $$?" >> records/dark_offset_$$corner.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -12,13 +12,20 @@ def edge_time(count, late=0.0):
     return measure.START_S + count * measure.TICK_S + late
 
 
-def synthetic_row(reset_count, signal_count, column_reset, column_signal, result, out_delay=20e-9, last_count=None):
-    """A clocked row whose comparator output rises out_delay after its deciding edge and falls at the next clock."""
+def synthetic_row(reset_count, signal_count, column_reset, column_signal, result, out_delay=20e-9, last_count=None,
+                  reset_crossing=None, signal_crossing=None, slope=1e-3):
+    """A clocked row whose comparator output rises out_delay after its deciding edge and falls at the next clock.
+
+    The comparator inputs step once a count, on the clock's low half, so the difference sampled before the
+    edge of count k is (k - crossing) * slope, with the crossing half a count ahead of the decision by default.
+    """
     last_count = last_count or signal_count + 3
-    times, clock, out, column = [], [], [], []
+    reset_crossing = reset_count - 0.5 if reset_crossing is None else reset_crossing
+    signal_crossing = signal_count - 0.5 if signal_crossing is None else signal_crossing
+    times, clock, out, column, positive = [], [], [], [], []
     for count in range(0, last_count + 1):
         base = edge_time(count)
-        for offset, level in ((0.0, 0.0), (1e-9, VDD), (50e-9, VDD), (51e-9, 0.0)):
+        for offset, level in ((0.0, 0.0), (1e-9, VDD), (50e-9, VDD), (51e-9, 0.0), (98e-9, 0.0)):
             times.append(base + offset)
             clock.append(level)
     times.append(edge_time(last_count + 1))
@@ -31,8 +38,11 @@ def synthetic_row(reset_count, signal_count, column_reset, column_signal, result
             decided = when >= edge_time(count, out_delay)
         out.append(VDD if decided else 0.0)
         column.append(column_reset if count < 90 else column_signal)
+        held = count + 1 if when - edge_time(count) > 60e-9 else count
+        positive.append(0.4 + (held - (reset_crossing if count < 90 else signal_crossing)) * slope)
 
-    table = {"time": times, "v(clk)": clock, "v(out)": out, "v(col)": column}
+    table = {"time": times, "v(clk)": clock, "v(out)": out, "v(col)": column,
+             "v(inp)": positive, "v(inn)": [0.4] * len(times)}
     code = result & 0x3FF
     for index, name in enumerate(BITS):
         table[name] = [VDD if (code >> index) & 1 else 0.0] * len(times)
@@ -55,7 +65,9 @@ class ConversionTest(unittest.TestCase):
         figures = measure.conversion(table, VDD, BITS)
         self.assertEqual(figures["reset_count"], 32)
         self.assertEqual(figures["signal_count"], 161)
-        self.assertEqual(figures["analog_result"], 129)
+        self.assertEqual(figures["count_result"], 129)
+        self.assertAlmostEqual(figures["analog_result"], 129.0, places=6)
+        self.assertAlmostEqual(figures["analog_error_lsb"], 0.5, places=6)
         self.assertAlmostEqual(figures["column_diff_lsb"], 128.5, places=6)
         self.assertAlmostEqual(figures["error_lsb"], 0.5, places=6)
 
@@ -68,8 +80,24 @@ class ConversionTest(unittest.TestCase):
         table = synthetic_row(53, 134, 1.6, 1.606, -3)
         figures = measure.conversion(table, VDD, BITS)
         self.assertEqual(figures["result"], -3)
-        self.assertEqual(figures["analog_result"], -3)
+        self.assertEqual(figures["count_result"], -3)
         self.assertAlmostEqual(figures["error_lsb"], 0.0, places=6)
+
+    def test_unquantized_crossings(self):
+        # Reset crossing 0.7 of a count before its decision, signal crossing 0.1 before: 0.6 LSB more than the count says.
+        table = synthetic_row(53, 266, 1.700, 1.700 - 0.257, 129, reset_crossing=52.3, signal_crossing=265.9)
+        figures = measure.conversion(table, VDD, BITS)
+        self.assertAlmostEqual(figures["reset_position"], 31.3, places=6)
+        self.assertAlmostEqual(figures["signal_position"], 160.9, places=6)
+        self.assertAlmostEqual(figures["analog_result"], 129.6, places=6)
+        self.assertAlmostEqual(figures["analog_error_lsb"], 1.1, places=6)
+        self.assertAlmostEqual(figures["error_lsb"], 0.5, places=6)
+
+    def test_missing_input_probe_fails(self):
+        table = synthetic_row(53, 266, 1.700, 1.700 - 0.257, 129)
+        del table["v(inn)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.conversion(table, VDD, BITS)
 
     def test_decision_read_on_falling_edge(self):
         # An output that rises 60 ns after the evaluating edge misses that count's falling edge.
@@ -174,3 +202,59 @@ class CalibrationTest(unittest.TestCase):
                 handle.write("col0_53 = 2.07\ncol0_265 = 1.8x\n")
             with self.assertRaises(spice.SpiceError):
                 spice.figures(path)
+
+
+class CrossingTest(unittest.TestCase):
+    def test_known_crossing(self):
+        self.assertAlmostEqual(measure.crossing_position({10: -3e-3, 11: -1e-3, 12: 3e-3, 13: 7e-3}), 11.25)
+
+    def test_crossing_on_a_sample(self):
+        self.assertAlmostEqual(measure.crossing_position({20: -2e-3, 21: 0.0, 22: 2e-3}), 21.0)
+
+    def test_falling_difference_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing_position({10: -1e-3, 11: -2e-3, 12: -3e-3})
+
+    def test_difference_positive_from_the_start_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing_position({10: 1e-3, 11: 2e-3})
+
+    def test_gap_in_counts_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing_position({10: -1e-3, 12: 1e-3})
+
+    def test_samples_just_before_each_edge(self):
+        times = [0.0, edge_time(30) - 2e-9, edge_time(30), edge_time(31) - 2e-9, edge_time(31), edge_time(32)]
+        values = [0.0, -1.0, -1.0, 2.0, 2.0, 2.0]
+        rising = [edge_time(30), edge_time(31)]
+        samples = measure.input_samples(times, values, rising, (30, 31))
+        self.assertEqual(samples, {30: -1.0, 31: 2.0})
+
+
+class WorstErrorTest(unittest.TestCase):
+    def phases(self, first, second):
+        return [{"error_lsb": first[0], "analog_error_lsb": first[1]},
+                {"error_lsb": second[0], "analog_error_lsb": second[1]}]
+
+    def test_bound_beats_observed_errors(self):
+        error, analog = measure.worst_error(self.phases((0.5, 0.02), (-0.48, -0.01)))
+        self.assertAlmostEqual(error, 0.52)
+        self.assertAlmostEqual(analog, 0.02)
+
+    def test_either_order(self):
+        for order in ((( 0.5, -0.3), (-0.5, 0.1)), ((-0.5, 0.1), (0.5, -0.3))):
+            error, analog = measure.worst_error(self.phases(*order))
+            self.assertAlmostEqual(error, -0.8)
+            self.assertAlmostEqual(analog, -0.3)
+
+    def test_observed_error_beats_bound(self):
+        error, _ = measure.worst_error(self.phases((-1.2, 0.1), (0.4, 0.05)))
+        self.assertAlmostEqual(error, -1.2)
+
+    def test_one_phase_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_error([{"error_lsb": 0.5, "analog_error_lsb": 0.0}])
+
+    def test_largest_in_both_orders(self):
+        self.assertEqual(measure.largest([0.3, -0.7]), -0.7)
+        self.assertEqual(measure.largest([-0.7, 0.3]), -0.7)

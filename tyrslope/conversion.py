@@ -7,17 +7,22 @@ from tyrslope import logic, measure, spice
 from tyrslope.measure import LSB_V, MeasureError, START_S, TICK_S
 
 # Codes whose column-line difference the benches put at a code centre
-TARGET_CODES = {"mid": 128, "full": 250}
+TARGET_CODES = {"dark": 0, "mid": 128, "full": 250}
 
 BITS = [f"result{index}" for index in range(10)]
 COUNTER_PORTS = "clk logic_rst_n phase count_en out " + " ".join(BITS) + " " + " ".join(
     f"code{index}" for index in range(8)) + " over under valid vddd 0"
 
+# Ramp phases of the code-error benches, half a count apart
+RAMP_SHIFTS_V = (0.0, LSB_V / 2)
+
 # Exposure in counts 86 to 99; the column settles for five counts before the signal window.
 EXPOSURE_ON = START_S + 86 * TICK_S
 EXPOSURE_OFF = START_S + 100 * TICK_S
 
+# First calibration currents for a 0.25 V drop, scaled to the target; the dark column rides along.
 CALIBRATION_CURRENTS = (1e-9, 2.5e-9, 4e-9)
+CALIBRATION_DROP_V = 0.25
 
 # Largest time steps tried in turn. A full-scale run at typical stopped on "timestep too small" at a clock
 # edge with 20 ns and ran through with 10 ns, so a second, smaller step stands by.
@@ -77,11 +82,16 @@ def interpolate(points, target):
 
 
 def calibrate(env, root, folder, code):
-    """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner."""
+    """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner.
+
+    Returns the photocurrent, the calibration points and the dark column's own drift between the
+    two decision counts, in volts.
+    """
     target = (code + 0.5) * LSB_V
     reset_count = measure.RESET_WINDOW[0] + 32
     signal_count = measure.SIGNAL_WINDOW[0] + 32 + code
-    currents = list(CALIBRATION_CURRENTS)
+    currents = [0.0] + [current * target / CALIBRATION_DROP_V for current in CALIBRATION_CURRENTS]
+    dark_drift = None
     for attempt in range(3):
         log = spice.run(calibration_deck(env, root, currents, (reset_count, signal_count)), folder, f"calibration{attempt}")
         figures = spice.figures(log)
@@ -92,21 +102,23 @@ def calibrate(env, root, folder, code):
             except KeyError as missing:
                 raise BenchError(f"calibration printed no {missing}") from None
             points.append((current, drop))
+        if dark_drift is None:
+            dark_drift = points[0][1]
         estimate = interpolate(points, target)
         if estimate <= 0:
             raise BenchError(f"calibration found no positive photocurrent for code {code}")
         nearest = min(abs(drop - target) for _, drop in points)
         if nearest < 0.02 * LSB_V:
-            return min(points, key=lambda point: abs(point[1] - target))[0], points
+            return min(points, key=lambda point: abs(point[1] - target))[0], points, dark_drift
         currents = [estimate * 0.98, estimate, estimate * 1.02]
-    return estimate, points
+    return estimate, points, dark_drift
 
 
-def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
+def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0):
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines.append(logic.counter_subcircuit(vvp))
     lines += [
-        "Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources",
+        f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources ramp_shift={ramp_shift:.6e}",
         "Xreference ibias vddh 0 bias_reference",
         "Xrail vrst vddh 0 reset_rail",
         f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
@@ -119,7 +131,8 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save time v(clk) v(out) v(xcol.col) v(signal_decided) " + " ".join(f"v({bit})" for bit in BITS),
+        "save time v(clk) v(out) v(xcol.col) v(xcol.xcore.inp) v(xcol.xcore.inn) v(signal_decided) "
+        + " ".join(f"v({bit})" for bit in BITS),
         f"stop when v(signal_decided) > {vdd / 2:.4f}",
     ]
     lines += [
@@ -129,7 +142,8 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
         "delete all",
         "stop when time > $&end_at",
         "resume",
-        "wrdata row.txt v(clk) v(out) v(xcol.col) " + " ".join(f"v({bit})" for bit in BITS),
+        "wrdata row.txt v(clk) v(out) v(xcol.col) v(xcol.xcore.inp) v(xcol.xcore.inn) "
+        + " ".join(f"v({bit})" for bit in BITS),
         ".endc",
         ".end",
         "",
@@ -137,32 +151,65 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step):
     return "\n".join(lines)
 
 
-def convert(kind):
-    env = spice.signoff_environment("SIGNOFF_VDD")
-    root = os.getcwd()
-    folder = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
-
-    vvp = logic.build_cosim(folder)
-
-    photocurrent = 0.0
-    if kind in TARGET_CODES:
-        photocurrent, points = calibrate(env, root, folder, TARGET_CODES[kind])
-        print(f"photocurrent_na = {photocurrent * 1e9:.6f}")
-
+def run_row(env, root, folder, vvp, photocurrent, vdd, ramp_shift, name):
+    """One whole row with the counter in the loop, and its figures."""
     for attempt, max_step in enumerate(MAX_STEPS, start=1):
         try:
-            spice.run(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, max_step), folder, "conversion")
+            spice.run(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, max_step, ramp_shift), folder, name)
             break
         except spice.SpiceError as error:
             if attempt == len(MAX_STEPS) or "timestep too small" not in str(error).lower():
                 raise
-            print(f"conversion attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
-    print(f"attempts = {attempt}")
+            print(f"{name} attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
     table = measure.read_table(os.path.join(folder, "row.txt"))
-    table["v(col)"] = table.pop("v(xcol.col)")
+    for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
+        table[short] = table.pop(probe)
     figures = measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
+    figures["attempts"] = attempt
     return figures
+
+
+def convert(kind):
+    """Figures of one conversion bench; code-error benches run at both ramp phases."""
+    env = spice.signoff_environment("SIGNOFF_VDD")
+    root = os.getcwd()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    vvp = logic.build_cosim(folder)
+
+    photocurrent = 0.0
+    if kind in TARGET_CODES:
+        photocurrent, points, dark_drift = calibrate(env, root, folder, TARGET_CODES[kind])
+        print(f"photocurrent_na = {photocurrent * 1e9:.6f}")
+        print(f"dark_drift_lsb = {dark_drift / LSB_V:.6f}")
+
+    shifts = RAMP_SHIFTS_V[:1] if kind == "dark_offset" else RAMP_SHIFTS_V
+    phases = [run_row(env, root, folder, vvp, photocurrent, vdd, shift, f"conversion{index}")
+              for index, shift in enumerate(shifts)]
+    return phases
+
+
+def report(kind, phases):
+    """Printed figures: each phase's, then the bench's own."""
+    for index, figures in enumerate(phases):
+        for name in ("attempts", "result", "count_result", "reset_count", "signal_count"):
+            print(f"phase{index}_{name} = {figures[name]}")
+        for name in ("reset_position", "signal_position", "analog_result", "column_diff_lsb", "error_lsb",
+                     "analog_error_lsb", "column_reset_v", "column_signal_v"):
+            print(f"phase{index}_{name} = {figures[name]:.6f}")
+
+    first = phases[0]
+    if kind == "dark_offset":
+        # A frame average sees the unquantized dark level once temporal noise dithers the quantizer.
+        print(f"code_lsb = {first['analog_result']:.6f}")
+        print(f"result = {first['result']}")
+        print(f"reset_margin_low_counts = {first['reset_position']:.4f}")
+        print(f"reset_margin_high_counts = {measure.RESET_WINDOW[1] - measure.RESET_WINDOW[0] - first['reset_position']:.4f}")
+        return
+
+    error, analog = measure.worst_error(phases)
+    print(f"analog_error_lsb = {analog:.6f}")
+    print(f"error_lsb = {error:.6f}")
 
 
 def main(argv):
@@ -171,17 +218,11 @@ def main(argv):
         return 2
     kind = argv[0]
     try:
-        figures = convert("dark" if kind == "dark_offset" else kind)
+        phases = convert(kind)
+        report(kind, phases)
     except (BenchError, MeasureError, spice.SpiceError, logic.LogicError, OSError) as error:
         print(f"conversion {kind} failed: {error}", file=sys.stderr)
         return 1
-
-    if kind == "dark_offset":
-        print(f"code_lsb = {figures['result']}")
-    for name in ("result", "analog_result", "reset_count", "signal_count"):
-        print(f"{name} = {figures[name]}")
-    for name in ("column_diff_lsb", "error_lsb", "column_reset_v", "column_signal_v"):
-        print(f"{name} = {figures[name]:.6f}")
     return 0
 
 

@@ -6,6 +6,8 @@ LSB_V = 2e-3
 TICK_S = 100e-9
 START_S = 100e-9
 
+SAMPLE_BEFORE_S = 1e-9
+
 RESET_WINDOW = (21, 84)
 SIGNAL_WINDOW = (105, 424)
 
@@ -103,6 +105,59 @@ def decision_count(rising_edges, falling_edges, decision, level, window):
     return None
 
 
+def input_samples(times, difference, rising_edges, window, before=SAMPLE_BEFORE_S):
+    """Comparator input difference just before each evaluating edge of a window, by count."""
+    first, last = window
+    edges = {count_of(edge): edge for edge in rising_edges}
+    samples = {}
+    for count in range(first, last + 1):
+        if count not in edges:
+            break
+        samples[count] = value_at(times, difference, edges[count] - before)
+    return samples
+
+
+def crossing_position(samples):
+    """Fractional count at which the sampled input difference first rises through zero.
+
+    The difference is taken as linear between the two evaluations around the crossing, so a
+    crossing at x lies between counts floor(x) and floor(x) + 1 and a comparator without offset
+    decides at count ceil(x).
+    """
+    counts = sorted(samples)
+    if len(counts) < 2 or counts != list(range(counts[0], counts[-1] + 1)):
+        raise MeasureError("input samples must cover two or more consecutive counts")
+    if samples[counts[0]] > 0:
+        raise MeasureError(f"the input difference is already positive at count {counts[0]}")
+    for earlier, later in zip(counts, counts[1:]):
+        below, above = samples[earlier], samples[later]
+        if below <= 0 < above:
+            return earlier + -below / (above - below)
+    raise MeasureError(f"the input difference never rises through zero in counts {counts[0]} to {counts[-1]}")
+
+
+def largest(values):
+    """The value of largest magnitude; the first of equals."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=abs)
+
+
+def worst_error(phases):
+    """Code error of a conversion run at two or more ramp phases.
+
+    Each phase gives an observed error (result against the sampled difference) and an analog error
+    (unquantized crossings against the same difference). With the difference at a code centre the
+    worst error over every input position is 0.5 LSB plus the analog error, so that bound stands
+    beside the observed errors, and the figure is the one of largest magnitude.
+    """
+    if len(phases) < 2:
+        raise MeasureError("a code error needs two ramp phases or more")
+    analog = largest([phase["analog_error_lsb"] for phase in phases])
+    bound = math.copysign(0.5 + abs(analog), analog)
+    return largest([phase["error_lsb"] for phase in phases] + [bound]), analog
+
+
 def signed_result(bits):
     """Two's complement value of result bits, least significant first."""
     if not bits:
@@ -127,8 +182,13 @@ def conversion(table, vdd, bit_names):
     """Figures of one transistor conversion from its waveform table.
 
     The column-line difference is sampled at the two evaluating clock edges, the instants
-    at which the comparator compares the ramp with the column line.
+    at which the comparator compares the ramp with the column line. The analog result takes
+    the unquantized crossing of the comparator inputs in each window instead of the deciding
+    count, so it shows the error that quantization hides.
     """
+    missing = [name for name in ("time", "v(clk)", "v(out)", "v(col)", "v(inp)", "v(inn)", *bit_names) if name not in table]
+    if missing:
+        raise MeasureError(f"the row holds no {', '.join(missing)}")
     times = table["time"]
     clock = table["v(clk)"]
     half = vdd / 2
@@ -148,16 +208,25 @@ def conversion(table, vdd, bit_names):
     column_signal = value_at(times, column, signal_edge)
     difference = (column_reset - column_signal) / LSB_V
 
+    inputs = [positive - negative for positive, negative in zip(table["v(inp)"], table["v(inn)"])]
+    reset_position = crossing_position(input_samples(times, inputs, rising, RESET_WINDOW)) - RESET_WINDOW[0]
+    signal_position = crossing_position(input_samples(times, inputs, rising, SIGNAL_WINDOW)) - SIGNAL_WINDOW[0]
+    analog_result = signal_position - reset_position
+
     levels = [table[name][-1] for name in bit_names]
     result = signed_result(read_bits(levels, half))
-    analog_result = (signal_count - SIGNAL_WINDOW[0]) - (reset_count - RESET_WINDOW[0])
+    count_result = (signal_count - SIGNAL_WINDOW[0]) - (reset_count - RESET_WINDOW[0])
     return {
         "result": result,
-        "analog_result": analog_result,
+        "count_result": count_result,
         "reset_count": reset_count - RESET_WINDOW[0],
         "signal_count": signal_count - SIGNAL_WINDOW[0],
+        "reset_position": reset_position,
+        "signal_position": signal_position,
+        "analog_result": analog_result,
         "column_diff_lsb": difference,
         "error_lsb": result - difference,
+        "analog_error_lsb": analog_result - difference,
         "column_reset_v": column_reset,
         "column_signal_v": column_signal,
     }
