@@ -40,8 +40,8 @@ class ReportTest(unittest.TestCase):
         figures = printed("dark_offset", [phase(1, 30.8, 31.1, 0.25)])
         self.assertAlmostEqual(figures["code_lsb"], 0.3)
         self.assertEqual(figures["result"], 1)
-        self.assertAlmostEqual(figures["reset_margin_low_counts"], 30.8)
-        self.assertAlmostEqual(figures["reset_margin_high_counts"], 32.2)
+        self.assertEqual(figures["reset_margin_low_counts"], 32)
+        self.assertEqual(figures["reset_margin_high_counts"], 31)
         self.assertNotIn("error_lsb", figures)
 
     def test_code_error_needs_two_phases(self):

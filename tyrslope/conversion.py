@@ -203,8 +203,9 @@ def report(kind, phases):
         # A frame average sees the unquantized dark level once temporal noise dithers the quantizer.
         print(f"code_lsb = {first['analog_result']:.6f}")
         print(f"result = {first['result']}")
-        print(f"reset_margin_low_counts = {first['reset_position']:.4f}")
-        print(f"reset_margin_high_counts = {measure.RESET_WINDOW[1] - measure.RESET_WINDOW[0] - first['reset_position']:.4f}")
+        # The margins take the deciding count, which carries the comparator's offset.
+        print(f"reset_margin_low_counts = {first['reset_count']}")
+        print(f"reset_margin_high_counts = {measure.RESET_WINDOW[1] - measure.RESET_WINDOW[0] - first['reset_count']}")
         return
 
     error, analog = measure.worst_error(phases)
