@@ -20,9 +20,10 @@ Vclamp clamp_source 0 pwl(0 {vdd} 575n {vdd} {575n+edge} 0)
 Rclamp clamp_source clamp 1k
 
 * ramp levels, low for counts 5 and 6, r_up for count 7, high for count 8, r_dn for count 9
+* Each step falls in the clock-low half, so no evaluation sees its input move.
 Vramp ramp_source 0 pwl(0 {clamp_level} 580n {clamp_level} {580n+edge} {clamp_level-step}
-+ 710n {clamp_level-step} {710n+edge} {r_up} 810n {r_up} {810n+edge} {clamp_level+step}
-+ 910n {clamp_level+step} {910n+edge} {r_dn})
++ 760n {clamp_level-step} {760n+edge} {r_up} 860n {r_up} {860n+edge} {clamp_level+step}
++ 960n {clamp_level+step} {960n+edge} {r_dn})
 Rramp ramp_source ramp 5k
 
 * column line: follower output resistance at 2 uA and the 320-row wire

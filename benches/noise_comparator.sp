@@ -59,5 +59,12 @@ echo "pair_gm_s = $&pair_gm_s"
 noise v(xcmp.latp, xcmp.latn) vcol dec 20 1 10g
 setplot noise1
 wrdata comparator_noise.txt inoise_spectrum
+
+* gain from the column to the gates on the same grid
+* Above about 63 MHz the ramp node floats behind its 5 kOhm and this gain rises to 0.74, but a decision
+* sees the settled column, so the estimate takes the gate noise back to the column at comparator_alpha.
+ac dec 20 1 10g
+let gate_gain = mag(v(xcmp.inp) - v(xcmp.inn))
+wrdata comparator_gain.txt gate_gain
 .endc
 .end

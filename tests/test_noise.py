@@ -87,6 +87,7 @@ class EstimateTest(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
         write(self.folder, "chain_noise.txt", white_spectrum("onoise_spectrum", 4.5e-9, high=1e7))
         write(self.folder, "comparator_noise.txt", white_spectrum("inoise_spectrum", 2e-8, high=1e11))
+        write(self.folder, "comparator_gain.txt", white_spectrum("gate_gain", 0.5, high=1e11))
 
     def test_known_answer(self):
         figures = noise.estimate(self.folder, VALUES, 27.0)
@@ -100,6 +101,33 @@ class EstimateTest(unittest.TestCase):
         self.assertAlmostEqual(figures["latch_reset_mv"] / reset, 1.0, delta=1e-6)
         total = math.sqrt(figures["chain_mv"] ** 2 + figures["integration_mv"] ** 2 + figures["latch_reset_mv"] ** 2)
         self.assertAlmostEqual(figures["read_noise_mv"], total, places=9)
+
+    def test_rising_gain_does_not_hide_noise(self):
+        # White gate noise seen through a gain of 0.5 that rises to 0.75 above 63 MHz reads as the same
+        # noise as through a flat 0.5, since a decision sees the settled column.
+        settled = noise.estimate(self.folder, VALUES, 27.0)["integration_mv"]
+        grid = log_grid(1.0, 1e11, 20)
+        gains = [0.5 if frequency < 63e6 else 0.75 for frequency in grid]
+        write(self.folder, "comparator_gain.txt", "frequency gate_gain\n" + "".join(
+            f"{frequency:.6e} {gain:.6e}\n" for frequency, gain in zip(grid, gains)))
+        write(self.folder, "comparator_noise.txt", "frequency inoise_spectrum\n" + "".join(
+            f"{frequency:.6e} {1e-8 / gain:.6e}\n" for frequency, gain in zip(grid, gains)))
+        self.assertAlmostEqual(noise.estimate(self.folder, VALUES, 27.0)["integration_mv"] / settled, 1.0, delta=0.01)
+
+    def test_referral_scales_with_gain(self):
+        gains = noise.refer_to_column([1.0, 1e3, 1e6], [1e-8, 1e-8, 1e-8], [1.0, 1e6], [0.5, 1.0], 0.5)
+        self.assertAlmostEqual(gains[0], 1e-8, delta=1e-14)
+        self.assertAlmostEqual(gains[1], 1.5e-8, delta=1e-14)
+        self.assertAlmostEqual(gains[2], 2e-8, delta=1e-14)
+
+    def test_bad_gain_fails(self):
+        with self.assertRaises(MeasureError):
+            noise.refer_to_column([1.0, 1e9], [1e-8, 1e-8], [1.0, 1e6], [0.5, 0.5], 0.5)
+        with self.assertRaises(MeasureError):
+            noise.refer_to_column([1.0, 10.0], [1e-8, 1e-8], [1.0, 10.0], [0.5, -0.5], 0.5)
+        os.remove(os.path.join(self.folder, "comparator_gain.txt"))
+        with self.assertRaises(MeasureError):
+            noise.estimate(self.folder, VALUES, 27.0)
 
     def test_hotter_is_noisier(self):
         cold = noise.estimate(self.folder, VALUES, 0.0)["latch_reset_mv"]

@@ -1,5 +1,6 @@
 """Read-chain noise estimate from .noise: benches/noise_chain.sp and benches/noise_comparator.sp (a command bench)."""
 
+import bisect
 import math
 import os
 import sys
@@ -50,6 +51,35 @@ def cds_variance(frequencies, densities, spacing=CDS_SPACING_S, integration=0.0)
     return total
 
 
+def gain_at(frequencies, gains, frequency):
+    """Gain at one frequency, linear in log frequency between grid points."""
+    if not frequencies[0] * (1 - 1e-6) <= frequency <= frequencies[-1] * (1 + 1e-6):
+        raise MeasureError(f"no gain at {frequency:.4g} Hz: the gain spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz")
+    index = min(max(bisect.bisect_right(frequencies, frequency) - 1, 0), len(frequencies) - 2)
+    f_low, f_high = frequencies[index], frequencies[index + 1]
+    share = min(max(math.log(frequency / f_low) / math.log(f_high / f_low), 0.0), 1.0)
+    return gains[index] + share * (gains[index + 1] - gains[index])
+
+
+def refer_to_column(frequencies, densities, gain_frequencies, gains, settled_gain):
+    """Column-referred densities (V/rtHz) at the settled coupling gain.
+
+    ngspice refers the output noise to the column with the gain at each frequency, which rises above
+    the settled gain where the ramp node floats behind its source. Each density is taken to the gates
+    with that gain and back to the column with the settled one.
+    """
+    if len(gain_frequencies) != len(gains) or len(gain_frequencies) < 2:
+        raise MeasureError("a gain curve needs two or more points, one gain each")
+    if any(later <= earlier for earlier, later in zip(gain_frequencies, gain_frequencies[1:])):
+        raise MeasureError("gain frequencies must rise")
+    if any(gain <= 0 or not math.isfinite(gain) for gain in gains):
+        raise MeasureError("a coupling gain is not positive and finite")
+    if not settled_gain > 0:
+        raise MeasureError("the settled coupling gain must be positive")
+    return [density * gain_at(gain_frequencies, gains, frequency) / settled_gain
+            for frequency, density in zip(frequencies, densities)]
+
+
 def spectrum(path, name):
     table = read_table(path, scale="frequency")
     frequency = table.get("frequency")
@@ -70,7 +100,7 @@ def estimate(folder, values, temperature_c):
     """Column-referred read noise in V rms over both conversions, with its parts.
 
     chain: follower, select, load, bias and ramp source, seen at the comparator inputs.
-    integration: the comparator's input-referred noise through its integration window.
+    integration: the comparator's gate noise through its integration window, at the settled gain.
     latch reset: kT/C of the precharged outputs, divided by the integration gain.
     """
     alpha, comparator_alpha, integration, swing, side_current, transconductance = require(
@@ -85,6 +115,8 @@ def estimate(folder, values, temperature_c):
     chain = cds_variance(frequencies, [density ** 2 for density in densities]) / alpha ** 2
 
     frequencies, densities = spectrum(os.path.join(folder, "comparator_noise.txt"), "inoise_spectrum")
+    gain_frequencies, gains = spectrum(os.path.join(folder, "comparator_gain.txt"), "gate_gain")
+    densities = refer_to_column(frequencies, densities, gain_frequencies, gains, comparator_alpha)
     integration_noise = cds_variance(frequencies, [density ** 2 for density in densities], integration=integration)
 
     kt = BOLTZMANN * (temperature_c + 273.15)

@@ -2,36 +2,16 @@
 .subckt conventional_core col ramp ivcm clk clamp out vdda vss
 
 * coupling network
-XCcol inp col cap_cmim w=18.26u l=18.26u
-XCramp inp ramp cap_cmim w=18.26u l=18.26u
-XCref1 inn vss cap_cmim w=18.26u l=18.26u
-XCref2 inn vss cap_cmim w=18.26u l=18.26u
+XCcol inp col cap_cmim w=8.6u l=38.8u
+XCramp inp ramp cap_cmim w=8.6u l=38.8u
+XCref1 inn vss cap_cmim w=8.6u l=38.8u
+XCref2 inn vss cap_cmim w=8.6u l=38.8u
 
 * vcm replica
-XMr1 vcm vcm r1 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.289p ps=2.08u pd=2.38u
-XMr2 r1 vcm r2 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr3 r2 vcm r3 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr4 r3 vcm r4 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr5 r4 vcm r5 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr6 r5 vcm r6 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr7 r6 vcm r7 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr8 r7 vcm r8 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr9 r8 vcm r9 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr10 r9 vcm r10 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr11 r10 vcm r11 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr12 r11 vcm r12 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr13 r12 vcm r13 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr14 r13 vcm r14 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr15 r14 vcm r15 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr16 r15 vcm r16 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr17 r16 vcm r17 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr18 r17 vcm r18 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr19 r18 vcm r19 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr20 r19 vcm r20 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr21 r20 vcm r21 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr22 r21 vcm r22 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr23 r22 vcm r23 vss sg13_lv_nmos w=0.85u l=1u as=0.162p ad=0.162p ps=2.08u pd=2.08u
-XMr24 r23 vcm vss vss sg13_lv_nmos w=0.85u l=1u as=0.289p ad=0.162p ps=2.38u pd=2.08u
+XMr1 vcm vcm r1 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMr2 r1 vcm r2 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMr3 r2 vcm r3 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMr4 r3 vcm vss vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XCvcm vcm vss cap_cmim w=4u l=4u
 
 * level diode and its capacitor, kept so that vcm matches comparator_core
@@ -44,12 +24,11 @@ XMcp clampb clamp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 XMdn clampd clampb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMdp clampd clampb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMkpn inp kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMkpp inp clampb vcm vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMknn inn kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMknp inn clampb vcm vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * clamp gate below vss
-XMkup kgate clampb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkup kup clampb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
+XMkser kgate vss kup vdda sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
 XCkick kgate clampd cap_cmim w=4u l=4u
 XCpump pump clki cap_cmim w=3u l=3u
 XMpa pump vss vss vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -64,16 +43,18 @@ XMb2p clki clkb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * sense amplifier
 * The pair drains and the tail are precharged to vdda while the clock is low, and the latch nmos
 * sources are the pair drains themselves.
-XMtail tail clki vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtail tail clki vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMpt tail clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM1 dp inp tail vss sg13_lv_nmos w=0.85u l=1u as=0.289p ad=0.289p ps=2.38u pd=2.38u
-XM2 dn inn tail vss sg13_lv_nmos w=0.85u l=1u as=0.289p ad=0.289p ps=2.38u pd=2.38u
+XM1 dp inp tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
+XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
 XMpdp dp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMpdn dn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMlnp latp latn dp vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMlnn latn latp dn vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMlpp latp latn vdda vdda sg13_lv_pmos w=0.5u l=0.18u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XMlpn latn latp vdda vdda sg13_lv_pmos w=0.5u l=0.18u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMlnp latp latn dp vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
+XMlnn latn latp dn vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
+XMlpp latp latn vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlpn latn latp vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCoutp latp vss cap_cmim w=2.6u l=4u
+XCoutn latn vss cap_cmim w=2.6u l=4u
 XMrp latp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMrn latn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -111,9 +92,10 @@ Xw13 latp vss cparasitic c=2f
 Xw14 latn vss cparasitic c=2f
 Xw15 clkb vss cparasitic c=2f
 Xw16 clki vss cparasitic c=3f
-Xw17 clampb vss cparasitic c=2f
+Xw17 clampb vss cparasitic c=1f
 Xw17b clampd vss cparasitic c=1f
 Xw17c kgate vss cparasitic c=2f
+Xw17e kup vss cparasitic c=1f
 Xw17d pump vss cparasitic c=1f
 Xw18 out vss cparasitic c=2f
 Xw19 outb vss cparasitic c=1f
