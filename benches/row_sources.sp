@@ -1,8 +1,10 @@
 * row drive for whole-column benches
 * Count k starts at 100 ns + k * 100 ns. The clock rises at the start of each count and falls 50 ns later.
 * Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
+* The row driver slews rst_n up over 20 ns. A 1 ns edge lifts pd 50 to 60 mV at release, which leaves it
+* less than 0.15 V below the reset gate.
 .subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0
-.param tick=100n start=100n edge=1n
+.param tick=100n start=100n edge=1n reset_edge=20n
 .param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
 
@@ -18,7 +20,7 @@ Vclamp clamp_source vss pwl(0 {vdd} {t20} {vdd} {t20+edge} 0)
 Rclamp clamp_source clamp 1k
 
 * pixel row lines, rst_n low level vddh - 3.0 V
-Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+edge} {vddh})
+Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
 Rrst rst_source rst_n 1k
 Vsel sel_source vss {vddh}
 Rsel sel_source sel 1k

@@ -6,7 +6,8 @@ Vbias_supply vddh bias_supply 0
 Vfloor_supply vddh floor_supply 0
 Vsink_ground sink_ground 0 0
 
-* photodiode node, stepped down from vddh
+* photodiode node, stepped down from its dark level
+* After release pd sits at vrst plus a lift of about 30 mV, so the sweep starts 0.17 V below vddh.
 Vdrop vddh pd 0
 
 * row lines at their readout levels
@@ -15,7 +16,7 @@ Rrst rst_drive rst_n 1k
 Vsel sel_drive 0 {vddh}
 Rsel sel_drive sel 1k
 
-* reset rail, off in this sweep
+* reset rail, feeding the released reset device and the anti-blooming device
 Vrail vrst 0 {vddh-0.2}
 
 * sensor-wide reference
@@ -31,9 +32,9 @@ Vreplica_meter ivcm replica 0
 XMreplica replica replica 0 0 sg13_lv_nmos w=1.7u l=0.5u as=0.46p ad=0.46p ps=3.94u pd=3.94u
 
 .control
-dc Vdrop 0 2.7 2m
+dc Vdrop 0.17 2.7 2m
 
-* dark point, pd at vddh
+* dark point
 let col_dark_v = v(col)[0]
 let load_ua = i(Vsink_ground)[0] * 1e6
 let bias_ua = i(Vbias_supply)[0] * 1e6
@@ -47,6 +48,12 @@ let column_current = i(Vsink_ground) - i(Vfloor_supply)
 let current_ratio = column_current / column_current[0]
 meas dc edge_v find v(col) when current_ratio=0.99 cross=1
 let linear_mv = (col_dark_v - edge_v) * 1000
+meas dc edge_pd_v find v(pd) when current_ratio=0.99 cross=1
+
+* leakage from the rail into pd 0.2 V below the edge, where the anti-blooming device must still be off
+let below_edge = v(pd) - edge_pd_v + 0.2
+meas dc rail_current find i(Vrail) when below_edge=0 cross=1
+let rail_leak_fa = -rail_current * 1e15
 
 * follower gain d col / d pd, at dark and over the first 0.5 V
 let gain = (v(col)[0] - v(col)[10]) / 0.02
@@ -58,6 +65,6 @@ meas dc floor_current find i(Vfloor_supply) when below_dark=0 cross=1
 let floor_fa = floor_current * 1e15
 let floor_v = v(col)[length(v(col)) - 1]
 
-print linear_mv col_dark_v load_ua bias_ua ivcm_ua vddh_ua gain gain_mid floor_fa floor_v
+print linear_mv col_dark_v load_ua bias_ua ivcm_ua vddh_ua gain gain_mid floor_fa floor_v rail_leak_fa
 .endc
 .end

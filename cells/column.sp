@@ -7,4 +7,7 @@ Xcore col ramp ivcm clk clamp out vdda vss comparator_core
 
 * 320-row column line
 Xwire col vss cparasitic c=1p
+
+* anti-blooming line, 320 pixel gates and the wire
+Xab_line vab vss cparasitic c=0.3p
 .ends column

@@ -31,7 +31,9 @@ XMcascode_diode3 cascode_tap2 vbc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad
 XMreplica_source ivcm vbp vddh vddh sg13_hv_pmos w=1.2u ng=4 l=4u as=0.318p ad=0.228p ps=3.92u pd=2.72u $ 4 mirror units, 0.1 uA
 
 * anti-blooming level
+* Two stacked hv diodes, so vab follows the anti-blooming device's threshold with body effect: 1.45 V at
+* fast_hot, 1.62 V typical and 1.76 V at slow_cold, which holds an overexposed pd near 0.8 V at each corner.
 XMab_source vab vbp vddh vddh sg13_hv_pmos w=1.2u ng=4 l=4u as=0.318p ad=0.228p ps=3.92u pd=2.72u $ 4 mirror units, 0.1 uA
-XMab_diode1 vab vab ab_tap vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ first cut
-XMab_diode2 ab_tap ab_tap vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMab_diode1 vab vab ab_tap vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ source near pd's clamp level, like the pixel device
+XMab_diode2 ab_tap ab_tap vss vss sg13_hv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sets that level at one Vgs
 .ends column_bias

@@ -1,0 +1,56 @@
+import unittest
+
+from tyrslope import conversion, overexposure, ratings
+from tyrslope.measure import MeasureError
+
+VDD = 1.2
+
+
+def row(code, over, valid=VDD):
+    table = {"time": [0.0, 1e-6, 2e-6], "v(pd)": [3.1, 0.8, 0.9], "v(xcol.xcore.inp)": [0.36, -0.31, -0.2],
+             "v(valid)": [0.0, 0.0, valid], "v(over)": [0.0, 0.0, VDD * over], "v(g)": [0.0, 1.0, 0.0]}
+    for index in range(8):
+        table[f"v(code{index})"] = [0.0, 0.0, VDD * ((code >> index) & 1)]
+    return table
+
+
+class Figures(unittest.TestCase):
+    DEVICES = [ratings.Device("m", "pd", "g", "0", "0", "sg13_hv_nmos")]
+
+    def test_saturated_code_and_lowest_levels(self):
+        result, worst = overexposure.figures(row(255, 1), self.DEVICES, VDD)
+        self.assertEqual((result["code"], result["over"]), (255, 1))
+        self.assertAlmostEqual(result["pd_min_v"], 0.8)
+        self.assertAlmostEqual(result["inp_min_v"], -0.31)
+        self.assertAlmostEqual(worst["sg13_hv_nmos"]["drain_source"].volts, 3.1)
+
+    def test_code_bit_order(self):
+        result, _ = overexposure.figures(row(0b00000110, 0), self.DEVICES, VDD)
+        self.assertEqual((result["code"], result["over"]), (6, 0))
+
+    def test_row_ended_before_valid(self):
+        with self.assertRaises(MeasureError):
+            overexposure.figures(row(255, 1, valid=0.0), self.DEVICES, VDD)
+
+    def test_bit_between_levels(self):
+        table = row(255, 1)
+        table["v(code3)"][-1] = VDD / 2
+        with self.assertRaises(MeasureError):
+            overexposure.figures(table, self.DEVICES, VDD)
+
+
+class Deck(unittest.TestCase):
+    DECK = "title\nsave time v(clk) v(out)\ntran 2n 1u\nwrdata row.txt v(clk) v(out)\n.end"
+
+    def test_probes_added_once(self):
+        lines = overexposure.probed_deck(self.DECK, ["out", "pd"]).split("\n")
+        self.assertEqual(lines[1], "save time v(clk) v(out) v(pd)")
+        self.assertEqual(lines[3], "wrdata row.txt v(clk) v(out) v(pd)")
+
+    def test_deck_without_wrdata_fails(self):
+        with self.assertRaises(conversion.BenchError):
+            overexposure.probed_deck(self.DECK.replace("wrdata", "write"), ["pd"])
+
+
+if __name__ == "__main__":
+    unittest.main()

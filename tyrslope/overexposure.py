@@ -1,0 +1,89 @@
+"""Overexposed pixel over a whole row: saturated code, lowest levels and device stress (a signoff command bench)."""
+
+import os
+import sys
+
+from tyrslope import conversion, logic, measure, ratings, spice
+from tyrslope.measure import MeasureError, TICK_S
+
+PHOTOCURRENT_A = 30e-9
+CODE_BITS = [f"code{index}" for index in range(8)]
+
+
+def probed_deck(deck, probes):
+    """A conversion deck that also saves and writes the given nets."""
+    lines = deck.split("\n")
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata row.txt ")]
+    if len(saves) != 1 or len(writes) != 1:
+        raise conversion.BenchError("the conversion deck no longer has one save and one wrdata line")
+    for index in saves + writes:
+        present = set(lines[index].split())
+        lines[index] += "".join(f" v({node})" for node in probes if f"v({node})" not in present)
+    return "\n".join(lines)
+
+
+def netlist_text(env, root, deck):
+    paths = [env["SIGNOFF_NETLIST"]] + [os.path.join(root, path) for path in
+                                        ("cells/column.sp", "benches/row_sources.sp", "benches/photodiode.sp")]
+    return ratings.netlist_files(paths) + "\n" + deck
+
+
+def run(env, root, folder, vdd):
+    vvp = logic.build_cosim(folder)
+    for attempt, max_step in enumerate(conversion.MAX_STEPS, start=1):
+        plain = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, max_step)
+        devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
+        probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
+        try:
+            spice.run(probed_deck(plain, probes), folder, "overexposure")
+            break
+        except spice.SpiceError as error:
+            if attempt == len(conversion.MAX_STEPS) or "timestep too small" not in str(error).lower():
+                raise
+            print(f"attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
+    return measure.read_table(os.path.join(folder, "row.txt")), devices, attempt
+
+
+def figures(table, devices, vdd):
+    half = vdd / 2
+    if measure.read_bits([table["v(valid)"][-1]], half) != [1]:
+        raise MeasureError("the row ended before valid was set")
+    bits = measure.read_bits([table[f"v({bit})"][-1] for bit in CODE_BITS], half)
+    result = {
+        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "over": measure.read_bits([table["v(over)"][-1]], half)[0],
+        "pd_min_v": min(table["v(pd)"]),
+        "inp_min_v": min(table["v(xcol.xcore.inp)"]),
+    }
+    worst = ratings.stress(table, devices)
+    return result, worst
+
+
+def main():
+    try:
+        env = spice.signoff_environment("SIGNOFF_VDD")
+        folder = env["SIGNOFF_DIR"]
+        vdd = float(env["SIGNOFF_VDD"])
+        table, devices, attempts = run(env, os.getcwd(), folder, vdd)
+        result, worst = figures(table, devices, vdd)
+    except (conversion.BenchError, MeasureError, spice.SpiceError, logic.LogicError, OSError, KeyError) as error:
+        print(f"overexposure failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"attempts = {attempts}")
+    print(f"code = {result['code']}")
+    print(f"over = {result['over']}")
+    print(f"pd_min_v = {result['pd_min_v']:.4f}")
+    print(f"inp_min_v = {result['inp_min_v']:.4f}")
+    for family in sorted(worst):
+        for pair, peak in worst[family].items():
+            print(f"{family}_{pair}_v = {peak.volts:.4f}")
+    for name, peak in ratings.summary(worst).items():
+        print(f"{name} = {peak.volts:.4f}")
+        print(f"  {name.removesuffix('_v')} at {peak.device}, {peak.time * 1e6:.3f} us")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
