@@ -47,3 +47,21 @@ class ReportTest(unittest.TestCase):
     def test_code_error_needs_two_phases(self):
         with self.assertRaises(conversion.MeasureError):
             printed("dark", [phase(0, 31.0, 31.5, 0.5)])
+
+
+class DeckTest(unittest.TestCase):
+    ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+    def lines(self, probes):
+        deck = conversion.conversion_deck(self.ENV, "/project", "counter.vvp", 1e-9, 3e-7, 1.2, 1e-8, probes=probes)
+        return [line for line in deck.split("\n") if line.startswith(("save ", "wrdata "))]
+
+    def test_probes_added_once(self):
+        save, write = self.lines(["out", "pd"])
+        self.assertEqual(save.split().count("v(out)"), 1)
+        self.assertEqual(save.split().count("v(pd)"), 1)
+        self.assertEqual(write.split()[2:], save.split()[3:])
+
+    def test_ramp_shift_reaches_the_row_drive(self):
+        deck = conversion.conversion_deck(self.ENV, "/project", "counter.vvp", 0.0, 3e-7, 1.2, 1e-8, ramp_shift=1e-3)
+        self.assertIn("row_sources ramp_shift=1.000000e-03", deck)

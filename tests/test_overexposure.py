@@ -1,6 +1,6 @@
 import unittest
 
-from tyrslope import conversion, overexposure, ratings
+from tyrslope import overexposure, ratings
 from tyrslope.measure import MeasureError
 
 VDD = 1.2
@@ -37,19 +37,6 @@ class Figures(unittest.TestCase):
         table["v(code3)"][-1] = VDD / 2
         with self.assertRaises(MeasureError):
             overexposure.figures(table, self.DEVICES, VDD)
-
-
-class Deck(unittest.TestCase):
-    DECK = "title\nsave time v(clk) v(out)\ntran 2n 1u\nwrdata row.txt v(clk) v(out)\n.end"
-
-    def test_probes_added_once(self):
-        lines = overexposure.probed_deck(self.DECK, ["out", "pd"]).split("\n")
-        self.assertEqual(lines[1], "save time v(clk) v(out) v(pd)")
-        self.assertEqual(lines[3], "wrdata row.txt v(clk) v(out) v(pd)")
-
-    def test_deck_without_wrdata_fails(self):
-        with self.assertRaises(conversion.BenchError):
-            overexposure.probed_deck(self.DECK.replace("wrdata", "write"), ["pd"])
 
 
 if __name__ == "__main__":

@@ -88,13 +88,24 @@ class Stress(unittest.TestCase):
         self.assertEqual(high["gate_source"].time, 2e-6)
         self.assertAlmostEqual(high["gate_drain"].volts, 2.8)
         self.assertEqual(high["gate_drain"].time, 1e-6)
-        self.assertAlmostEqual(high["gate_bulk"].volts, 3.0)
+        self.assertAlmostEqual(high["gate_channel"].volts, 2.3)
+        self.assertEqual(high["gate_channel"].time, 3e-6)
         self.assertAlmostEqual(high["drain_source"].volts, 2.8)
         figures = ratings.summary(worst)
         self.assertAlmostEqual(figures["hv_gate_max_v"].volts, 3.0)
         self.assertAlmostEqual(figures["lv_gate_max_v"].volts, 1.3)
         self.assertAlmostEqual(figures["lv_drain_source_max_v"].volts, 1.2)
         self.assertEqual(figures["hv_drain_source_max_v"].device, "high")
+
+    def test_gate_to_bulk_counts_in_accumulation_only(self):
+        devices = [ratings.Device("pump", "p", "p", "k", "w", "sg13_lv_pmos"),
+                   ratings.Device("clamp", "i", "k", "v", "0", "sg13_lv_nmos")]
+        # pmos gate 2.2 V below its well (inverted), then 0.4 V above it; nmos gate 0.6 V below its bulk
+        waves = table([0.0, 1e-6], p=[-0.9, 1.7], k=[-0.6, -0.6], w=[1.3, 1.3], i=[0.1, 0.1], v=[0.3, 0.3])
+        worst = ratings.stress(waves, devices)
+        self.assertAlmostEqual(worst["sg13_lv_pmos"]["gate_channel"].volts, 0.4)
+        self.assertEqual(worst["sg13_lv_pmos"]["gate_channel"].time, 1e-6)
+        self.assertAlmostEqual(worst["sg13_lv_nmos"]["gate_channel"].volts, 0.6)
 
     def test_worst_device_in_either_order(self):
         first = ratings.Device("first", "a", "g", "0", "0", "sg13_hv_nmos")

@@ -114,7 +114,12 @@ def calibrate(env, root, folder, code):
     return estimate, points, dark_drift
 
 
-def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0):
+ROW_PROBES = ("v(clk)", "v(out)", "v(xcol.col)", "v(xcol.xcore.inp)", "v(xcol.xcore.inn)")
+
+
+def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0, probes=()):
+    written = list(ROW_PROBES) + [f"v({bit})" for bit in BITS]
+    written += [f"v({node})" for node in probes if f"v({node})" not in written]
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines.append(logic.counter_subcircuit(vvp))
     lines += [
@@ -131,8 +136,7 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save time v(clk) v(out) v(xcol.col) v(xcol.xcore.inp) v(xcol.xcore.inn) v(signal_decided) "
-        + " ".join(f"v({bit})" for bit in BITS),
+        "save time v(signal_decided) " + " ".join(written),
         f"stop when v(signal_decided) > {vdd / 2:.4f}",
     ]
     lines += [
@@ -142,8 +146,7 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
         "delete all",
         "stop when time > $&end_at",
         "resume",
-        "wrdata row.txt v(clk) v(out) v(xcol.col) v(xcol.xcore.inp) v(xcol.xcore.inn) "
-        + " ".join(f"v({bit})" for bit in BITS),
+        "wrdata row.txt " + " ".join(written),
         ".endc",
         ".end",
         "",

@@ -10,19 +10,6 @@ PHOTOCURRENT_A = 30e-9
 CODE_BITS = [f"code{index}" for index in range(8)]
 
 
-def probed_deck(deck, probes):
-    """A conversion deck that also saves and writes the given nets."""
-    lines = deck.split("\n")
-    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
-    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata row.txt ")]
-    if len(saves) != 1 or len(writes) != 1:
-        raise conversion.BenchError("the conversion deck no longer has one save and one wrdata line")
-    for index in saves + writes:
-        present = set(lines[index].split())
-        lines[index] += "".join(f" v({node})" for node in probes if f"v({node})" not in present)
-    return "\n".join(lines)
-
-
 def netlist_text(env, root, deck):
     paths = [env["SIGNOFF_NETLIST"]] + [os.path.join(root, path) for path in
                                         ("cells/column.sp", "benches/row_sources.sp", "benches/photodiode.sp")]
@@ -35,8 +22,9 @@ def run(env, root, folder, vdd):
         plain = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, max_step)
         devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
         probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
+        deck = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, max_step, probes=probes)
         try:
-            spice.run(probed_deck(plain, probes), folder, "overexposure")
+            spice.run(deck, folder, "overexposure")
             break
         except spice.SpiceError as error:
             if attempt == len(conversion.MAX_STEPS) or "timestep too small" not in str(error).lower():

@@ -6,7 +6,7 @@ from tyrslope.measure import MeasureError
 
 FAMILIES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GROUPS = ("lv", "hv")
-PAIRS = ("gate_source", "gate_drain", "gate_bulk", "drain_source")
+PAIRS = ("gate_source", "gate_drain", "gate_channel", "drain_source")
 
 # Kit cells that hold no MOS channel, expanded no further
 PASSIVES = {"cap_cmim", "cap_rfcmim", "cparasitic", "rsil", "rppd", "rhigh", "dantenna", "dpantenna", "ptap1", "ntap1"}
@@ -159,20 +159,26 @@ def stress(table, device_list):
     worst = {}
     for device in device_list:
         drain, gate, source, bulk = (waveform(node) for node in device[1:5])
-        pairs = {"gate_source": (gate, source), "gate_drain": (gate, drain),
-                 "gate_bulk": (gate, bulk), "drain_source": (drain, source)}
+        # The gate sees its bulk only in accumulation (an nmos gate below its bulk, a pmos gate above its
+        # well). On the other side the channel or depletion region sits between source and drain, which
+        # gate_source and gate_drain already judge.
+        accumulation = -1.0 if device.family.endswith("_nmos") else 1.0
+        pairs = {"gate_source": (gate, source, 0.0), "gate_drain": (gate, drain, 0.0),
+                 "gate_channel": (gate, bulk, accumulation), "drain_source": (drain, source, 0.0)}
         family = worst.setdefault(device.family, {})
-        for pair, (first, second) in pairs.items():
-            index, volts = largest_difference(first, second, len(times))
+        for pair, (first, second, sign) in pairs.items():
+            index, volts = largest_difference(first, second, len(times), sign)
             if pair not in family or volts > family[pair].volts:
                 family[pair] = Peak(volts, device.name, times[index])
     return worst
 
 
-def largest_difference(first, second, length):
+def largest_difference(first, second, length, sign=0.0):
+    """Largest first minus second: in magnitude for sign 0, else only where it has that sign (0 V at least)."""
     best_index, best = 0, -1.0
     for index in range(length):
-        difference = abs((first[index] if first else 0.0) - (second[index] if second else 0.0))
+        difference = (first[index] if first else 0.0) - (second[index] if second else 0.0)
+        difference = abs(difference) if sign == 0.0 else max(0.0, sign * difference)
         if difference > best:
             best_index, best = index, difference
     return best_index, best
@@ -185,7 +191,7 @@ def summary(worst):
         peaks = {pair: [family[pair] for name, family in worst.items() if name.startswith(f"sg13_{group}_")] for pair in PAIRS}
         if not peaks["gate_source"]:
             continue
-        gate = max((peak for pair in ("gate_source", "gate_drain", "gate_bulk") for peak in peaks[pair]), key=lambda peak: peak.volts)
+        gate = max((peak for pair in ("gate_source", "gate_drain", "gate_channel") for peak in peaks[pair]), key=lambda peak: peak.volts)
         drain_source = max(peaks["drain_source"], key=lambda peak: peak.volts)
         figures[f"{group}_gate_max_v"] = gate
         figures[f"{group}_drain_source_max_v"] = drain_source
