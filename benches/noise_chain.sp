@@ -23,7 +23,7 @@ Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column
 * operating point. The input ties corner at 160 Hz and the photodiode's at 16 Hz, far below 1/dt (30 kHz).
 Rtie_p xcol.xcore.inp xcol.xcore.vcm 1G noisy=0
 Rtie_n xcol.xcore.inn xcol.xcore.vcm 1G noisy=0
-Rtie_pd pd vddh 1T noisy=0
+Rtie_pd pd vrst 1T noisy=0
 
 .control
 set wr_singlescale
