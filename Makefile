@@ -19,7 +19,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Each configuration in signoff/, whole; only SIGNOFF PASS is signed off.
-signoff: rtl
+signoff: rtl gds
 	@set -e; for config in $(RUNS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
 
 test: unit signoff
@@ -58,3 +58,16 @@ mismatch: rtl
 
 clean:
 	rm -rf build
+
+# Drawn comparator core: GDS from the KLayout script, and the small picture in doc/
+PYTHON_EXE ?= python3
+
+.PHONY: gds layout-png
+
+gds: build/gds/comparator_core.gds
+
+build/gds/comparator_core.gds: layout/comparator_core.py
+	$(PYTHON_EXE) layout/comparator_core.py $@
+
+layout-png: build/gds/comparator_core.gds
+	$(PYTHON_EXE) layout/comparator_core.py --png doc/comparator_core_layout.png $<

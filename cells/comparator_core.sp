@@ -102,32 +102,4 @@ XMs2b outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 XMs2c outb out nand2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
 XMs2d nand2 setn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
 
-* wire loads until drawn
-Xw1 inp vss cparasitic c=3f
-Xw2 inn vss cparasitic c=3f
-Xw3 col vss cparasitic c=3f
-Xw4 ramp vss cparasitic c=3f
-Xw5 vcm vss cparasitic c=2f
-Xw6 ivcm vss cparasitic c=2f
-Xw7 iso vss cparasitic c=1f
-Xw8 tail vss cparasitic c=1f
-Xw9 dp vss cparasitic c=1f
-Xw10 dn vss cparasitic c=1f
-Xw11 sp vss cparasitic c=1f
-Xw12 sn vss cparasitic c=1f
-Xw13 latp vss cparasitic c=2f
-Xw14 latn vss cparasitic c=2f
-Xw15 clkb vss cparasitic c=2f
-Xw16 clki vss cparasitic c=3f
-Xw17 clampb vss cparasitic c=1f
-Xw18 clampd vss cparasitic c=1f
-Xw19 kgate vss cparasitic c=2f
-Xw27 kup vss cparasitic c=1f
-Xw20 pump vss cparasitic c=1f
-Xw21 out vss cparasitic c=2f
-Xw22 outb vss cparasitic c=1f
-Xw23 bufp vss cparasitic c=1f
-Xw24 bufn vss cparasitic c=1f
-Xw25 setp vss cparasitic c=1f
-Xw26 setn vss cparasitic c=1f
 .ends comparator_core
