@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold crossings mismatch clean
+.PHONY: all rtl unit test signoff convert hold reset-edge crossings mismatch clean
 
 all: rtl
 
@@ -33,6 +33,13 @@ hold:
 	@mkdir -p records
 	@echo "$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot" > records/hold_fast_hot.txt
 	$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot | tee -a records/hold_fast_hot.txt
+
+# A dark conversion with a 1 ns rst_n edge, faster than the row driver's rule
+reset-edge: rtl
+	@mkdir -p records
+	@echo "$$ $(SIGNOFF) sim records/column_records.toml conversion_dark_fast_reset --corner fast_hot" > records/reset_edge_fast_hot.txt
+	$(SIGNOFF) sim records/column_records.toml conversion_dark_fast_reset --corner fast_hot --out build/reset_edge >> records/reset_edge_fast_hot.txt 2>&1 \
+	  || echo "exit status $$?" >> records/reset_edge_fast_hot.txt
 
 # Each block's shortest bench at the supply, temperature and passive crossings, failures recorded too
 CROSSINGS := slow_cold_high fast_hot_low slow_hot_low fast_cold_high fast_passives_slow slow_passives_fast

@@ -3,8 +3,8 @@
 * Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
 * The row driver slews rst_n up over 20 ns. A 1 ns edge lifts pd 50 to 60 mV at release, which leaves it
 * less than 0.15 V below the reset gate.
-.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0
-.param tick=100n start=100n edge=1n reset_edge=20n
+.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0 reset_edge=20n
+.param tick=100n start=100n edge=1n
 .param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first whole column was brought up on the schematic, with its cause and the fix that went in. Figures are schematic unless stated otherwise.
+Each entry is a failure met while the column was brought up and then closed over the corners on the schematic, with its cause and the fix that went in. Figures are schematic unless stated otherwise, and each names its bench and corner.
 
 Pixel, bias and load
 --------------------
@@ -23,6 +23,24 @@ gmin across the photodiode
 
 Reset PMOS size
    A 0.3u/2u reset device, chosen for low leakage, lifted pd by 330 mV at release and drifted 18 mV at typical. At 0.3u/0.4u the lift is 53 mV and the drift -0.34 mV at typical. At fast_hot the dark column still falls about 13 mV between the two decisions, because the reset gate only reaches vddh. This shows as a dark signal that the conversion measures, not as a code error.
+
+Reset lift over the rail margin
+   With the reset PMOS on vrst, a 1 ns rst_n edge still lifted pd 52 to 59 mV above vrst, which left only 141 to 148 mV to the reset gate's high level. The row driver now slews rst_n up over 20 ns, and with a 0.3u/0.8u device pd rises 29 to 32 mV (startup bench, release_margin_mv 167 to 171 mV).
+
+Anti-blooming on vddh forward-biased the reset well
+   With its drain on vddh, the anti-blooming device pulled pd about 0.8 V above the reset well whenever vddh came up before vrst. Its drain now sits on vrst, so pd can't rise above the well in any supply order. The cost is that vrst must be derived from vddh, so that it can't lag it (review finding C5).
+
+Reset leakage in the chain noise
+   At L = 0.4 um the released reset device gave 0.17 mV of the 0.41 mV chain noise at fast_hot (noise bench). At L = 0.8 um its leakage falls about four times and its share to 0.07 mV.
+
+vab late at the first release
+   With the first row 2 us after the last supply, vab was 62 mV short, because 0.1 uA charges about 0.3 pF of column anti-blooming gates in about 5 us (startup bench). The first row now starts 5 us after the last supply, and the README's interface table states that wait.
+
+vcm judged against a stopped clock
+   vcm's clamped level depends on whether the clock runs, so comparing it with a stopped-clock run flagged 5 to 7 mV in the startup bench. Clock-dependent nodes are now judged by how still they are before the first release and by agreement between the supply orders.
+
+Timestep too small at the photodiode junction
+   The power bench stopped once at 22.7 us at typical during the first resizing of the pixel (reset device 0.4 um long, anti-blooming drain on vrst, before the vab line load was added). It has not come back since, and its cause was not found.
 
 Sink out of saturation and floor too high
    After the move to long sink units the first vbc left the sink drain at 0.19 V. A stack of three 0.3u/10u diodes gives 0.33 to 0.34 V. The floor first sat at 0.43 V at slow_cold and now sits at 0.30 V with a longer PMOS floor diode, and four reference units in series set the floor branch current.
@@ -51,8 +69,44 @@ Timestep too small at ivcm
 Planted fault that stopped the comparator
    The isolation devices clocked on the inverted clock cut the latch off while evaluating, so the comparator stopped deciding and the kick-back only rose to about 0.6 fC. The planted comparator fault is now the tail discharge device on the wrong phase, which raises the column kick-back to 1.07 fC at slow_cold, and the kickback bench prints no figure when the comparator does not decide.
 
+Pair in triode under a long integration
+   With 30 fF on each output the sagging outputs starved the 0.3 um latch NMOS, which pulled the pair drains to 60 mV, and the delay reached 15.9 ns at slow_cold (comparator_delay). Latch devices 1 um wide and a pair of eight units at 3 uA a side bring it to 10.2 ns.
+
+Replica longer than the pair
+   A 2u/12u replica fed only 0.34 to 0.89 uA into a 2u/0.5u pair at a ratio of 24, because the threshold depends on length. The pair and the replica are now built from the same 0.4u/0.4u unit, eight in parallel against four in series, which tracks within 3% over the corners.
+
+Diode limiter on kgate
+   An NMOS diode held kgate at only -0.15 V at fast_hot and let it drift back up within nanoseconds whenever the pump paused. It was removed. kgate now settles at -0.2 V (slow_cold) to -0.62 V (fast_hot), and the series PMOS keeps the pull-up within its rating instead.
+
+Kick-back sweep against a stopped-clock reference
+   The sweep's reference run with the clock stopped left kgate at +0.16 V, so the clamp conducted once inp went below vss and the difference read 1.25 fC at fast_hot. The reference run now clocks 25 counts first so that the pump settles, then stops.
+
+Layout of the comparator core
+-----------------------------
+
+Latch decided one way only after extraction
+   A 0.05 fF imbalance of clki or iso coupling onto latp against latn gave more than 1 mV of offset at the 11 fF outputs. The rows are now mirrored about the pair's axis, paired tracks have mirrored extents, the lower track's stubs run on to its partner's height, and idle mirror copies of the clki and vcm columns balance the coupling.
+
+Isolation gates starved ivcm
+   A long iso column took most of the 0.1 uA replica current every cycle, so ivcm and vcm sagged and the extracted delay passed 25 ns. The isolation driver now sits at the end of the latch row and iso takes the lowest track, which cut its wiring from 16 to 6.8 fF.
+
+Clock lines loading each other and ivcm
+   Adjacent full-width clki, clkb and ivcm tracks coupled 16 fF and 4 fF. Shield tracks now run between them.
+
+NBL.a on ntap1
+   The buried layer that the deck derives from tall n-wells notched against the tap's own. The ntap1 cells are 1 um by 0.6 um, and the PMOS wells stay under 3 um tall.
+
+Delay over its limit once extracted
+   The extracted core reads 17.9, 17.3 and 28.2 ns at typical, slow_cold and fast_hot (`signoff run signoff/comparator_core.toml`), against 8.2 to 10.7 ns on the schematic. Three wirings were tried: the first (17.3, 16.6 and 27.7 ns), ivcm kept inside the latch row with the hold capacitor on the axis (23.8, 19.3 and 28.9 ns), and a mirror copy of the vcm column with a shield between vcm and ivcm (17.9, 17.3 and 28.2 ns). Taking out one group of extracted capacitors at a time at typical showed about 13 fF of wiring on each latch output costing 5.7 ns and the 6.8 fF on iso costing 5.2 ns.
+
 Benches and simulation
 ----------------------
+
+Dark code error over 1 LSB at the second ramp phase
+   With the dark difference at 0.06 LSB rather than a code centre, the second ramp phase put both crossings within 0.06 of a count of the comparator's threshold, and the result read -1 at typical (error -1.06 LSB) with an analog error of 0.001 LSB (conversion_dark). The dark bench now sets its difference at the centre of code 0 with a small calibrated exposure, like the other codes, and takes the dark drift from an unexposed calibration column.
+
+Reset-window margin from the zero crossing
+   The interpolated zero crossing of the input difference carries no comparator offset, so over two mismatch samples it stayed at 30.96 to 31.04 counts while the deciding count spread from 29 to 35 (dark_offset at typical). The reset-window margins now take the deciding count.
 
 Timestep too small at the bias pin
    The power bench stopped at 16 us with "trouble with node ibias" while the reference current came from a bare current source. The benches now feed ibias through bias_reference (benches/row_sources.sp), a current source with 1 GOhm output resistance and 100 fF of line load. Plain decks also run at trtol=2, because at the default of 7 the same deck stopped at a clock edge.

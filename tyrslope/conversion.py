@@ -13,6 +13,9 @@ BITS = [f"result{index}" for index in range(10)]
 COUNTER_PORTS = "clk logic_rst_n phase count_en out " + " ".join(BITS) + " " + " ".join(
     f"code{index}" for index in range(8)) + " over under valid vddd 0"
 
+# rst_n rise time of the row driver; a record overrides it
+RESET_EDGE_S = [20e-9]
+
 # Ramp phases of the code-error benches, half a count apart
 RAMP_SHIFTS_V = (0.0, LSB_V / 2)
 
@@ -53,7 +56,7 @@ def common_lines(env, root):
 def calibration_deck(env, root, currents, probe_counts):
     """Columns with the clock stopped, one a photocurrent, to find the exposure of a code centre."""
     lines = [f"* exposure calibration at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
-    lines += ["Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0"]
+    lines += [f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 reset_edge={RESET_EDGE_S[0]:.3e}"]
     for index, current in enumerate(currents):
         lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
                   f"Xrail{index} vrst{index} vddh 0 reset_rail",
@@ -123,7 +126,8 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines.append(logic.counter_subcircuit(vvp))
     lines += [
-        f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources ramp_shift={ramp_shift:.6e}",
+        f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources ramp_shift={ramp_shift:.6e}"
+        f" reset_edge={RESET_EDGE_S[0]:.3e}",
         "Xreference ibias vddh 0 bias_reference",
         "Xrail vrst vddh 0 reset_rail",
         f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
@@ -217,8 +221,15 @@ def report(kind, phases):
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--reset-edge":
+        try:
+            RESET_EDGE_S[0] = float(argv[2])
+        except ValueError:
+            print(f"unreadable rise time: {argv[2]}", file=sys.stderr)
+            return 2
+        argv = argv[:1]
     if len(argv) != 1 or argv[0] not in ("dark", "mid", "full", "dark_offset"):
-        print("usage: python3 -m tyrslope.conversion dark|mid|full|dark_offset", file=sys.stderr)
+        print("usage: python3 -m tyrslope.conversion dark|mid|full|dark_offset [--reset-edge SECONDS]", file=sys.stderr)
         return 2
     kind = argv[0]
     try:

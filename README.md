@@ -1,6 +1,6 @@
 # tyrslopecolumn
 
-tyrslopecolumn is a column-readout IP for the image sensor of a wearable or capsule medical camera, on IHP SG13G2. Each column converts its pixel to 8 bits by single-slope conversion with digital CDS. A 3T pixel source follower and a cascoded load run at 3.3 V, a matched pair of MIM capacitors carries the column line and the shared ramp into the 1.2 V domain, a kick-back-reduced sense-amplifier comparator decides once per 10 MHz clock, and a SystemVerilog up/down counter subtracts the reset count from the signal count.
+tyrslopecolumn is a column-readout IP for the image sensor of a wearable or capsule medical camera, on IHP SG13G2. Each column converts its pixel to 8 bits by single-slope conversion with digital CDS. A 3T pixel with a hard reset from a reset rail and an anti-blooming device, its source follower and a cascoded load run at 3.3 V, a matched pair of MIM capacitors carries the column line and the shared ramp into the 1.2 V domain, a kick-back-reduced sense-amplifier comparator decides once per 10 MHz clock, and a SystemVerilog up/down counter subtracts the reset count from the signal count.
 
 ```
  vddh 3.3 V                                  vdda 1.2 V                          vddd 1.2 V
@@ -61,6 +61,7 @@ Both commands build the counter's cosimulation model first. `.ci/run` installs w
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: pixel3t, column_bias, column_load, comparator_core, and column (the channel that benches include) |
+| layout/ | the comparator core's layout, one KLayout Python script that places the kit's PCells (`make gds`) |
 | rtl/ | column_counter and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the photodiode model, row drive sources, and the conventional comparator used as the kick-back reference |
 | tyrslope/ | measurement scripts: conversions with the counter in the loop, waveform measures, the noise estimate, the logic checks |
@@ -74,15 +75,16 @@ Both commands build the counter's cosimulation model first. `.ci/run` installs w
 | Port | Domain | Direction | Use |
 |---|---|---|---|
 | vddh | 3.0 to 3.6 V | supply | pixel, bias, load |
+| vrst | vddh minus 0.2 V | supply | pixel reset rail and anti-blooming drain, derived from vddh by the array's rail driver so that it never lags vddh |
 | vdda | 1.08 to 1.32 V | supply | comparator core |
 | vddd | 1.08 to 1.32 V | supply | counter |
 | vss | 0 V | supply | one ground for every domain |
 | ibias | vddh | input | 0.5 uA sunk into the column's reference |
 | ramp | vdda | input | rising ramp, 2 mV a count, shared by every column through 5 kOhm |
-| clk | vdda | input | 10 MHz counting clock |
-| rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V |
+| clk | vdda | input | 10 MHz counting clock, running from the clamp's release to the signal decision |
+| rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns |
 | sel | vddh | input | row select |
-| clamp | vdda | input | clamps both comparator inputs to vcm while high |
+| clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply |
 | result[9:0] | vddd | output | signed S minus R, -64 to 320 |
 | code[7:0], over, under | vddd | output | saturating code and its flags |
 | valid | vddd | output | set when the signal window ends |
