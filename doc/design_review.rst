@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. The overexposed case of R6 and the anti-eclipse mode of R7 follow the first whole-column conversion and are not covered yet.
+The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. The overexposed case of R6 is now a bench; the anti-eclipse mode of R7 is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,133 @@ The column plan was reviewed before design work against the specification alone.
      - low
      - result[9:0] is signed, beside code[7:0] with over and under flags. The dark rows are judged on result.
      - logic_bench; conversion_dark and dark_offset print the signed result
+
+Review of the first whole column
+--------------------------------
+
+The first whole column was then read as a whole, cells, benches and measurement code, with the figures of a CI run on a clean clone. Two cases from a second reading of the plan were folded in: the kick-back at balance only (L7) and one conversion per code (L5). The revised plan was read once more (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - fast_hot. The reset PMOS lifted pd about 55 mV above vddh at release and then conducted with pd as its source, so the dark column fell 6.4 LSB between the decisions and the reset kT/C no longer cancelled (1.00 mV of chain noise).
+     - high
+     - The reset PMOS runs from vrst, 0.2 V below the gate's high level, with its well on vrst, and rst_n rises over 20 ns, which cuts the lift at release to under 20 mV.
+     - conversion_dark (dark_drift_lsb, a row of the project within 0.25 LSB) and noise (chain_mv) at every corner: FIGURE_L1
+   * - L2
+     - An overexposed pixel drove pd to -0.68 V and put 4.1 to 4.3 V on the reset PMOS and the follower at 3.6 V, and the bench rejected the row instead of reading code 255.
+     - high
+     - An sg13_hv anti-blooming NMOS on pd, its gate at vab from column_bias, holds pd above about 0.65 V. The overexposure bench expects code 255 with over set and prints the stress of every device.
+     - overexposure at every corner: FIGURE_L2
+   * - L3
+     - fast_hot. The clamp-gate pump put 1.84 to 1.97 V on the sg13_lv pull-up PMOS.
+     - medium-high
+     - A series PMOS with its gate at vss sits between the pull-up and kgate, so the pull-up never sees kgate below about 0.2 V. A diode limiter on kgate was tried and dropped (see the design notes).
+     - overexposure (lv figures) at every corner: FIGURE_L3
+   * - L4
+     - Read noise 1.20, 1.01 and 1.64 mV at typical, slow_cold and fast_hot, and the comparator's noise was referred with a coupling gain that rises to 0.74 above 63 MHz.
+     - high
+     - The comparator's noise is referred with the settled coupling gain. The pair is eight 0.4u/0.4u units in weak inversion (gm/I about 19 per volt), each latch output holds about 30 fF, and the replica is four units in series.
+     - noise at every corner: FIGURE_L4
+   * - L5
+     - A difference aimed at a code centre reads +0.5 LSB for any analog error from 0 to 1 LSB.
+     - high
+     - The conversion benches run each code at two ramp phases half a count apart, take the unquantized crossings from the comparator input difference sampled before each edge, and report the worst of the observed errors and of 0.5 LSB plus the analog error. The dark code is set at the centre of code 0 as well.
+     - conversion_dark, conversion_mid and conversion_full at every corner: FIGURE_L5
+   * - L6
+     - typical. Every dark sample lay between 0.16 and 0.32 LSB, so the 20-sample sigma of the integer code read 0.44 whatever the spread.
+     - medium
+     - dark_offset judges each sample's unquantized CDS dark level and prints the integer result and the reset-window margins beside it.
+     - dark_offset (20 samples at typical in CI; ``make mismatch`` at slow_cold and fast_hot): FIGURE_L6
+   * - L7
+     - Decided neighbours keep evaluating, so the pair sees up to 0.3 V of input difference, but kick-back was measured at balance only.
+     - medium
+     - The kickback bench steps the ramp over -0.3 to +0.3 V at the gates in the clock-low half and reports the largest peak charge.
+     - kickback at every corner: FIGURE_L7
+   * - L8
+     - A decision slower than 10 ns finished at 9 mV of overdrive, because the ramp stepped inside the evaluation it measured.
+     - low
+     - The steps fall in the clock-low half (760, 860 and 960 ns).
+     - comparator_delay at every corner: FIGURE_L8
+   * - L9
+     - One 5 kOhm source settles about 50 columns of 0.25 pF within a count.
+     - medium
+     - The ramp driver's output resistance is given as at most 60 ns / (N x 0.25 pF).
+     - not yet covered: the 16-column record comes with the model (listed in signoff/pending)
+   * - L10
+     - With clamp high the clamp-gate pull-up and pump draw a standing current, and with the clock stopped kgate leaks up.
+     - low
+     - The start-up bench prints the idle current with the clock stopped, clamp high and low, and converts a row after a stopped clock.
+     - startup at every corner: FIGURE_L10
+   * - P1
+     - Scaling the latch alone could not meet both noise and delay.
+     - high
+     - gm/I, output capacitance and integration swing share the product (see L4).
+     - noise and comparator_delay at every corner
+   * - P2
+     - An overexposed column takes inp to about -0.36 V, which put 1.68 V on a released clamp PMOS with its gate at vdda.
+     - medium-high
+     - The clamps are NMOS only. vcm sits 0.2 to 0.4 V above vss, so an NMOS with its gate at vdda passes it at every corner.
+     - overexposure (lv figures) at every corner
+   * - P3
+     - Half a row changing its kick-back by 0.2 fC moves the ramp line 0.4 mV whatever its source.
+     - medium
+     - The model carries the term and the 16-column record shows it.
+     - not yet covered: the model is not built (listed in signoff/pending)
+   * - P4
+     - vab at 1.4 V held pd near 0.45 V at slow_cold.
+     - low-medium
+     - vab is set so that pd stays above about 0.65 V.
+     - overexposure (lowest pd) at every corner
+   * - P5
+     - vrst up before vddh forward-biased every reset device's well.
+     - medium-low
+     - The reset PMOS well sits on vrst, and the start-up bench orders vrst too.
+     - startup at every corner
+
+Review of the changed cells
+---------------------------
+
+The cells as changed for L1 to L10 were read once more against the specification and the plan, by reading, arithmetic and small decks of single pieces, with no part in the change. Five findings, none in normal conversion at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - fast_hot, vdda up first with the clamp released, so kgate is pumped to -0.60 V. vddh then comes up and the column line rises 2.4 V, which lifts inp by about 1.2 V and puts 1.79 to 1.95 V on the released clamp NMOS from gate to drain.
+     - medium
+     - The clamp stays high whenever no row is in progress and until vddh is good, which holds kgate at vdda and both inputs on vcm. This is a rule of the row sequencer.
+     - startup (every supply order, clamp high); the row sequencer is not built yet (listed in signoff/pending)
+   * - C2
+     - vddh up and vdda down. The replica mirror drives ivcm to about 0.8 V, which forward-biases the source of the isolation driver's PMOS into its well on the unpowered vdda (80 nA of 100 nA at slow_cold).
+     - low
+     - FIX_C2
+     - COVER_C2
+   * - C3
+     - fast_hot, clock stopped with the clamp released. kgate rises to 0 V in about 36 us and the clamp on a bright inp leaks 0.35 nA, about 0.35 LSB a microsecond.
+     - low
+     - The clock must run from the clamp's release to the signal decision. The README's interface table states it.
+     - startup converts a row after a stopped clock with the clamp high
+   * - C4
+     - A 1 ns rst_n edge lifts pd 92 mV above vrst, which forward-biases the reset PMOS drain into its well and leaks about 1.6 mV off pd between the decisions at fast_hot.
+     - low
+     - rst_n rises over at least 20 ns. The README's interface table states it. A conversion with a 1 ns edge is listed in signoff/pending.
+     - conversion_dark (dark_drift_lsb) with the 20 ns edge
+   * - C5
+     - fast_hot, vrst at 0 V with vddh at 3.6 V. The anti-blooming device pins pd to vrst and the follower and reset PMOS see 3.601 V.
+     - low
+     - vrst is derived from vddh by the array's rail driver, so it can't lag vddh. The README's interface table states it.
+     - startup (supply orders)

@@ -109,7 +109,8 @@ def calibrate(env, root, folder, code):
             dark_drift = points[0][1]
         estimate = interpolate(points, target)
         if estimate <= 0:
-            raise BenchError(f"calibration found no positive photocurrent for code {code}")
+            raise BenchError(f"calibration found no positive photocurrent for code {code}: the dark column alone "
+                             f"drifts {dark_drift / LSB_V:.3f} LSB between the decision counts")
         nearest = min(abs(drop - target) for _, drop in points)
         if nearest < 0.02 * LSB_V:
             return min(points, key=lambda point: abs(point[1] - target))[0], points, dark_drift
