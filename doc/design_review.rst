@@ -175,8 +175,8 @@ The cells as changed for L1 to L10 were read once more against the specification
    * - C4
      - A 1 ns rst_n edge lifts pd 92 mV above vrst, which forward-biases the reset PMOS drain into its well and leaks about 1.6 mV off pd between the decisions at fast_hot.
      - low
-     - rst_n rises over at least 20 ns. The README's interface table states it. A conversion with a 1 ns edge is listed in signoff/pending.
-     - conversion_dark (dark_drift_lsb) with the 20 ns edge
+     - rst_n rises over at least 20 ns. The README's interface table states it.
+     - conversion_dark (dark_drift_lsb) with the 20 ns edge; ``make reset-edge`` (records/reset_edge_fast_hot.txt) with a 1 ns edge at fast_hot, where the dark column drifts 1.29 LSB between the decision counts and the dark calibration finds no exposure for code 0
    * - C5
      - fast_hot, vrst at 0 V with vddh at 3.6 V. The anti-blooming device pins pd to vrst and the follower and reset PMOS see 3.601 V.
      - low
