@@ -99,6 +99,12 @@ NBL.a on ntap1
 Delay over its limit once extracted
    The extracted core reads 17.9, 17.3 and 28.2 ns at typical, slow_cold and fast_hot (`signoff run signoff/comparator_core.toml`), against 8.2 to 10.7 ns on the schematic. Three wirings were tried: the first (17.3, 16.6 and 27.7 ns), ivcm kept inside the latch row with the hold capacitor on the axis (23.8, 19.3 and 28.9 ns), and a mirror copy of the vcm column with a shield between vcm and ivcm (17.9, 17.3 and 28.2 ns). Taking out one group of extracted capacitors at a time at typical showed about 13 fF of wiring on each latch output costing 5.7 ns and the 6.8 fF on iso costing 5.2 ns.
 
+Noise and delay in conflict on the extracted core
+   The extracted core also misses read_noise at slow_cold (1.31 mV) while it meets it at fast_hot (0.96 mV). The pair drains dp and dn each carry about 22 fF of wiring, 8.7 fF of it coupling between the adjacent tracks of the two pair rows, which puts a pole near 400 MHz at the drains and passes the isolation devices' own noise, the largest term between 200 MHz and 2 GHz. Three attempts on copies of the extracted netlist traded one row for the other: without the output MIM the delay fell to 11.9, 10.7 and 21.6 ns but the noise rose to 1.08 mV at fast_hot; with the isolation driver's well on ivcm and a larger hold capacitor it fell to 9.4, 9.8 and 11.7 ns at 2.60 mV; the same drawn with the output MIM kept gave 16.4, 17.0 and 19.0 ns at 1.67 mV. All three were backed out. Deleting the dp and dn wiring from the extracted netlist gave 0.96 mV with a 4.2 ns integration, so the drains need a layout with a few fF of wiring before the output capacitance is trimmed.
+
+Slow isolation gates at fast_hot
+   XMip's source sits on ivcm (0.47 V at fast_hot) while its well is on vdda, so body effect leaves it barely on, and iso was still 30 mV below ivcm 15 ns after the edge on the extracted core. Its well belongs on ivcm, which also ends the backfeed of review finding C2.
+
 Benches and simulation
 ----------------------
 

@@ -44,7 +44,7 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 
 ## Using it
 
-The project needs these tools, all of which are on the machine image: ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3.11, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
+The project needs these tools, all of which are on the machine image: ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3.11, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
 
 One whole conversion at the typical corner, mid-scale, counter in the loop, printing its code:
 
@@ -54,7 +54,17 @@ All tests: the unit tests of the measurement scripts, then `signoff run` on ever
 
     make test
 
-Both commands build the counter's cosimulation model first. `.ci/run` installs what the checks use and calls `make test`.
+Both commands build the counter's cosimulation model first, and `make test` also builds the comparator core's GDS (`make gds`, into build/gds/). `.ci/run` installs what the checks use and calls `make test`.
+
+Runs too long for CI write their output, failures included, to records/ with the command that made them:
+
+| Target | Run |
+|---|---|
+| `make hold` | gate-leakage droop of the floating comparator inputs over 40 us at fast_hot |
+| `make mismatch` | 20-sample dark_offset runs at slow_cold and fast_hot |
+| `make crossings` | the shortest bench of each block (swing, comparator_delay, kickback) at six supply, temperature and passive crossings |
+| `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
+| `make layout-png` | the layout picture in doc/ |
 
 ## Layout of the repository
 
