@@ -16,6 +16,10 @@ COUNTER_PORTS = "clk logic_rst_n phase count_en out " + " ".join(BITS) + " " + "
 # rst_n rise time of the row driver; a record overrides it
 RESET_EDGE_S = [20e-9]
 
+# The run goes on this long after the signal decision, so that the input difference still crosses zero
+# inside the waveform when the comparator's offset decides 15 counts (4.5 sigma) early.
+STOP_MARGIN_S = 24 * TICK_S
+
 # Ramp phases of the code-error benches, half a count apart
 RAMP_SHIFTS_V = (0.0, LSB_V / 2)
 
@@ -163,7 +167,7 @@ def run_row(env, root, folder, vvp, photocurrent, vdd, ramp_shift, name):
     """One whole row with the counter in the loop, and its figures."""
     for attempt, max_step in enumerate(MAX_STEPS, start=1):
         try:
-            spice.run(conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, max_step, ramp_shift), folder, name)
+            spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, max_step, ramp_shift), folder, name)
             break
         except spice.SpiceError as error:
             if attempt == len(MAX_STEPS) or "timestep too small" not in str(error).lower():
