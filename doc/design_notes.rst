@@ -111,6 +111,9 @@ Benches and simulation
 Dark code error over 1 LSB at the second ramp phase
    With the dark difference at 0.06 LSB rather than a code centre, the second ramp phase put both crossings within 0.06 of a count of the comparator's threshold, and the result read -1 at typical (error -1.06 LSB) with an analog error of 0.001 LSB (conversion_dark). The dark bench now sets its difference at the centre of code 0 with a small calibrated exposure, like the other codes, and takes the dark drift from an unexposed calibration column.
 
+Run stopped before the input crossing
+   The conversions stopped three counts after the signal decision. In the first 20-sample dark_offset run at slow_cold, 9 samples whose comparator offset decided up to four counts early (count 133 with the inputs still 3 mV apart) ended before the input difference crossed zero, and the bench failed them. The runs now go on 24 counts past the decision, which covers an offset of 4.5 sigma.
+
 Reset-window margin from the zero crossing
    The interpolated zero crossing of the input difference carries no comparator offset, so over two mismatch samples it stayed at 30.96 to 31.04 counts while the deciding count spread from 29 to 35 (dark_offset at typical). The reset-window margins now take the deciding count.
 
