@@ -136,7 +136,7 @@ Coupling gain taken too low at fast_hot
    The noise decks first took the coupling gain at 1 kHz, where at fast_hot the leakage of the released inputs already shunts them, and read 0.36 for 0.49. Dividing the chain noise by it gave 1.39 mV for 1.00 mV. The gain is now taken at 100 kHz.
 
 Timestep too small in a full-scale conversion
-   The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. The conversions now run at 10 ns and retry once at 7 ns on that error, and print how many attempts they took.
+   The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. Later two of 20 dark_offset mismatch samples at slow_cold stopped the same way at 10 ns. They passed on a retry at 7 ns, but any ngspice error voids a run, so the retry was dropped and every whole-row run now uses 7 ns from the start.
 
 d_cosim
 -------

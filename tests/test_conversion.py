@@ -7,7 +7,7 @@ from tyrslope import conversion
 
 def phase(result, reset_position, signal_position, difference):
     analog = signal_position - reset_position
-    return {"attempts": 1, "result": result, "count_result": result, "reset_count": 32, "signal_count": 32 + result,
+    return {"result": result, "count_result": result, "reset_count": 32, "signal_count": 32 + result,
             "reset_position": reset_position, "signal_position": signal_position, "analog_result": analog,
             "column_diff_lsb": difference, "error_lsb": result - difference, "analog_error_lsb": analog - difference,
             "column_reset_v": 1.8, "column_signal_v": 1.8 - difference * 2e-3}

@@ -31,9 +31,9 @@ EXPOSURE_OFF = START_S + 100 * TICK_S
 CALIBRATION_CURRENTS = (1e-9, 2.5e-9, 4e-9)
 CALIBRATION_DROP_V = 0.25
 
-# Largest time steps tried in turn. A full-scale run at typical stopped on "timestep too small" at a clock
-# edge with 20 ns and ran through with 10 ns, so a second, smaller step stands by.
-MAX_STEPS = (10e-9, 7e-9)
+# Largest time step. Runs at 20 ns and, over mismatch samples at slow_cold, at 10 ns stopped on
+# "timestep too small" at a clock edge, and any ngspice error voids a run, so no retry stands by.
+MAX_STEP_S = 7e-9
 
 
 class BenchError(Exception):
@@ -165,20 +165,11 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
 
 def run_row(env, root, folder, vvp, photocurrent, vdd, ramp_shift, name):
     """One whole row with the counter in the loop, and its figures."""
-    for attempt, max_step in enumerate(MAX_STEPS, start=1):
-        try:
-            spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, max_step, ramp_shift), folder, name)
-            break
-        except spice.SpiceError as error:
-            if attempt == len(MAX_STEPS) or "timestep too small" not in str(error).lower():
-                raise
-            print(f"{name} attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
+    spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, MAX_STEP_S, ramp_shift), folder, name)
     table = measure.read_table(os.path.join(folder, "row.txt"))
     for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
         table[short] = table.pop(probe)
-    figures = measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
-    figures["attempts"] = attempt
-    return figures
+    return measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
 
 
 def convert(kind):
@@ -204,7 +195,7 @@ def convert(kind):
 def report(kind, phases):
     """Printed figures: each phase's, then the bench's own."""
     for index, figures in enumerate(phases):
-        for name in ("attempts", "result", "count_result", "reset_count", "signal_count"):
+        for name in ("result", "count_result", "reset_count", "signal_count"):
             print(f"phase{index}_{name} = {figures[name]}")
         for name in ("reset_position", "signal_position", "analog_result", "column_diff_lsb", "error_lsb",
                      "analog_error_lsb", "column_reset_v", "column_signal_v"):

@@ -18,19 +18,12 @@ def netlist_text(env, root, deck):
 
 def run(env, root, folder, vdd):
     vvp = logic.build_cosim(folder)
-    for attempt, max_step in enumerate(conversion.MAX_STEPS, start=1):
-        plain = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, max_step)
-        devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
-        probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
-        deck = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, max_step, probes=probes)
-        try:
-            spice.run(deck, folder, "overexposure")
-            break
-        except spice.SpiceError as error:
-            if attempt == len(conversion.MAX_STEPS) or "timestep too small" not in str(error).lower():
-                raise
-            print(f"attempt {attempt} stopped ({error}); retrying with a smaller time step", file=sys.stderr)
-    return measure.read_table(os.path.join(folder, "row.txt")), devices, attempt
+    plain = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, conversion.MAX_STEP_S)
+    devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
+    probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
+    deck = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, conversion.MAX_STEP_S, probes=probes)
+    spice.run(deck, folder, "overexposure")
+    return measure.read_table(os.path.join(folder, "row.txt")), devices
 
 
 def figures(table, devices, vdd):
@@ -53,13 +46,12 @@ def main():
         env = spice.signoff_environment("SIGNOFF_VDD")
         folder = env["SIGNOFF_DIR"]
         vdd = float(env["SIGNOFF_VDD"])
-        table, devices, attempts = run(env, os.getcwd(), folder, vdd)
+        table, devices = run(env, os.getcwd(), folder, vdd)
         result, worst = figures(table, devices, vdd)
     except (conversion.BenchError, MeasureError, spice.SpiceError, logic.LogicError, OSError, KeyError) as error:
         print(f"overexposure failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"attempts = {attempts}")
     print(f"code = {result['code']}")
     print(f"over = {result['over']}")
     print(f"pd_min_v = {result['pd_min_v']:.4f}")
