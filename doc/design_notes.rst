@@ -111,6 +111,9 @@ Benches and simulation
 Dark code error over 1 LSB at the second ramp phase
    With the dark difference at 0.06 LSB rather than a code centre, the second ramp phase put both crossings within 0.06 of a count of the comparator's threshold, and the result read -1 at typical (error -1.06 LSB) with an analog error of 0.001 LSB (conversion_dark). The dark bench now sets its difference at the centre of code 0 with a small calibrated exposure, like the other codes, and takes the dark drift from an unexposed calibration column.
 
+Balanced SR latch at the operating point
+   One of 20 dark_offset samples at slow_cold stopped on "timestep too small" at 108 ns, the first clock edge. The SR latch has no reset, and with its mismatch that sample's operating point settled at the latch's balanced state. The whole-row decks now give the operating point a nodeset of out at 0 V, and the same sample then ran through.
+
 Run stopped before the input crossing
    The conversions stopped three counts after the signal decision. In the first 20-sample dark_offset run at slow_cold, 9 samples whose comparator offset decided up to four counts early (count 133 with the inputs still 3 mV apart) ended before the input difference crossed zero, and the bench failed them. The runs now go on 24 counts past the decision, which covers an offset of 4.5 sigma.
 
