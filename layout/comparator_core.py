@@ -183,17 +183,20 @@ class Band:
             net = "vss"
         else:
             rail_y = self.y
+            own = {WELLS.get(mos.name) for mos in members} - {None}
+            # a well on a net of its own stops short of the vdda spine
+            end = self.width - SPINE - 0.3 if own else self.width
             position = x1
-            while position + 1.0 <= self.width - 0.4:
+            while position + 1.0 <= min(end, self.width - 0.4):
                 canvas.pcell("ntap1", {"w": "1u", "l": um(RAIL_N)}, position, rail_y)
                 position += 3.0
             alone = all(mos.polarity == "p" for mos in self.devices.values())
-            canvas.box("m1", 0.6 if alone else x1, rail_y, self.width, rail_y + RAIL_N)
+            canvas.box("m1", 0.6 if alone else x1, rail_y, end, rail_y + RAIL_N)
             top = max(mos.top for mos in members)
             # a row of pmos alone gets a well over the whole width, so both halves of a
             # mirrored row sit equally far from its edges
             canvas.box("nwell", 0 if alone else x1 - 0.4, rail_y - 0.24, self.width, top + 0.31)
-            net = "vdda"
+            net = own.pop() if own else "vdda"
         for mos in members:
             for terminal in ("s", "d"):
                 if mos.nets[terminal] == net:
@@ -314,7 +317,7 @@ def mim(canvas, w, l, x, y, exit_side, exit_x):
     return exit_x, via_y
 
 
-# device table: polarity, w, l, drain, gate, source (bulk on vss or vdda)
+# device table: polarity, w, l, drain, gate, source (bulk on vss or vdda unless in WELLS)
 DEVICES = {
     # SR latch
     "Ms1a": ("p", 0.3, 0.13, "out", "setp", "vdda"),
@@ -372,6 +375,8 @@ DEVICES = {
     # vcm replica and isolation gate level
     "Mlevel": ("n", 0.6, 0.13, "ivcm", "ivcm", "vcm"),
 }
+# pmos whose well sits on a net other than vdda
+WELLS = {}
 REPLICA = 4
 REPLICA_SIZE = (0.4, 0.4)
 for index in range(1, REPLICA + 1):
@@ -410,14 +415,19 @@ def mirror(x):
 # isolation devices' sources, and tail on the reset device's drain
 LATCH_ROW = ["Msp", None, "Mlnp", "Mtail:0", "Mrest", ("Mtail:1", True), ("Mlnn", True), None,
              ("Msn", True)]
-# two rows of eight fingers, each half of the pair on both diagonals of the group
+# two rows of eight fingers, each half of the pair on one side of a row and on the other side
+# of the next, so its drains gather on one short track a row; neighbouring fingers of a half
+# face each other with their drains, and the two halves meet only at tail sources
 PAIR_ROWS = [
-    [("Mdl", False, "left"), None, None, "M1:0", ("M2:0", True), "M2:1", ("M1:1", True),
-     "M1:2", ("M2:2", True), "M2:3", ("M1:3", True), None, None, ("Mdr", False, "right")],
-    [("Mdl2", False, "left"), None, None, "M2:4", ("M1:4", True), "M1:5", ("M2:5", True),
-     "M2:6", ("M1:6", True), "M1:7", ("M2:7", True), None, None, ("Mdr2", False, "right")],
+    [("Mdl", False, "left"), None, None, "M1:0", ("M1:1", True), "M1:2", ("M1:3", True),
+     "M2:0", ("M2:1", True), "M2:2", ("M2:3", True), None, None, ("Mdr", False, "right")],
+    [("Mdl2", False, "left"), None, None, "M2:4", ("M2:5", True), "M2:6", ("M2:7", True),
+     "M1:4", ("M1:5", True), "M1:6", ("M1:7", True), None, None, ("Mdr2", False, "right")],
 ]
-PAIR_TAIL = ["M1:2", "M2:6"]
+PAIR_TAIL = ["M2:0", "M1:4"]
+# Metal5 bridges over the upper pair row take each drain net across to its half of that row;
+# heights above the row's base, the lower one clear of the gate level capacitor's plate
+BRIDGE_Y = {"dp": 1.75, "dn": 3.95}
 
 
 def row_width(entries):
@@ -436,10 +446,8 @@ def latch_columns():
     left = AXIS - row_width(LATCH_ROW) / 2
     isolation = activ_width("n", DEVICES["Msp"][1], DEVICES["Msp"][2])
     latp = left + isolation + DEVICE_GAP / 2 + 0.25
-    # dp lands in the pair rows' gap beside the left dummy
-    pair_left = AXIS - row_width(PAIR_ROWS[0]) / 2
-    dummy = activ_width("n", DEVICES["Mdl"][1], DEVICES["Mdl"][2])
-    dp = pair_left + dummy + DEVICE_GAP + 0.5
+    # dp rises straight from the isolation device's source strip, clear of the vcm column
+    dp = left + 0.15
     reset = activ_width("n", DEVICES["Mrest"][1], DEVICES["Mrest"][2])
     return round(latp, 3), round(dp, 3), round(AXIS + reset / 2 - 0.15, 3)
 
@@ -584,10 +592,11 @@ def build():
         core.route(band, "latp", 1, split=True, reach=2)
         core.route(band, "latn", 2, split=True)
         band.shield(3, polarity)
+        # a free track between each inverter's input and output, whose coupling counts twice
         core.route(band, "bufp", 4, split=True)
         core.route(band, "bufn", 4, split=True)
-        core.route(band, "setp", 5, split=True)
-        core.route(band, "setn", 5, split=True)
+        core.route(band, "setp", 6, split=True)
+        core.route(band, "setn", 6, split=True)
         core.close(band)
 
     # latch pull-ups and output reset mirrored about the axis
@@ -606,8 +615,10 @@ def build():
     band = core.band("latchn", [centred(LATCH_ROW), group(15.1, [("Min", True)]),
                                 group(16.2, ["Mlevel"]), group(17.75, [("Mip", True)])])
     band.symmetric = True
-    core.route(band, "iso", 0)
-    band.shield(1)
+    # iso keeps to its own extent and has no shield beside it: its wiring slows the rise of
+    # both isolation gates from the ivcm level
+    idle = mirror(band.devices["Min"].xs["d"])
+    core.route(band, "iso", 0, split=True, extra_x=[idle])
     core.route(band, "sp", 2, split=True)
     core.route(band, "sn", 2, split=True)
     core.route(band, "dp", 3, split=True)
@@ -633,7 +644,7 @@ def build():
     canvas.via("m2", "m3", x, y, flat=("m2",), bare=("m3",))
     core.close(band, 0.3)
 
-    # input pair in two interdigitated rows between dummies, each inside a substrate ring;
+    # input pair in two cross-coupled rows between dummies, each inside a substrate ring;
     # dp and dn run the same length
     for number, row in enumerate(PAIR_ROWS):
         inner = row_width(row)
@@ -642,14 +653,18 @@ def build():
         band.symmetric = True
         ring_x = (start - 0.7 - RAIL_P / 2, start + inner + 0.7 + RAIL_P / 2)
         band.shield(0, ring_x=ring_x)
-        core.route(band, "dp", 1, extra_x=[TRUNK_X["dn"]], reach=2)
-        core.route(band, "dn", 2, extra_x=[TRUNK_X["dp"]])
-        band.shield(3, ring_x=ring_x)
-        core.route(band, "inp", 4, reach=5)
-        core.route(band, "inn", 5)
-        band.shield(6, ring_x=ring_x)
+        core.route(band, "dp", 1, split=True, column=False)
+        core.route(band, "dn", 1, split=True, column=False)
+        band.shield(2, ring_x=ring_x)
+        core.route(band, "inp", 3, reach=4)
+        core.route(band, "inn", 4)
+        band.shield(5, ring_x=ring_x)
+        if number == 0:
+            tap_drains(core, band)
+        else:
+            bridge(core, band)
         # tail reaches its column through an inner source stub, which sits 15 nm off the column
-        y = core.route(band, "tail", 7, column=False)
+        y = core.route(band, "tail", 6, column=False)
         x = TRUNK_X["tail"]
         canvas.box("m3", x - 0.15, y - 0.2, band.devices[PAIR_TAIL[number]].xs["s"] + 0.15, y + 0.2)
         canvas.via("m3", "m4", x, y, bare=("m3", "m4"))
@@ -812,6 +827,34 @@ def build_caps(core):
 def label(band, net):
     x, y = band.tracks[net]
     band.canvas.label("m2", x + 0.15, y, net)
+
+
+def tap_drains(core, band):
+    """Drain nets of the lower pair row, taken onto their columns from the nearest drain stub.
+
+    The columns pass 55 nm beside those stubs, too close for a second Via2 on the track."""
+    canvas = core.canvas
+    for net in ("dp", "dn"):
+        x_column = TRUNK_X[net]
+        y = band.tracks[net][1]
+        drains = [mos.xs["d"] for mos in band.devices.values() if mos.nets["d"] == net]
+        x = min(drains, key=lambda x: abs(x - x_column))
+        canvas.via("m3", "m4", x, y)
+        canvas.hwire("m4", y, min(x, x_column) - 0.13, max(x, x_column) + 0.13, 0.56)
+        core.trunk_stops.setdefault(net, []).append(y)
+
+
+def bridge(core, band):
+    """Drain nets of the upper pair row, reached from their columns over Metal5."""
+    canvas = core.canvas
+    for net in ("dp", "dn"):
+        y = band.y + BRIDGE_Y[net]
+        core.end(net, y)
+        drains = [mos.xs["d"] for mos in band.devices.values() if mos.nets["d"] == net]
+        # the drop lands on the drain nearest the axis, clear of the tail column
+        x = min(drains, key=lambda x: abs(x - AXIS))
+        trunk(canvas, x, [band.tracks[net][1]], ends=[y])
+        canvas.hwire("m5", y, min(x, TRUNK_X[net]) - 0.31, max(x, TRUNK_X[net]) + 0.31, 0.62)
 
 
 def build_replica(core):
