@@ -102,8 +102,14 @@ Delay over its limit once extracted
 Noise and delay in conflict on the extracted core
    The extracted core also misses read_noise at slow_cold (1.31 mV) while it meets it at fast_hot (0.96 mV). The pair drains dp and dn each carry about 22 fF of wiring, 8.7 fF of it coupling between the adjacent tracks of the two pair rows, which puts a pole near 400 MHz at the drains and passes the isolation devices' own noise, the largest term between 200 MHz and 2 GHz. Three attempts on copies of the extracted netlist traded one row for the other: without the output MIM the delay fell to 11.9, 10.7 and 21.6 ns but the noise rose to 1.08 mV at fast_hot; with the isolation driver's well on ivcm and a larger hold capacitor it fell to 9.4, 9.8 and 11.7 ns at 2.60 mV; the same drawn with the output MIM kept gave 16.4, 17.0 and 19.0 ns at 1.67 mV. All three were backed out. Deleting the dp and dn wiring from the extracted netlist gave 0.96 mV with a 4.2 ns integration, so the drains need a layout with a few fF of wiring before the output capacitance is trimmed.
 
+Wiring between the drain tracks of the pair
+   With the pair interdigitated finger by finger, both drain nets ran the full length of each row on adjacent tracks, 22 fF each with 8.7 fF between them. Each row now holds one half of the pair on each side, crossed over from one row to the next, so the pair stays a common-centroid quad with its dummies. Fingers of a half face each other drain to drain, and Metal5 bridges take each drain net across the upper row. dp fell to 10 fF and the dp to dn coupling to 0.24 fF, and the extracted core now meets read_noise (0.82, 0.77 and 0.84 mV at typical, slow_cold and fast_hot with `signoff sim` on a configuration that gives the core its layout). A shorter iso track (6.8 to 3.8 fF) and free tracks beside the output inverters brought the extracted delay to 16.1, 16.6 and 22.1 ns, still over 15 ns.
+
+Moving the first inverters into the latch rows
+   It cut latp from 13.3 to 12.3 fF but grew bufp from 7.2 to 9.7 fF, so the delay barely moved, and it was backed out. Moving the clkb column away from clki cut clkb from 26 to 16 fF but raised the noise, and was backed out too.
+
 Slow isolation gates at fast_hot
-   XMip's source sits on ivcm (0.47 V at fast_hot) while its well is on vdda, so body effect leaves it barely on, and iso was still 30 mV below ivcm 15 ns after the edge on the extracted core. Its well belongs on ivcm, which also ends the backfeed of review finding C2.
+   XMip's source sits on ivcm (0.47 V at fast_hot) while its well is on vdda, so body effect leaves it barely on, and iso was still 30 mV below ivcm 15 ns after the edge on the extracted core. With its well on ivcm the extracted delay at fast_hot fell from 28 to 19 ns, but iso then rose sooner, the integration window shortened, and read_noise on the schematic rose from 0.90 to 1.012 mV at fast_hot, over its limit. The change was backed out, so review finding C2 stays open. Every cut in latch, iso or clock capacitance shortens the integration window, at about 0.01 to 0.04 mV for each ns gained, so the delay on the extracted core needs a schematic change (more pair current or gm/I, or a latch whose regeneration does not set the integration window), not layout alone.
 
 Benches and simulation
 ----------------------
