@@ -165,8 +165,8 @@ The cells as changed for L1 to L10 were read once more against the specification
    * - C2
      - vddh up and vdda down. The replica mirror drives ivcm to about 0.8 V, which forward-biases the source of the isolation driver's PMOS into its well on the unpowered vdda (80 nA of 100 nA at slow_cold).
      - low
-     - FIX_C2
-     - COVER_C2
+     - Tie the isolation driver PMOS's well to ivcm. This was tried and backed out, because iso then rose sooner and read_noise on the schematic rose to 1.012 mV at fast_hot (see the design notes).
+     - not fixed; listed in signoff/pending (ivcm_backfeed)
    * - C3
      - fast_hot, clock stopped with the clamp released. kgate rises to 0 V in about 36 us and the clamp on a bright inp leaks 0.35 nA, about 0.35 LSB a microsecond.
      - low
