@@ -18,27 +18,44 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml`, run by `make test` in `.ci/run` on 2026-12-20, and is taken on the schematic with estimated wire loads. Nothing is drawn or extracted yet, and there is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit ca2627c, 20 minutes on 8 cores). The column's rows are judged on the schematic of every block. The comparator core is drawn, and its own configuration judges the delay on its extracted netlist, where it is not met yet, so signoff/column.toml still simulates the core's schematic. There is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 9.95 uW | typical | schematic |
-| comparator_delay (1 mV overdrive) | at most 15 ns | 4.74 ns | slow_cold | schematic |
-| kickback_ramp | at most 1 fC | 0.27 fC | fast_hot | schematic |
-| kickback_column | at most 1 fC | 0.47 fC | slow_cold | schematic |
-| kickback_ratio (stretch) | at least 3 | 4.75 | typical | schematic |
-| column_swing | at least 550 mV | 1256 mV | slow_cold | schematic |
-| function_typical (code 129 for 128.51 LSB) | within 1 LSB | +0.49 LSB | typical | schematic |
-| code_error_dark | within 1 LSB | +0.59 LSB | fast_hot | schematic |
-| code_error_mid | within 1 LSB | +0.49 LSB | typical | schematic |
-| code_error_full | within 1 LSB | +0.52 LSB | fast_hot | schematic |
-| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.44 LSB | typical | schematic |
-| read_noise (estimate from .noise) | at most 1.0 mV rms | 1.64 mV, not met | fast_hot | schematic |
+| column_power | at most 20 uW | 10.50 uW (0.77 uW of it on vdda) | typical | schematic |
+| comparator_delay (1 mV overdrive) | at most 15 ns | 10.73 ns | fast_hot | schematic |
+| comparator_delay, core alone | at most 15 ns | 22.1 ns, not met (16.1 typical, 16.6 slow_cold) | fast_hot | extracted |
+| kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.40 fC | slow_cold | schematic |
+| kickback_column (same sweep) | at most 1 fC | 0.77 fC | slow_cold | schematic |
+| kickback_ratio (stretch) | at least 3 | 6.67 | slow_cold | schematic |
+| column_swing | at least 550 mV | 1116 mV | slow_cold | schematic |
+| startup (failures over both supply orders) | 0 | 0 | all | schematic |
+| function_typical | within 1 LSB | +0.51 LSB | typical | schematic |
+| code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | schematic |
+| code_error_mid | within 1 LSB | +0.54 LSB | slow_cold | schematic |
+| code_error_full | within 1 LSB | +0.58 LSB | slow_cold | schematic |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0008 LSB | typical | schematic |
+| read_noise (estimate from .noise) | at most 1.0 mV rms | 0.90 mV | fast_hot | schematic |
+| dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | schematic |
+| overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | schematic |
+| overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 2.83 V, 3.14 V | fast_hot | schematic |
+| overexposure_lv_gate (project row) | at most 1.32 V | 1.358 V, not met | fast_hot | schematic |
+| overexposure_lv_drain_source (project row) | at most 1.32 V | 1.494 V, not met | fast_hot | schematic |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL in Icarus |
 | model_dark, model_mid, model_full | within 1 LSB | not built | | |
 | flow_setup_slack, flow_hold_slack, flow_violations, counter_power | | not built | | |
 
-The conversion rows compare the signed result with the column-line difference sampled at the two deciding clock edges, and each bench sets that difference half an LSB off a code boundary, so quantization alone accounts for plus or minus 0.5 LSB. At fast_hot the dark column line falls by 6.4 LSB between the two decisions, because the photodiode leaks back after its hard reset, and the code follows it (7 for 6.41 LSB). The hold run (`make hold`, records/hold_fast_hot.txt) shows 0.15 mV of droop between the comparator inputs over 33 us at fast_hot.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.024 LSB in that run (conversion_full at fast_hot), so every code-error figure is quantization. dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+
+The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.44 mV from the chain, 0.75 mV from the comparator's integration and 0.23 mV from its output reset; kick-back at balance of 0.29 fC into the ramp and 0.52 fC into the column at slow_cold; the lowest pd and inp of an overexposed pixel, 0.77 V and -0.35 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 9.2 uA at typical with the clamp high and 0.4 nA with it released.
+
+Records outside CI, each with the command that made it: the hold droop at fast_hot is 0.040 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0005 LSB sigma at slow_cold and 0.0036 LSB at fast_hot, with the reset decision between 22 and 41 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at six supply, temperature and passive crossings (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB (records/reset_edge_fast_hot.txt). These records are on the schematic.
+
+On the extracted core, from `signoff sim` on a copy of signoff/column.toml that gives the core its layout, read_noise is 0.82, 0.77 and 0.84 mV and the kick-back at most 0.64 fC at typical, slow_cold and fast_hot.
+
+The drawn core is 19.8 um wide and 164.8 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
+
+![comparator core layout](doc/comparator_core_layout.png)
 
 Rows not yet met, and parts not yet built, are listed in [signoff/pending](signoff/pending), which CI prints.
 
