@@ -44,13 +44,15 @@ def instant(count):
     return START_S + count * TICK_S
 
 
+# Project files that every whole-column deck includes after the models and the cells
+DECK_FILES = ("cells/column.sp", "benches/row_sources.sp", "benches/photodiode.sp")
+
+
 def common_lines(env, root):
     return [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {root}/cells/column.sp",
-        f".include {root}/benches/row_sources.sp",
-        f".include {root}/benches/photodiode.sp",
+        *(f".include {root}/{path}" for path in DECK_FILES),
         "Vvddh vddh 0 {vddh}",
         "Vvdda vdda 0 {vdd}",
         "Vvddd vddd 0 {vdd}",
@@ -91,8 +93,7 @@ def interpolate(points, target):
 def calibrate(env, root, folder, code):
     """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner.
 
-    Returns the photocurrent, the calibration points and the dark column's own drift between the
-    two decision counts, in volts.
+    Returns the photocurrent and the dark column's own drift between the two decision counts, in volts.
     """
     target = (code + 0.5) * LSB_V
     reset_count = measure.RESET_WINDOW[0] + 32
@@ -117,9 +118,9 @@ def calibrate(env, root, folder, code):
                              f"drifts {dark_drift / LSB_V:.3f} LSB between the decision counts")
         nearest = min(abs(drop - target) for _, drop in points)
         if nearest < 0.02 * LSB_V:
-            return min(points, key=lambda point: abs(point[1] - target))[0], points, dark_drift
+            return min(points, key=lambda point: abs(point[1] - target))[0], dark_drift
         currents = [estimate * 0.98, estimate, estimate * 1.02]
-    return estimate, points, dark_drift
+    return estimate, dark_drift
 
 
 ROW_PROBES = ("v(clk)", "v(out)", "v(xcol.col)", "v(xcol.xcore.inp)", "v(xcol.xcore.inn)")
@@ -185,7 +186,7 @@ def convert(kind):
 
     photocurrent = 0.0
     if kind in TARGET_CODES:
-        photocurrent, points, dark_drift = calibrate(env, root, folder, TARGET_CODES[kind])
+        photocurrent, dark_drift = calibrate(env, root, folder, TARGET_CODES[kind])
         print(f"photocurrent_na = {photocurrent * 1e9:.6f}")
         print(f"dark_drift_lsb = {dark_drift / LSB_V:.6f}")
 

@@ -11,8 +11,7 @@ CODE_BITS = [f"code{index}" for index in range(8)]
 
 
 def netlist_text(env, root, deck):
-    paths = [env["SIGNOFF_NETLIST"]] + [os.path.join(root, path) for path in
-                                        ("cells/column.sp", "benches/row_sources.sp", "benches/photodiode.sp")]
+    paths = [env["SIGNOFF_NETLIST"]] + [os.path.join(root, path) for path in conversion.DECK_FILES]
     return ratings.netlist_files(paths) + "\n" + deck
 
 
