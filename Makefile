@@ -25,17 +25,17 @@ signoff: rtl gds
 test: unit signoff
 
 # One whole conversion at the typical corner, mid-scale, printing its code
-convert: rtl
+convert: rtl gds
 	$(SIGNOFF) sim signoff/column.toml conversion_mid --corner typical
 
 # Records too long for CI, written to records/ with the command that made them
-hold:
+hold: gds
 	@mkdir -p records
 	@echo "$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot" > records/hold_fast_hot.txt
 	$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot | tee -a records/hold_fast_hot.txt
 
 # A dark conversion with a 1 ns rst_n edge, faster than the row driver's rule
-reset-edge: rtl
+reset-edge: rtl gds
 	@mkdir -p records
 	@echo "$$ $(SIGNOFF) sim records/column_records.toml conversion_dark_fast_reset --corner fast_hot" > records/reset_edge_fast_hot.txt
 	$(SIGNOFF) sim records/column_records.toml conversion_dark_fast_reset --corner fast_hot --out build/reset_edge >> records/reset_edge_fast_hot.txt 2>&1 \
@@ -44,7 +44,7 @@ reset-edge: rtl
 # Each block's shortest bench at the supply, temperature and passive crossings, failures recorded too
 CROSSINGS := slow_cold_high fast_hot_low slow_hot_low fast_cold_high fast_passives_slow slow_passives_fast
 CROSSING_BENCHES := swing comparator_delay kickback
-crossings: rtl
+crossings: rtl gds
 	@mkdir -p records
 	@: > records/crossings.txt
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -55,7 +55,7 @@ crossings: rtl
 
 # 20-sample dark offset runs at the two extreme corners
 MISMATCH_CORNERS := slow_cold fast_hot
-mismatch: rtl
+mismatch: rtl gds
 	@mkdir -p records
 	@for corner in $(MISMATCH_CORNERS); do \
 	  echo "$$ $(SIGNOFF) sim signoff/column.toml dark_offset --corner $$corner --samples 20" > records/dark_offset_$$corner.txt; \

@@ -10,7 +10,7 @@
 Vvdda vdda 0 {vdd}
 Vvddh vddh 0 {vddh}
 Vvddd vddd 0 {vdd}
-Iivcm vddh ivcm 0.1u
+Iivcm vddh ivcm 0.2u
 Rivcm vddh ivcm 1G
 
 * clock, clamp released 25 ns before count 5

@@ -25,6 +25,10 @@ Rtie_p xcol.xcore.inp xcol.xcore.vcm 1G noisy=0
 Rtie_n xcol.xcore.inn xcol.xcore.vcm 1G noisy=0
 Rtie_pd pd vrst 1T noisy=0
 
+* With the clock stopped, kgate and the replica level leave the operating point ill-conditioned, and at
+* slow_cold it needs more than the default 100 Newton iterations.
+.option itl1=1000
+
 .control
 set wr_singlescale
 set wr_vecnames

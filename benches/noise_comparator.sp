@@ -20,6 +20,9 @@ Rtie_n xcmp.inn xcmp.vcm 1G noisy=0
 Rout_p xcmp.latp vdda 10k noisy=0
 Rout_n xcmp.latn vdda 10k noisy=0
 
+* The held core's operating point, like the chain's, needs more than 100 Newton iterations at slow_cold.
+.option itl1=1000
+
 * the same core clocked, for its integration time
 Xreference_clocked ibias_clocked vddh 0 bias_reference
 Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked vab_clocked ivcm_clocked vddh 0 column_bias

@@ -12,8 +12,8 @@ XCref2 inn vss cap_cmim w=8.6u l=38.8u
 
 * vcm replica
 * Four units of 0.4u/0.4u in series, where each input device is eight such units in parallel (one
-* finger each). The pair runs at 32 times the replica current at the same unit shape, so it tracks at
-* every corner, in weak inversion with a gm/I of 19 to 23 per volt.
+* finger each). The pair runs at 32 times the replica's 0.2 uA at the same unit shape, so it tracks at
+* every corner, and each side carries 6.4 uA near the weak-inversion edge.
 XMr1 vcm vcm r1 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMr2 r1 vcm r2 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMr3 r2 vcm r3 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -23,7 +23,7 @@ XCvcm vcm vss cap_cmim w=4u l=4u $ 24 fF, holds vcm while the level diode is bri
 * isolation gate level
 * The bias current passes this diode before the replica, so ivcm sits one Vgs above vcm. The isolation
 * gates are driven to that level only, which holds the pair drains near 0.2 to 0.35 V while evaluating.
-XMlevel ivcm ivcm vcm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.28 to 0.46 V above vcm at 0.08 uA
+XMlevel ivcm ivcm vcm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.32 to 0.51 V above vcm at 0.2 uA
 XChold ivcm vss cap_cmim w=6.3u l=6.3u $ 60 fF, supplies the isolation gates' charge at each rising edge
 
 * clamps
@@ -33,8 +33,10 @@ XChold ivcm vss cap_cmim w=6.3u l=6.3u $ 60 fF, supplies the isolation gates' ch
 * near vss, so the clamp gates get their own line, kgate, which sits below vss while released.
 XMcn clampb clamp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives two gates
 XMcp clampb clamp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn clampd clampb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the 24 fF kick capacitor
-XMdp clampd clampb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Each pump stroke moves kgate and, through the kick capacitor, clampd with it. We make the driver
+* wide so that clampd stays within about 12 mV of its rail at fast_hot, where vdda is the lv rating.
+XMdn clampd clampb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds clampd at vss under the first pump strokes
+XMdp clampd clampb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds clampd at vdda while clamped
 XMkpn inp kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, least charge and leakage
 XMknn inn kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as on inp
 
@@ -57,26 +59,28 @@ XMb2n clki clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 XMb2p clki clkb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * isolation driver
-XMip iso clkb ivcm vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives both isolation gates
-XMin iso clkb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The driver's well sits on ivcm. On vdda its body effect left it barely on at fast_hot, and with vdda
+* down the replica current forward-biased its source into the well.
+XMip iso clkb ivcm ivcm sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ takes iso to ivcm within 1 ns
+XMin iso clkb vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so iso falls after the precharge has reached the latch sources
 
 * sense amplifier
 * Only the outputs are precharged. The clock-low discharge device holds the tail, and through the pair
 * both drains, at vss while the clock is low, so the falling edge cannot pull them below ground.
-XMtail tail clki vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 20 mV drop at 7 uA
+XMtail tail clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stiff, so the drains' charge at the edge barely lifts the tail
 XMrest tail clkb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, little feedthrough
-XM1 dp inp tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1.28 um2, 3.4 mV sigma; wide for gm/I, short for little Cgd
-XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ eight replica units, 3 uA while integrating
-XMsp sp iso dp vss sg13_lv_nmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.24 um2, its Vt sets the pair's Vds
-XMsn sn iso dn vss sg13_lv_nmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMlnp latp latn sp vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u $ wide, so the sagging outputs still carry the pair current
-XMlnn latn latp sn vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
-XMlpp latp latn vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ regenerates the 30 fF outputs within a few ns
-XMlpn latn latp vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Each output holds about 30 fF, half of it this MIM unit, so that the integration noise meets its
+XM1 dp inp tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1.28 um2, 3.4 mV sigma; no wider, since its gate charge is the kick-back
+XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ eight replica units, 6.4 uA while integrating
+XMsp sp iso dp vss sg13_lv_nmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ its Vt sets the pair's Vds; wide, for little noise of its own
+XMsn sn iso dn vss sg13_lv_nmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMlnp latp latn sp vss sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=4.38u pd=4.68u $ wide, so the sagging outputs still carry the pair current
+XMlnn latn latp sn vss sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=4.38u pd=4.68u
+XMlpp latp latn vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ regenerates the outputs within a few ns
+XMlpn latn latp vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each output holds this 24 fF MIM unit beside its devices, so that the integration noise meets its
 * budget. Device capacitance would grow with every resize of the latch.
-XCoutp latp vss cap_cmim w=2.6u l=4u $ 16 fF
-XCoutn latn vss cap_cmim w=2.6u l=4u
+XCoutp latp vss cap_cmim w=2.6u l=6u $ 24 fF
+XCoutn latn vss cap_cmim w=2.6u l=6u
 XMrp latp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge in well under 50 ns
 XMrn latn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -84,22 +88,22 @@ XMrn latn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 * Both first inverters start every evaluation in the same state, so the comparator outputs see the
 * same load whatever the SR latch holds. Their low threshold ignores the common-mode sag.
 XMu1n bufp latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMu1p bufp latp vdda vdda sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so the threshold sits low
+XMu1p bufp latp vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so the threshold sits below the outputs' common-mode sag
 XMu2n bufn latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMu2p bufn latn vdda vdda sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMu2p bufn latn vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMv1n setp bufp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv1p setp bufp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv1p setp bufp vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow release of the set device, less charge onto out
 XMv2n setn bufn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv2p setn bufn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv2p setn bufn vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SR latch
-XMs1a out setp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, drives the counter input
-XMs1b out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs1c out outb nand1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMs1d nand1 setp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
-XMs2a outb setn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs2b outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs2c outb out nand2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMs2d nand2 setn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
+* A cross-coupled inverter pair with pmos set and reset pull-ups from the buffered outputs. No latch
+* node floats between series devices, where a falling set input coupled it 0.17 V below vss.
+XMs1a out setp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, overrides XMs1n at every corner
+XMs1p out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds out high at the counter input
+XMs1n out outb vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, loses to the set device
+XMs2a outb setn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset
+XMs2p outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMs2n outb out vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends comparator_core

@@ -81,6 +81,21 @@ Diode limiter on kgate
 Kick-back sweep against a stopped-clock reference
    The sweep's reference run with the clock stopped left kgate at +0.16 V, so the clamp conducted once inp went below vss and the difference read 1.25 fC at fast_hot. The reference run now clocks 25 counts first so that the pump settles, then stops.
 
+SR latch series node below vss
+   Once a decision held, the node between the two series NMOS of one NAND gate floated, and the set input falling at each evaluation coupled it to -0.17 V, so the upper device saw 1.49 V drain to source at fast_hot (overexposure, schematic). The latch is now a cross-coupled inverter pair, set and reset by PMOS pull-ups from the buffered outputs against long, narrow NMOS, and no node floats between series devices.
+
+Clamp driver dip under the pump
+   Each pump stroke moves kgate, and through the kick capacitor clampd with it. The 0.3 um driver let clampd reach -33 mV at fast_hot, which put 1.353 V from gate to drain on it (overexposure, schematic). A 1u/2u driver holds the dip to -11.7 mV.
+
+Latch sources below vss when the clock falls
+   In an overexposed column the input device on inp is off, and once the latch has decided its NMOS on the high side is off too, so sp and dp float. When iso fell they took the isolation device's channel charge and reached -0.18 to -0.28 V, which put 1.36 to 1.51 V from drain to source on the latch NMOS at every corner (overexposure, schematic). The isolation driver's NMOS is now 1.3 um long, so iso falls after the precharge has reached the latch sources. On the extracted core the largest drain-to-source voltage is then 1.287 V at typical and 1.186 V at slow_cold.
+
+Pump node floating while clamped
+   Gating the pump's discharge diode with the clamp, to stop the clamped idle current, left the pump node with no discharge while the clock ran, and clki pumped it to 2.04 V (overexposure, schematic). It was backed out.
+
+Rail overshoot at fast_hot
+   At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core setp overshoots to 1.378 V when bufp falls, setn and clki dip 40 to 48 mV below vss, and latp reaches 1.331 V from latn's precharge (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold.
+
 Layout of the comparator core
 -----------------------------
 
@@ -110,6 +125,18 @@ Moving the first inverters into the latch rows
 
 Slow isolation gates at fast_hot
    XMip's source sits on ivcm (0.47 V at fast_hot) while its well is on vdda, so body effect leaves it barely on, and iso was still 30 mV below ivcm 15 ns after the edge on the extracted core. With its well on ivcm the extracted delay at fast_hot fell from 28 to 19 ns, but iso then rose sooner, the integration window shortened, and read_noise on the schematic rose from 0.90 to 1.012 mV at fast_hot, over its limit. The change was backed out, so review finding C2 stays open. Every cut in latch, iso or clock capacitance shortens the integration window, at about 0.01 to 0.04 mV for each ns gained, so the delay on the extracted core needs a schematic change (more pair current or gm/I, or a latch whose regeneration does not set the integration window), not layout alone.
+
+Pair current, not layout, set the extracted delay
+   On the extracted core iso took about 5 ns to reach its level at fast_hot, and then each output fell at the pair's 3.2 uA, so integration and regeneration took about 17 ns between them (comparator_delay, probes on the extracted deck). The replica now carries 0.2 uA, so each side of the pair runs at 6.4 uA, the isolation driver's well sits on ivcm, the isolation devices are 1.2 um and the latch NMOS 2 um wide, and the latch PMOS are 0.13 um long. The extracted delay is 12.2, 13.8 and 13.4 ns at typical, slow_cold and fast_hot (`signoff run signoff/comparator_core.toml`). Noise does not rise with the current, because the integration gain depends on gm/I and the output capacitance, not on the window's length.
+
+A wider pair doubled the kick-back
+   Doubling the pair's width along with its current, to keep gm/I, doubled the column kick-back to 2.0 fC at slow_cold (kickback, schematic), since the swept peak is the gate charge of the device that is fully on. The pair stays at eight 0.4u/0.4u units and runs nearer moderate inversion.
+
+Tail lifted at the clock edge
+   At 6.4 uA a side the column kick-back still read 1.28 fC at slow_cold (kickback, schematic). When iso opens, the outputs charge dp and dn through the isolation devices, and that charge lifted the 0.6 um tail switch by 71 mV within half a nanosecond, which the device that is fully on couples into its gate. A 1.5 um tail switch brings it to 0.74 fC (3 um gave 0.71 fC).
+
+Output capacitance against delay on the extracted core
+   With 32 fF MIM units the extracted delay was 14.8 ns at slow_cold, and read_noise 0.86 to 0.89 mV at fast_hot. 20 and 24 fF gave 12.0 and 12.9 ns but 0.93 mV. The units are 28 fF, which leaves about 1.2 ns of margin.
 
 Benches and simulation
 ----------------------
@@ -143,6 +170,12 @@ Comparator noise at the latch's balanced point
 
 Coupling gain taken too low at fast_hot
    The noise decks first took the coupling gain at 1 kHz, where at fast_hot the leakage of the released inputs already shunts them, and read 0.36 for 0.49. Dividing the chain noise by it gave 1.39 mV for 1.00 mV. The gain is now taken at 100 kHz.
+
+Noise deck's operating point with the clock stopped
+   With the isolation driver's well on ivcm and the replica at 0.2 uA, the chain deck's operating point stopped on "source stepping failed" at slow_cold (noise). With the clock stopped and the clamp released kgate has no DC path of its own, and the Newton loop ran out of its 100 iterations. The chain deck now allows 1000, and converges on the schematic and on the extracted core. A nodeset on ivcm was tried first and passed on one netlist but failed on the other.
+
+Balanced SR latch in the start-up deck
+   The start-up deck's operating point at full supply found the new SR latch at its balanced state, out and outb both at 0.63 V, and it stayed there while the clock was stopped. Its crowbar current, about 20 uA at fast_hot, was counted as idle current with the clamp high (startup). A nodeset did not move the operating point off that state. The start-up and conversion decks now start out at 0 V with an initial condition, and the clamped idle current at fast_hot reads 6.7 uA. By the netlist, the pump diodes are then the only path from the held-high kgate to vss.
 
 Timestep too small in a full-scale conversion
    The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. Later two of 20 dark_offset mismatch samples at slow_cold stopped the same way at 10 ns. They passed on a retry at 7 ns, but any ngspice error voids a run, so the retry was dropped and every whole-row run now uses 7 ns from the start.

@@ -321,33 +321,31 @@ def mim(canvas, w, l, x, y, exit_side, exit_x):
 DEVICES = {
     # SR latch
     "Ms1a": ("p", 0.3, 0.13, "out", "setp", "vdda"),
-    "Ms1b": ("p", 0.3, 0.13, "out", "outb", "vdda"),
-    "Ms1c": ("n", 0.3, 0.13, "out", "outb", "nand1"),
-    "Ms1d": ("n", 0.3, 0.13, "nand1", "setp", "vss"),
+    "Ms1p": ("p", 0.3, 0.13, "out", "outb", "vdda"),
+    "Ms1n": ("n", 0.15, 0.3, "out", "outb", "vss"),
     "Ms2a": ("p", 0.3, 0.13, "outb", "setn", "vdda"),
-    "Ms2b": ("p", 0.3, 0.13, "outb", "out", "vdda"),
-    "Ms2c": ("n", 0.3, 0.13, "outb", "out", "nand2"),
-    "Ms2d": ("n", 0.3, 0.13, "nand2", "setn", "vss"),
+    "Ms2p": ("p", 0.3, 0.13, "outb", "out", "vdda"),
+    "Ms2n": ("n", 0.15, 0.3, "outb", "out", "vss"),
     # output buffers
     "Mu1n": ("n", 0.3, 0.13, "bufp", "latp", "vss"),
-    "Mu1p": ("p", 0.15, 0.3, "bufp", "latp", "vdda"),
+    "Mu1p": ("p", 0.15, 0.2, "bufp", "latp", "vdda"),
     "Mu2n": ("n", 0.3, 0.13, "bufn", "latn", "vss"),
-    "Mu2p": ("p", 0.15, 0.3, "bufn", "latn", "vdda"),
+    "Mu2p": ("p", 0.15, 0.2, "bufn", "latn", "vdda"),
     "Mv1n": ("n", 0.15, 0.13, "setp", "bufp", "vss"),
-    "Mv1p": ("p", 0.3, 0.13, "setp", "bufp", "vdda"),
+    "Mv1p": ("p", 0.15, 0.25, "setp", "bufp", "vdda"),
     "Mv2n": ("n", 0.15, 0.13, "setn", "bufn", "vss"),
-    "Mv2p": ("p", 0.3, 0.13, "setn", "bufn", "vdda"),
+    "Mv2p": ("p", 0.15, 0.25, "setn", "bufn", "vdda"),
     # sense amplifier
-    "Mtail": ("n", 0.6, 0.13, "tail", "clki", "vss"),
+    "Mtail": ("n", 1.5, 0.13, "tail", "clki", "vss"),
     "Mrest": ("n", 0.15, 0.13, "tail", "clkb", "vss"),
     "M1": ("n", 3.2, 0.4, "dp", "inp", "tail"),
     "M2": ("n", 3.2, 0.4, "dn", "inn", "tail"),
-    "Msp": ("n", 0.6, 0.4, "sp", "iso", "dp"),
-    "Msn": ("n", 0.6, 0.4, "sn", "iso", "dn"),
-    "Mlnp": ("n", 1.0, 0.13, "latp", "latn", "sp"),
-    "Mlnn": ("n", 1.0, 0.13, "latn", "latp", "sn"),
-    "Mlpp": ("p", 1.0, 0.18, "latp", "latn", "vdda"),
-    "Mlpn": ("p", 1.0, 0.18, "latn", "latp", "vdda"),
+    "Msp": ("n", 1.2, 0.4, "sp", "iso", "dp"),
+    "Msn": ("n", 1.2, 0.4, "sn", "iso", "dn"),
+    "Mlnp": ("n", 2.0, 0.13, "latp", "latn", "sp"),
+    "Mlnn": ("n", 2.0, 0.13, "latn", "latp", "sn"),
+    "Mlpp": ("p", 1.0, 0.13, "latp", "latn", "vdda"),
+    "Mlpn": ("p", 1.0, 0.13, "latn", "latp", "vdda"),
     "Mrp": ("p", 0.3, 0.13, "latp", "clki", "vdda"),
     "Mrn": ("p", 0.3, 0.13, "latn", "clki", "vdda"),
     "Mdl": ("n", 0.4, 0.4, "vss", "vss", "vss"),
@@ -360,12 +358,12 @@ DEVICES = {
     "Mb2n": ("n", 0.5, 0.13, "clki", "clkb", "vss"),
     "Mb2p": ("p", 1.0, 0.13, "clki", "clkb", "vdda"),
     "Mip": ("p", 0.3, 0.13, "iso", "clkb", "ivcm"),
-    "Min": ("n", 0.15, 0.13, "iso", "clkb", "vss"),
+    "Min": ("n", 0.15, 1.3, "iso", "clkb", "vss"),
     # clamps and the clamp gate pump
     "Mcn": ("n", 0.15, 0.13, "clampb", "clamp", "vss"),
     "Mcp": ("p", 0.3, 0.13, "clampb", "clamp", "vdda"),
-    "Mdn": ("n", 0.3, 0.13, "clampd", "clampb", "vss"),
-    "Mdp": ("p", 0.6, 0.13, "clampd", "clampb", "vdda"),
+    "Mdn": ("n", 1.0, 0.13, "clampd", "clampb", "vss"),
+    "Mdp": ("p", 2.0, 0.13, "clampd", "clampb", "vdda"),
     "Mkpn": ("n", 0.15, 0.13, "inp", "kgate", "vcm"),
     "Mknn": ("n", 0.15, 0.13, "inn", "kgate", "vcm"),
     "Mkup": ("p", 0.3, 0.13, "kup", "clampb", "vdda"),
@@ -376,7 +374,7 @@ DEVICES = {
     "Mlevel": ("n", 0.6, 0.13, "ivcm", "ivcm", "vcm"),
 }
 # pmos whose well sits on a net other than vdda
-WELLS = {}
+WELLS = {"Mip": "ivcm"}
 REPLICA = 4
 REPLICA_SIZE = (0.4, 0.4)
 for index in range(1, REPLICA + 1):
@@ -394,11 +392,11 @@ CAPS = {
     "Chold": ("ivcm", "vss", 6.3, 6.3),
     "Ckick": ("kgate", "clampd", 4.0, 4.0),
     "Cpump": ("pump", "clki", 3.0, 3.0),
-    "Coutp": ("latp", "vss", 2.6, 4.0),
-    "Coutn": ("latn", "vss", 2.6, 4.0),
+    "Coutp": ("latp", "vss", 2.6, 6.0),
+    "Coutn": ("latn", "vss", 2.6, 6.0),
 }
 # the input pair is drawn as two fingers a device, interdigitated between dummies
-FINGERS = {"M1": 8, "M2": 8, "Mtail": 2}
+FINGERS = {"M1": 8, "M2": 8, "Mtail": 2, "Mdp": 2}
 
 WIDTH = 19.81
 SPINE = 0.4
@@ -571,11 +569,9 @@ def build():
 
     # SR latch
     band = core.band("sr", [
-        group(4.0, ["Ms1d", "Ms1c", ("Ms2c", True), ("Ms2d", True)]),
-        group(10.2, ["Ms1a", "Ms1b", "Ms2b", "Ms2a"]),
+        group(4.0, ["Ms1n", ("Ms2n", True)]),
+        group(10.2, ["Ms1a", "Ms1p", "Ms2p", "Ms2a"]),
     ])
-    core.route(band, "nand1", 0)
-    core.route(band, "nand2", 0)
     core.route(band, "out", 1)
     core.route(band, "outb", 2)
     core.route(band, "setp", 3)
@@ -612,7 +608,7 @@ def build():
     # latch, isolation devices and tail mirrored about the axis; the isolation driver sits
     # apart at the row's end, so that iso and ivcm pass near neither latch node, and iso
     # takes the lowest track to keep its charge, drawn from ivcm every cycle, small
-    band = core.band("latchn", [centred(LATCH_ROW), group(15.1, [("Min", True)]),
+    band = core.band("latchn", [centred(LATCH_ROW), group(3.0, ["Min"]),
                                 group(16.2, ["Mlevel"]), group(17.75, [("Mip", True)])])
     band.symmetric = True
     # iso keeps to its own extent and has no shield beside it: its wiring slows the rise of
@@ -692,7 +688,7 @@ def build():
 
     # clamp drivers and the clamp gate pump
     band = core.band("control", [group(4.2, ["Mcn", "Mdn"]),
-                                 group(9.2, ["Mcp", "Mdp", "Mpb", "Mpa"])])
+                                 group(9.2, ["Mcp", "Mdp:0", "Mdp:1", "Mpb", "Mpa"])])
     band.shield(0)
     core.route(band, "vss", 0)
     core.route(band, "clamp", 1)

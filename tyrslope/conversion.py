@@ -140,8 +140,8 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
         "Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column",
         f"Xcounter {COUNTER_PORTS} column_counter_digital",
         # The SR latch has no reset, and an operating point at its balanced state stopped one mismatch
-        # sample on "timestep too small" at the first clock edge, so the operating point starts it low.
-        ".nodeset v(out)=0",
+        # sample on "timestep too small" at the first clock edge, so the run starts it low.
+        ".ic v(out)=0",
         # Stop flag for the run only: high once the signal window has decided.
         "Bstop signal_decided 0 v = v(out) * v(phase) / {vdd}",
         # XSPICE cuts the truncation tolerance to 1. At 2 the run is 15% shorter with the same code, and 7 stops on timestep too small.

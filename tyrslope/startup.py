@@ -150,6 +150,9 @@ def deck(env, root, title, supplies, rows, probes, stop, corner):
              f".include {root}/benches/photodiode.sp"]
     lines += supplies + rows
     lines += ["Xpd pd 0 photodiode", "Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column"]
+    # An operating point at full supply finds the SR latch at its balanced state, where it draws
+    # crowbar current for as long as the clock is stopped; a real latch falls one way at once.
+    lines += [".ic v(out)=0"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save time " + " ".join(f"v({node})" for node in probes) + " " + " ".join(f"i(v{name})" for name in SUPPLIES),
               f"tran 2n {stop:.6e} 0 10n",

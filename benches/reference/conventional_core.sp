@@ -21,8 +21,8 @@ XChold ivcm vss cap_cmim w=6.3u l=6.3u
 * clamps
 XMcn clampb clamp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMcp clampb clamp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdn clampd clampb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMdp clampd clampb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMdn clampd clampb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdp clampd clampb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMkpn inp kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMknn inn kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -43,40 +43,38 @@ XMb2p clki clkb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 * sense amplifier
 * The pair drains and the tail are precharged to vdda while the clock is low, and the latch nmos
 * sources are the pair drains themselves.
-XMtail tail clki vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMtail tail clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMpt tail clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM1 dp inp tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
 XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u
 XMpdp dp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMpdn dn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMlnp latp latn dp vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
-XMlnn latn latp dn vss sg13_lv_nmos w=1u l=0.13u as=0.19p ad=0.34p ps=2.38u pd=2.68u
-XMlpp latp latn vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMlpn latn latp vdda vdda sg13_lv_pmos w=1u l=0.18u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCoutp latp vss cap_cmim w=2.6u l=4u
-XCoutn latn vss cap_cmim w=2.6u l=4u
+XMlnp latp latn dp vss sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=4.38u pd=4.68u
+XMlnn latn latp dn vss sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=4.38u pd=4.68u
+XMlpp latp latn vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlpn latn latp vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCoutp latp vss cap_cmim w=2.6u l=6u
+XCoutn latn vss cap_cmim w=2.6u l=6u
 XMrp latp clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMrn latn clki vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output buffers
 XMu1n bufp latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMu1p bufp latp vdda vdda sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMu1p bufp latp vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMu2n bufn latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMu2p bufn latn vdda vdda sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMu2p bufn latn vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMv1n setp bufp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv1p setp bufp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv1p setp bufp vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMv2n setn bufn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv2p setn bufn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMv2p setn bufn vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SR latch
 XMs1a out setp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs1b out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs1c out outb nand1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMs1d nand1 setp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
+XMs1p out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMs1n out outb vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMs2a outb setn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs2b outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs2c outb out nand2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.98u pd=1.28u
-XMs2d nand2 setn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.98u
+XMs2p outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMs2n outb out vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads until drawn
 Xw1 inp vss cparasitic c=3f
