@@ -10,20 +10,21 @@
 Vvdda vdda 0 {vdd}
 Vvddh vddh 0 {vddh}
 Vvddd vddd 0 {vdd}
-Iivcm vddh ivcm 0.2u
+Iivcm vddh ivcm 0.3u
 Rivcm vddh ivcm 1G
 
-* clock, clamp released 25 ns before count 5
+* clock, clamp released 25 ns before count 20, after 20 counts of clocking as in a row, so the
+* isolation gates' charge has drawn ivcm and vcm down to their running levels
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
-Vclamp clamp_source 0 pwl(0 {vdd} 575n {vdd} {575n+edge} 0)
+Vclamp clamp_source 0 pwl(0 {vdd} 2075n {vdd} {2075n+edge} 0)
 Rclamp clamp_source clamp 1k
 
-* ramp levels, low for counts 5 and 6, r_up for count 7, high for count 8, r_dn for count 9
+* ramp levels, low for counts 20 and 21, r_up for count 22, high for count 23, r_dn for count 24
 * Each step falls in the clock-low half, so no evaluation sees its input move.
-Vramp ramp_source 0 pwl(0 {clamp_level} 580n {clamp_level} {580n+edge} {clamp_level-step}
-+ 760n {clamp_level-step} {760n+edge} {r_up} 860n {r_up} {860n+edge} {clamp_level+step}
-+ 960n {clamp_level+step} {960n+edge} {r_dn})
+Vramp ramp_source 0 pwl(0 {clamp_level} 2080n {clamp_level} {2080n+edge} {clamp_level-step}
++ 2260n {clamp_level-step} {2260n+edge} {r_up} 2360n {r_up} {2360n+edge} {clamp_level+step}
++ 2460n {clamp_level+step} {2460n+edge} {r_dn})
 Rramp ramp_source ramp 5k
 
 * column line: follower output resistance at 2 uA and the 320-row wire
@@ -43,10 +44,10 @@ set num_threads=1
 save v(vdda) v(clk) v(out) v(xcore.inp) v(xcore.inn)
 
 * pass 1 at the first guess
-tran 0.05n 1.06u 0 0.2n
+tran 0.05n 2.56u 0 0.2n
 let diff = v(xcore.inp) - v(xcore.inn)
-meas tran d_up find diff at=800n
-meas tran d_dn find diff at=1000n
+meas tran d_up find diff at=2300n
+meas tran d_dn find diff at=2500n
 let next_up = 0.366 + (1m - d_up) / 0.49
 let next_dn = 0.362 + (-1m - d_dn) / 0.49
 set up_1 = $&d_up
@@ -58,10 +59,10 @@ alterparam r_dn = $r_dn_2
 reset
 
 * pass 2, then a secant step
-tran 0.05n 1.06u 0 0.2n
+tran 0.05n 2.56u 0 0.2n
 let diff = v(xcore.inp) - v(xcore.inn)
-meas tran d_up find diff at=800n
-meas tran d_dn find diff at=1000n
+meas tran d_up find diff at=2300n
+meas tran d_dn find diff at=2500n
 let gain_up = (d_up - $up_1) / ($r_up_2 - 0.366)
 let gain_dn = (d_dn - $dn_1) / ($r_dn_2 - 0.362)
 let next_up = $r_up_2 + (1m - d_up) / gain_up
@@ -73,33 +74,33 @@ alterparam r_dn = $r_dn_3
 reset
 
 * pass 3, measured
-tran 0.05n 1.06u 0 0.2n
+tran 0.05n 2.56u 0 0.2n
 let diff = v(xcore.inp) - v(xcore.inn)
-meas tran d_up find diff at=800n
-meas tran d_dn find diff at=1000n
+meas tran d_up find diff at=2300n
+meas tran d_dn find diff at=2500n
 
-* clk 50% to out 50%, rising decision at count 7 and falling at count 9
+* clk 50% to out 50%, rising decision at count 22 and falling at count 24
 let half = v(vdda)[0] / 2
 let clk_up = -1
 let out_up = -1
 let clk_dn = -1
 let out_dn = -1
-meas tran clk_up when v(clk)=$&half rise=1 td=799n
-meas tran out_up when v(out)=$&half rise=1 td=799n
-meas tran clk_dn when v(clk)=$&half rise=1 td=999n
-meas tran out_dn when v(out)=$&half fall=1 td=999n
+meas tran clk_up when v(clk)=$&half rise=1 td=2299n
+meas tran out_up when v(out)=$&half rise=1 td=2299n
+meas tran clk_dn when v(clk)=$&half rise=1 td=2499n
+meas tran out_dn when v(out)=$&half fall=1 td=2499n
 let rise_ns = (out_up - clk_up) * 1e9
 let fall_ns = (out_dn - clk_dn) * 1e9
 if out_up lt clk_up
   let rise_ns = 999
 end
-if out_up gt 849n
+if out_up gt 2349n
   let rise_ns = 999
 end
 if out_dn lt clk_dn
   let fall_ns = 999
 end
-if out_dn gt 1049n
+if out_dn gt 2549n
   let fall_ns = 999
 end
 let delay = rise_ns

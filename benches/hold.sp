@@ -11,7 +11,7 @@ Vvddh vddh 0 {vddh}
 Vvddd vddd 0 {vdd}
 
 * replica current of column_bias with its output resistance
-Iivcm vddh ivcm 0.2u
+Iivcm vddh ivcm 0.3u
 Rivcm vddh ivcm 1G
 
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})

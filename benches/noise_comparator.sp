@@ -8,27 +8,30 @@ Vcol col 0 1.8 ac 1
 Vramp ramp_source 0 0.364
 Rramp ramp_source ramp 5k
 
-* Clock held high, inputs tied to vcm, and both outputs held just below vdda by noiseless 10 kOhm loads:
-* the pair, isolation devices and latch nmos then sit as in the first nanoseconds of an evaluation.
+* Clock held high, inputs tied to the clocked core's running vcm, and both outputs held just below vdda
+* by noiseless 10 kOhm loads: the pair, isolation devices and latch nmos then sit as in the first
+* nanoseconds of an evaluation. A stopped clock would leave vcm higher, since the isolation gates'
+* charge no longer draws on the replica current.
 Xreference ibias vddh 0 bias_reference
 Xbias ibias vbn vbc vfloor vab ivcm vddh 0 column_bias
 Vclk_high clk_high 0 {vdd}
 Vclamp_low clamp_low 0 0
 Xcmp col ramp ivcm clk_high clamp_low out vdda 0 comparator_core
-Rtie_p xcmp.inp xcmp.vcm 1G noisy=0
-Rtie_n xcmp.inn xcmp.vcm 1G noisy=0
+Vrunning running_vcm 0 0.3
+Rtie_p xcmp.inp running_vcm 1G noisy=0
+Rtie_n xcmp.inn running_vcm 1G noisy=0
 Rout_p xcmp.latp vdda 10k noisy=0
 Rout_n xcmp.latn vdda 10k noisy=0
 
 * The held core's operating point, like the chain's, needs more than 100 Newton iterations at slow_cold.
 .option itl1=1000
 
-* the same core clocked, for its integration time
+* the same core clocked, clamped for 20 counts as in a row, for its running vcm and integration time
 Xreference_clocked ibias_clocked vddh 0 bias_reference
 Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked vab_clocked ivcm_clocked vddh 0 column_bias
-Vclk clk_source 0 pulse(0 {vdd} 200n 1n 1n 49n 100n)
+Vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 Rclk clk_source clk 1k
-Vclamp clamp_source 0 pwl(0 {vdd} 150n {vdd} 151n 0)
+Vclamp clamp_source 0 pwl(0 {vdd} 2075n {vdd} 2076n 0)
 Rclamp clamp_source clamp 1k
 Xclocked col ramp ivcm_clocked clk clamp out_clocked vdda 0 comparator_core
 
@@ -37,17 +40,20 @@ set wr_singlescale
 set wr_vecnames
 
 * integration time: clock edge to the output common mode 0.35 V (one PMOS threshold) below vdda
-tran 0.05n 400n 0 0.05n
+tran 0.05n 2.3u 0 0.05n
 let vdda_level = v(vdda)[0]
 let common = (v(xclocked.latp) + v(xclocked.latn)) / 2
 let integration_swing_v = 0.35
 let threshold = vdda_level - integration_swing_v
 let half = vdda_level / 2
-meas tran clock_edge when v(clk)=$&half rise=1 td=250n
-meas tran common_drop when common=$&threshold fall=1 td=250n
+meas tran clock_edge when v(clk)=$&half rise=1 td=2150n
+meas tran common_drop when common=$&threshold fall=1 td=2150n
 let integration_s = common_drop - clock_edge
 echo "integration_s = $&integration_s"
 echo "integration_swing_v = $&integration_swing_v"
+meas tran vcm_running avg v(xclocked.vcm) from=1975n to=2075n
+echo "vcm_running_v = $&vcm_running"
+alter vrunning dc = $&vcm_running
 
 * evaluation current of each side, gain from the column to the inputs and to the held outputs
 op

@@ -28,7 +28,7 @@ XMcascode_diode2 cascode_tap1 vbc cascode_tap2 vss sg13_hv_nmos w=0.3u l=10u as=
 XMcascode_diode3 cascode_tap2 vbc vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * replica current
-XMreplica_source ivcm vbp vddh vddh sg13_hv_pmos w=2.4u ng=8 l=4u as=0.636p ad=0.456p ps=7.84u pd=5.44u $ 8 mirror units, 0.2 uA
+XMreplica_source ivcm vbp vddh vddh sg13_hv_pmos w=3.6u ng=12 l=4u as=0.954p ad=0.684p ps=11.76u pd=8.16u $ 12 mirror units, 0.3 uA, of which the isolation gates take about a third while clocked
 
 * anti-blooming level
 * Two stacked hv diodes, so vab follows the anti-blooming device's threshold with body effect: 1.45 V at

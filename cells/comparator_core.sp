@@ -12,8 +12,9 @@ XCref2 inn vss cap_cmim w=8.6u l=38.8u
 
 * vcm replica
 * Four units of 0.4u/0.4u in series, where each input device is eight such units in parallel (one
-* finger each). The pair runs at 32 times the replica's 0.2 uA at the same unit shape, so it tracks at
-* every corner, and each side carries 6.4 uA near the weak-inversion edge.
+* finger each). The pair runs at 32 times the replica's current at the same unit shape, so it tracks
+* at every corner. While clocked the isolation gates draw about a third of the 0.3 uA through ivcm,
+* and each side carries 6.8 to 8.9 uA.
 XMr1 vcm vcm r1 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMr2 r1 vcm r2 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMr3 r2 vcm r3 vss sg13_lv_nmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -23,7 +24,7 @@ XCvcm vcm vss cap_cmim w=4u l=4u $ 24 fF, holds vcm while the level diode is bri
 * isolation gate level
 * The bias current passes this diode before the replica, so ivcm sits one Vgs above vcm. The isolation
 * gates are driven to that level only, which holds the pair drains near 0.2 to 0.35 V while evaluating.
-XMlevel ivcm ivcm vcm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.32 to 0.51 V above vcm at 0.2 uA
+XMlevel ivcm ivcm vcm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 to 0.5 V above vcm
 XChold ivcm vss cap_cmim w=6.3u l=6.3u $ 60 fF, supplies the isolation gates' charge at each rising edge
 
 * clamps
@@ -70,7 +71,7 @@ XMin iso clkb vss vss sg13_lv_nmos w=0.15u l=1.3u as=0.051p ad=0.051p ps=0.98u p
 XMtail tail clki vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stiff, so the drains' charge at the edge barely lifts the tail
 XMrest tail clkb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, little feedthrough
 XM1 dp inp tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ 1.28 um2, 3.4 mV sigma; no wider, since its gate charge is the kick-back
-XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ eight replica units, 6.4 uA while integrating
+XM2 dn inn tail vss sg13_lv_nmos w=3.2u l=0.4u ng=8 as=0.728p ad=0.608p ps=7.64u pd=6.24u $ eight replica units
 XMsp sp iso dp vss sg13_lv_nmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ its Vt sets the pair's Vds; wide, for little noise of its own
 XMsn sn iso dn vss sg13_lv_nmos w=1.2u l=0.4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMlnp latp latn sp vss sg13_lv_nmos w=2u l=0.13u as=0.38p ad=0.68p ps=4.38u pd=4.68u $ wide, so the sagging outputs still carry the pair current
@@ -91,19 +92,15 @@ XMu1n bufp latp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 XMu1p bufp latp vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so the threshold sits below the outputs' common-mode sag
 XMu2n bufn latn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMu2p bufn latn vdda vdda sg13_lv_pmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv1n setp bufp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv1p setp bufp vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow release of the set device, less charge onto out
-XMv2n setn bufn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMv2p setn bufn vdda vdda sg13_lv_pmos w=0.15u l=0.25u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SR latch
-* A cross-coupled inverter pair with pmos set and reset pull-ups from the buffered outputs. No latch
-* node floats between series devices, where a falling set input coupled it 0.17 V below vss.
-XMs1a out setp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ set, overrides XMs1n at every corner
-XMs1p out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds out high at the counter input
-XMs1n out outb vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, loses to the set device
-XMs2a outb setn vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset
+* Cross-coupled inverters, set and reset by NMOS pull-downs from the buffered outputs. An NMOS twice
+* the width of the PMOS it overrides wins at every process skew, and no node floats between series devices.
+XMset outb bufp vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a falling latp sets out
+XMreset out bufn vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ a falling latn clears out
+XMs1p out outb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the counter input
+XMs1n out outb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMs2p outb out vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMs2n outb out vss vss sg13_lv_nmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMs2n outb out vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends comparator_core

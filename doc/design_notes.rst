@@ -82,19 +82,22 @@ Kick-back sweep against a stopped-clock reference
    The sweep's reference run with the clock stopped left kgate at +0.16 V, so the clamp conducted once inp went below vss and the difference read 1.25 fC at fast_hot. The reference run now clocks 25 counts first so that the pump settles, then stops.
 
 SR latch series node below vss
-   Once a decision held, the node between the two series NMOS of one NAND gate floated, and the set input falling at each evaluation coupled it to -0.17 V, so the upper device saw 1.49 V drain to source at fast_hot (overexposure, schematic). The latch is now a cross-coupled inverter pair, set and reset by PMOS pull-ups from the buffered outputs against long, narrow NMOS, and no node floats between series devices.
+   Once a decision held, the node between the two series NMOS of one NAND gate floated, and the set input falling at each evaluation coupled it to -0.17 V, so the upper device saw 1.49 V drain to source at fast_hot (overexposure, schematic). The latch became a cross-coupled inverter pair set and reset by PMOS pull-ups from the buffered outputs against long, narrow NMOS, so that no node floats between series devices (see the next note for its final form).
+
+Ratioed SR latch at a process skew
+   With PMOS set devices against long, narrow NMOS, the set at fast NMOS and slow PMOS, 1.08 V and 0 C kept only 10 to 20 mV of margin, and 65 of 300 mismatch draws left out at 0.31 to 0.40 V with outb high (review finding D2, schematic decks of the latch alone). The latch is now set and reset by 0.6 um NMOS pull-downs driven straight from the buffered outputs, against the 0.3 um PMOS of the cross-coupled inverters, so the ratio does not reverse at any skew. The set inverters went with it, which also took 0.8 ns off the delay.
 
 Clamp driver dip under the pump
    Each pump stroke moves kgate, and through the kick capacitor clampd with it. The 0.3 um driver let clampd reach -33 mV at fast_hot, which put 1.353 V from gate to drain on it (overexposure, schematic). A 1u/2u driver holds the dip to -11.7 mV.
 
 Latch sources below vss when the clock falls
-   In an overexposed column the input device on inp is off, and once the latch has decided its NMOS on the high side is off too, so sp and dp float. When iso fell they took the isolation device's channel charge and reached -0.18 to -0.28 V, which put 1.36 to 1.51 V from drain to source on the latch NMOS at every corner (overexposure, schematic). The isolation driver's NMOS is now 1.3 um long, so iso falls after the precharge has reached the latch sources. On the extracted core the largest drain-to-source voltage is then 1.287 V at typical and 1.186 V at slow_cold.
+   In an overexposed column the input device on inp is off, and once the latch has decided its NMOS on the high side is off too, so sp and dp float. When iso fell they took the isolation device's channel charge and reached -0.18 to -0.28 V, which put 1.36 to 1.51 V from drain to source on the latch NMOS at every corner (overexposure, schematic). The isolation driver's NMOS is now 1.3 um long, so iso falls after the precharge has reached the latch sources. On the extracted core the largest drain-to-source voltage is then 1.281 V at typical and 1.182 V at slow_cold.
 
 Pump node floating while clamped
    Gating the pump's discharge diode with the clamp, to stop the clamped idle current, left the pump node with no discharge while the clock ran, and clki pumped it to 2.04 V (overexposure, schematic). It was backed out.
 
 Rail overshoot at fast_hot
-   At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core setp overshoots to 1.378 V when bufp falls, setn and clki dip 40 to 48 mV below vss, and latp reaches 1.331 V from latn's precharge (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold.
+   At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core latp reaches 1.351 V from latn's precharge, clki dips 40 mV below vss at the clock edge, and sp dips 40 mV below vss while latp sits 10 mV above vdda, which gives 1.367 V gate to source and 1.370 V drain to source (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold.
 
 Layout of the comparator core
 -----------------------------
@@ -128,6 +131,9 @@ Slow isolation gates at fast_hot
 
 Pair current, not layout, set the extracted delay
    On the extracted core iso took about 5 ns to reach its level at fast_hot, and then each output fell at the pair's 3.2 uA, so integration and regeneration took about 17 ns between them (comparator_delay, probes on the extracted deck). The replica now carries 0.2 uA, so each side of the pair runs at 6.4 uA, the isolation driver's well sits on ivcm, the isolation devices are 1.2 um and the latch NMOS 2 um wide, and the latch PMOS are 0.13 um long. The extracted delay is 12.2, 13.8 and 13.4 ns at typical, slow_cold and fast_hot (`signoff run signoff/comparator_core.toml`). Noise does not rise with the current, because the integration gain depends on gm/I and the output capacitance, not on the window's length.
+
+Isolation gates' charge taken from the replica current
+   Each rising edge charges iso, about 17 fF, from ivcm, and the isolation driver dumps it to vss at the falling edge. That took 100 to 130 nA of the 0.2 uA replica current, so with the clock running vcm fell 25 to 27 mV and each side of the pair carried 4.0 to 4.3 uA, not 6.4 uA (review finding D1). The delay bench released the clamp after only 475 ns of clocking and the noise bench held its operating point with the clock stopped, so both read the pair at its idle current. The delay bench now clamps for 20 counts of clocking as a row does, the noise bench ties its held inputs to the clocked core's running vcm, and the replica carries 0.3 uA. Each side then runs at 6.8 to 8.9 uA while clocked (noise bench), and the extracted delay is 9.1, 10.8 and 9.9 ns at typical, slow_cold and fast_hot (`signoff run signoff/comparator_core.toml`).
 
 A wider pair doubled the kick-back
    Doubling the pair's width along with its current, to keep gm/I, doubled the column kick-back to 2.0 fC at slow_cold (kickback, schematic), since the swept peak is the gate charge of the device that is fully on. The pair stays at eight 0.4u/0.4u units and runs nearer moderate inversion.

@@ -165,8 +165,8 @@ The cells as changed for L1 to L10 were read once more against the specification
    * - C2
      - vddh up and vdda down. The replica mirror drives ivcm to about 0.8 V, which forward-biases the source of the isolation driver's PMOS into its well on the unpowered vdda (80 nA of 100 nA at slow_cold).
      - low
-     - Tie the isolation driver PMOS's well to ivcm. This was tried and backed out, because iso then rose sooner and read_noise on the schematic rose to 1.012 mV at fast_hot (see the design notes).
-     - not fixed; listed in signoff/pending (ivcm_backfeed)
+     - Tie the isolation driver PMOS's well to ivcm. It was first backed out for noise, and is now in, with the pair at a higher current (see the design notes).
+     - by construction: no junction joins ivcm to vdda (cells/comparator_core.sp); startup (every supply order)
    * - C3
      - fast_hot, clock stopped with the clamp released. kgate rises to 0 V in about 36 us and the clamp on a bright inp leaks 0.35 nA, about 0.35 LSB a microsecond.
      - low
@@ -182,3 +182,39 @@ The cells as changed for L1 to L10 were read once more against the specification
      - low
      - vrst is derived from vddh by the array's rail driver, so it can't lag vddh. The README's interface table states it.
      - startup (supply orders)
+
+Review of the core as drawn
+---------------------------
+
+The comparator core as changed for the extracted delay (the replica at 0.2 uA, the isolation driver's well on ivcm, a ratioed SR latch, resized isolation and latch devices) was read again against the specification and the plan, by reading, arithmetic and small decks of single pieces on the schematic, with no part in the change. Four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every rising edge charges iso, about 17 fF, from ivcm, and that charge goes to vss at the falling edge. It took 100 to 130 nA of the 0.2 uA replica current, so with the clock running vcm fell 25 to 27 mV and each side of the pair carried 4.0 to 4.3 uA, not 6.4 uA. The delay bench clamped for only 475 ns of clocking and the noise bench held its operating point with the clock stopped, so both read the idle current. After 2 us of clocked clamp the slow_cold delay on the schematic was 8.83 ns, not 7.33 ns.
+     - medium
+     - The delay bench clamps for 20 counts of clocking, as a row does, and the noise bench ties its held inputs to the clocked core's running vcm. The replica carries 0.3 uA, so each side runs at 6.8 to 8.9 uA while clocked. A separate mirror leg for the isolation level was proposed and not taken, since it needs a new port.
+     - comparator_delay and noise at every corner
+   * - D2
+     - fs (fast NMOS, slow PMOS), 1.08 V, 0 C. The set of the ratioed latch, PMOS pull-ups against long NMOS, kept 10 to 20 mV of margin, and 65 of 300 mismatch draws left out at 0.31 to 0.40 V with outb high.
+     - medium
+     - The latch is set and reset by 0.6 um NMOS pull-downs driven from the buffered outputs against 0.3 um PMOS, so no skew reverses the ratio, and the set inverters are gone.
+     - comparator_delay, the conversions and the crossings; the fs skew itself is not a corner of any configuration
+   * - D3
+     - The ff, 1.32 V, 0 C crossing with a dark column and the ramp at its top. inp reaches 0.576 V while kgate is still falling 29 us after release (-0.69 V), so the clamp NMOS sees 1.265 V from gate to drain and rising, against 1.32 V. The higher replica current adds about 25 mV to vcm and so to inp.
+     - low
+     - None yet. A shallower pump (kgate near -0.4 V) would hold it. The rating check over a whole row at this crossing has not been run.
+     - not covered; listed in signoff/pending (clamp_gate_cold_fast)
+   * - D4
+     - ff, clamp high, clock stopped. vdda draws 6.7 uA through the clamp gate's pull-up, kgate at 1.26 V, the pump diode and the pump node at 0.67 V into the other pump diode.
+     - low
+     - None yet. Holding the pump node at vss while clamped, as proposed, makes the pump diode from kgate conduct harder, and gating the discharge diode with the clamp left the pump node floating under the clock (2.04 V). The clamp is high for 20 of about 425 counts of a row.
+     - startup prints the clamped idle current; listed in signoff/pending (clamped_idle_current)
+

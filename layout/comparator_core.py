@@ -320,21 +320,17 @@ def mim(canvas, w, l, x, y, exit_side, exit_x):
 # device table: polarity, w, l, drain, gate, source (bulk on vss or vdda unless in WELLS)
 DEVICES = {
     # SR latch
-    "Ms1a": ("p", 0.3, 0.13, "out", "setp", "vdda"),
+    "Mset": ("n", 0.6, 0.13, "outb", "bufp", "vss"),
+    "Mreset": ("n", 0.6, 0.13, "out", "bufn", "vss"),
     "Ms1p": ("p", 0.3, 0.13, "out", "outb", "vdda"),
-    "Ms1n": ("n", 0.15, 0.3, "out", "outb", "vss"),
-    "Ms2a": ("p", 0.3, 0.13, "outb", "setn", "vdda"),
+    "Ms1n": ("n", 0.15, 0.13, "out", "outb", "vss"),
     "Ms2p": ("p", 0.3, 0.13, "outb", "out", "vdda"),
-    "Ms2n": ("n", 0.15, 0.3, "outb", "out", "vss"),
+    "Ms2n": ("n", 0.15, 0.13, "outb", "out", "vss"),
     # output buffers
     "Mu1n": ("n", 0.3, 0.13, "bufp", "latp", "vss"),
     "Mu1p": ("p", 0.15, 0.2, "bufp", "latp", "vdda"),
     "Mu2n": ("n", 0.3, 0.13, "bufn", "latn", "vss"),
     "Mu2p": ("p", 0.15, 0.2, "bufn", "latn", "vdda"),
-    "Mv1n": ("n", 0.15, 0.13, "setp", "bufp", "vss"),
-    "Mv1p": ("p", 0.15, 0.25, "setp", "bufp", "vdda"),
-    "Mv2n": ("n", 0.15, 0.13, "setn", "bufn", "vss"),
-    "Mv2p": ("p", 0.15, 0.25, "setn", "bufn", "vdda"),
     # sense amplifier
     "Mtail": ("n", 1.5, 0.13, "tail", "clki", "vss"),
     "Mrest": ("n", 0.15, 0.13, "tail", "clkb", "vss"),
@@ -452,7 +448,7 @@ def latch_columns():
 
 TRUNK_X = {
     "inp": 1.7, "inn": 2.3,
-    "setp": 3.6, "setn": mirror(3.6), "bufp": 4.3, "bufn": mirror(4.3),
+    "bufp": 4.3, "bufn": mirror(4.3),
     "clkb": 19.0, "clki": 19.5,
     "vcm": mirror(16.35), "clampb": 6.6, "kgate": 7.2, "clampd": 7.8, "pump": 8.4,
 }
@@ -569,19 +565,19 @@ def build():
 
     # SR latch
     band = core.band("sr", [
-        group(4.0, ["Ms1n", ("Ms2n", True)]),
-        group(10.2, ["Ms1a", "Ms1p", "Ms2p", "Ms2a"]),
+        group(4.0, ["Mreset", "Ms1n", ("Ms2n", True), ("Mset", True)]),
+        group(10.2, ["Ms1p", "Ms2p"]),
     ])
     core.route(band, "out", 1)
     core.route(band, "outb", 2)
-    core.route(band, "setp", 3)
-    core.route(band, "setn", 4)
+    core.route(band, "bufp", 3)
+    core.route(band, "bufn", 4)
     core.close(band)
 
     # output inverters, p and n rows each mirrored about the axis
     for name, entries, polarity in (
-            ("bufp", [("Mv1p", True), ("Mu1p", True), "Mu2p", "Mv2p"], "p"),
-            ("bufn", [("Mv1n", True), ("Mu1n", True), "Mu2n", "Mv2n"], "n")):
+            ("bufp", [("Mu1p", True), "Mu2p"], "p"),
+            ("bufn", [("Mu1n", True), "Mu2n"], "n")):
         band = core.band(name, [centred(entries)])
         band.symmetric = True
         band.shield(0, polarity)
@@ -591,8 +587,6 @@ def build():
         # a free track between each inverter's input and output, whose coupling counts twice
         core.route(band, "bufp", 4, split=True)
         core.route(band, "bufn", 4, split=True)
-        core.route(band, "setp", 6, split=True)
-        core.route(band, "setn", 6, split=True)
         core.close(band)
 
     # latch pull-ups and output reset mirrored about the axis
