@@ -16,7 +16,7 @@ The column plan was reviewed before design work against the specification alone.
      - fast_hot, near full scale. With vcm at 0.62 vdda the thin-oxide input gates stay inverted while they float for up to 37 us. A 1.5 um2 gate leaks 277 pA at ff and 70 C, and the two inputs drift apart by about 11 mV at the gates (12 LSB at code 250).
      - high
      - vcm comes from a diode-connected replica of the input device, so the pair sits about 0.1 V above threshold, where gate current is about 30 times lower. Both inputs carry the same gate area and the same capacitance, and each capacitor unit is 300 to 500 fF.
-     - hold bench at fast_hot (``make hold``, records/hold_fast_hot.txt): 0.151 mV of differential droop at the gates over 33 us on the schematic, against 0.18 mV; conversion_full at every corner
+     - hold bench at fast_hot (``make hold``, records/hold_fast_hot.txt): 0.113 mV of differential droop at the gates over 33 us with the core extracted, against 0.18 mV; conversion_full at every corner
    * - R2
      - typical, vcm 0.744 V. A pair with 0.44 V of overdrive sits in triode through integration and its noise grows about 16 times. At fast_hot the kT terms alone pass 1.0 mV, and the ramp source, latch reset and 1/f terms were missing from the budget.
      - high
@@ -71,42 +71,42 @@ The first whole column was then read as a whole, cells, benches and measurement 
      - fast_hot. The reset PMOS lifted pd about 55 mV above vddh at release and then conducted with pd as its source, so the dark column fell 6.4 LSB between the decisions and the reset kT/C no longer cancelled (1.00 mV of chain noise).
      - high
      - The reset PMOS runs from vrst, 0.2 V below the gate's high level, with its well on vrst, and rst_n rises over 20 ns, which cuts the lift at release to under 20 mV.
-     - conversion_dark (dark_drift_lsb, a row of the project within 0.25 LSB) and noise (chain_mv) at every corner: dark drift 0.060, 0.055 and 0.095 LSB and chain noise 0.32, 0.30 and 0.44 mV at typical, slow_cold and fast_hot (CI run of commit ca2627c, schematic); the 0.40 mV chain sub-budget at fast_hot is listed as unmet
+     - conversion_dark (dark_drift_lsb, a row of the project within 0.25 LSB) and noise (chain_mv) at every corner: dark drift 0.060, 0.050 and 0.095 LSB and chain noise 0.31, 0.28 and 0.37 mV at typical, slow_cold and fast_hot (CI run of commit dd2bd2f, core extracted), within the 0.40 mV chain sub-budget
    * - L2
      - An overexposed pixel drove pd to -0.68 V and put 4.1 to 4.3 V on the reset PMOS and the follower at 3.6 V, and the bench rejected the row instead of reading code 255.
      - high
      - An sg13_hv anti-blooming NMOS on pd, its gate at vab from column_bias, holds pd above about 0.65 V. The overexposure bench expects code 255 with over set and prints the stress of every device.
-     - overexposure at every corner: code 255 with over set at every corner, lowest pd 0.77 V, largest sg13_hv gate voltage 2.83 V and drain-to-source 3.14 V at fast_hot (CI run of commit ca2627c, schematic)
+     - overexposure at every corner: code 255 with over set at every corner, lowest pd 0.77 V, largest sg13_hv gate voltage 2.83 V and drain-to-source 3.09 V at fast_hot (CI run of commit dd2bd2f, core extracted)
    * - L3
      - fast_hot. The clamp-gate pump put 1.84 to 1.97 V on the sg13_lv pull-up PMOS.
      - medium-high
      - A series PMOS with its gate at vss sits between the pull-up and kgate, so the pull-up never sees kgate below about 0.2 V. A diode limiter on kgate was tried and dropped (see the design notes).
-     - overexposure (lv figures) at every corner: the pull-up stays within 1.32 V; the lv rows still miss at fast_hot (1.358 V gate to drain on the kick-capacitor driver at the clamp release, 1.494 V drain to source on the SR latch stack) and are listed in signoff/pending (CI run of commit ca2627c, schematic)
+     - overexposure (lv figures) at every corner: the pull-up stays within 1.32 V; the lv rows are met at typical and slow_cold (1.281 V at most) and miss at fast_hot, where vdda is the rating itself and edge overshoots reach 1.367 V gate to source and 1.370 V drain to source; listed in signoff/pending after three recorded attempts (CI run of commit dd2bd2f, core extracted)
    * - L4
      - Read noise 1.20, 1.01 and 1.64 mV at typical, slow_cold and fast_hot, and the comparator's noise was referred with a coupling gain that rises to 0.74 above 63 MHz.
      - high
-     - The comparator's noise is referred with the settled coupling gain. The pair is eight 0.4u/0.4u units in weak inversion (gm/I about 19 per volt), each latch output holds about 30 fF, and the replica is four units in series.
-     - noise at every corner: 0.82, 0.72 and 0.90 mV at typical, slow_cold and fast_hot (CI run of commit ca2627c, schematic); 0.82, 0.77 and 0.84 mV with the extracted core
+     - The comparator's noise is referred with the settled coupling gain. The pair is eight 0.4u/0.4u units at 6.8 to 8.9 uA a side while clocked, each latch output holds a 24 fF MIM unit beside its devices and wiring, and the replica is four units in series at 0.3 uA.
+     - noise at every corner: 0.79, 0.68 and 0.81 mV at typical, slow_cold and fast_hot (CI run of commit dd2bd2f, core extracted)
    * - L5
      - A difference aimed at a code centre reads +0.5 LSB for any analog error from 0 to 1 LSB.
      - high
      - The conversion benches run each code at two ramp phases half a count apart, take the unquantized crossings from the comparator input difference sampled before each edge, and report the worst of the observed errors and of 0.5 LSB plus the analog error. The dark code is set at the centre of code 0 as well.
-     - conversion_dark, conversion_mid and conversion_full at every corner: analog error at most 0.024 LSB, code error -0.51 to +0.58 LSB (CI run of commit ca2627c, schematic)
+     - conversion_dark, conversion_mid and conversion_full at every corner: analog error at most 0.105 LSB, code error -0.51 to +0.61 LSB (CI run of commit dd2bd2f, core extracted)
    * - L6
      - typical. Every dark sample lay between 0.16 and 0.32 LSB, so the 20-sample sigma of the integer code read 0.44 whatever the spread.
      - medium
      - dark_offset judges each sample's unquantized CDS dark level and prints the integer result and the reset-window margins beside it.
-     - dark_offset (20 samples at typical in CI; ``make mismatch`` at slow_cold and fast_hot): 0.0008 LSB sigma at typical (CI run of commit ca2627c, schematic), 0.0005 and 0.0036 LSB at slow_cold and fast_hot (records/dark_offset_*.txt)
+     - dark_offset (20 samples at typical in CI; ``make mismatch`` at slow_cold and fast_hot): 0.0008 LSB sigma at typical (CI run of commit dd2bd2f, core extracted); records/dark_offset_*.txt for slow_cold and fast_hot
    * - L7
      - Decided neighbours keep evaluating, so the pair sees up to 0.3 V of input difference, but kick-back was measured at balance only.
      - medium
      - The kickback bench steps the ramp over -0.3 to +0.3 V at the gates in the clock-low half and reports the largest peak charge.
-     - kickback at every corner: largest 0.40 fC into the ramp and 0.77 fC into the column at slow_cold, against 0.29 and 0.52 fC at balance (CI run of commit ca2627c, schematic)
+     - kickback at every corner: largest 0.68 fC into the ramp at typical and 0.84 fC into the column at slow_cold, against 0.60 and 0.73 fC at balance (CI run of commit dd2bd2f, core extracted)
    * - L8
      - A decision slower than 10 ns finished at 9 mV of overdrive, because the ramp stepped inside the evaluation it measured.
      - low
      - The steps fall in the clock-low half (760, 860 and 960 ns).
-     - comparator_delay at every corner: 8.18, 8.52 and 10.73 ns at typical, slow_cold and fast_hot (CI run of commit ca2627c, schematic); 16.1, 16.6 and 22.1 ns extracted, not met
+     - comparator_delay at every corner: 9.07, 10.75 and 9.90 ns at typical, slow_cold and fast_hot after 20 clamped counts (CI run of commit dd2bd2f, core extracted)
    * - L9
      - One 5 kOhm source settles about 50 columns of 0.25 pF within a count.
      - medium
@@ -116,7 +116,7 @@ The first whole column was then read as a whole, cells, benches and measurement 
      - With clamp high the clamp-gate pull-up and pump draw a standing current, and with the clock stopped kgate leaks up.
      - low
      - The start-up bench prints the idle current with the clock stopped, clamp high and low, and converts a row after a stopped clock.
-     - startup at every corner: idle vdda current 9.2 uA at typical with the clamp high and the clock stopped, 0.4 nA released, and a row converted after a stopped clock (CI run of commit ca2627c, schematic); the clamped current is listed in signoff/pending
+     - startup at every corner: idle vdda current 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high and the clock stopped, under 30 nA released, and a row converted after a stopped clock (CI run of commit dd2bd2f, core extracted); the clamped current is listed in signoff/pending
    * - P1
      - Scaling the latch alone could not meet both noise and delay.
      - high

@@ -18,42 +18,41 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit ca2627c, 20 minutes on 8 cores). The column's rows are judged on the schematic of every block. The comparator core is drawn, and its own configuration judges the delay on its extracted netlist, where it is not met yet, so signoff/column.toml still simulates the core's schematic. There is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit dd2bd2f, 22 minutes on 8 cores, while two single-thread record runs shared the machine). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias and load as schematics. There is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 10.50 uW (0.77 uW of it on vdda) | typical | schematic |
-| comparator_delay (1 mV overdrive) | at most 15 ns | 10.73 ns | fast_hot | schematic |
-| comparator_delay, core alone | at most 15 ns | 22.1 ns, not met (16.1 typical, 16.6 slow_cold) | fast_hot | extracted |
-| kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.40 fC | slow_cold | schematic |
-| kickback_column (same sweep) | at most 1 fC | 0.77 fC | slow_cold | schematic |
-| kickback_ratio (stretch) | at least 3 | 6.67 | slow_cold | schematic |
-| column_swing | at least 550 mV | 1116 mV | slow_cold | schematic |
-| startup (failures over both supply orders) | 0 | 0 | all | schematic |
-| function_typical | within 1 LSB | +0.51 LSB | typical | schematic |
-| code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | schematic |
-| code_error_mid | within 1 LSB | +0.54 LSB | slow_cold | schematic |
-| code_error_full | within 1 LSB | +0.58 LSB | slow_cold | schematic |
-| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0008 LSB | typical | schematic |
-| read_noise (estimate from .noise) | at most 1.0 mV rms | 0.90 mV | fast_hot | schematic |
-| dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | schematic |
-| overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | schematic |
-| overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 2.83 V, 3.14 V | fast_hot | schematic |
-| overexposure_lv_gate (project row) | at most 1.32 V | 1.358 V, not met | fast_hot | schematic |
-| overexposure_lv_drain_source (project row) | at most 1.32 V | 1.494 V, not met | fast_hot | schematic |
+| column_power | at most 20 uW | 12.84 uW (2.42 uW of it on vdda) | typical | extracted core |
+| comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.75 ns (9.07 typical, 9.90 fast_hot) | slow_cold | extracted core |
+| kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.68 fC | typical | extracted core |
+| kickback_column (same sweep) | at most 1 fC | 0.84 fC | slow_cold | extracted core |
+| kickback_ratio (stretch) | at least 3 | 3.87 | typical | extracted core against a schematic reference |
+| column_swing | at least 550 mV | 1116 mV | slow_cold | schematic (no core) |
+| startup (failures over both supply orders) | 0 | 0 | all | extracted core |
+| function_typical | within 1 LSB | +0.55 LSB | typical | extracted core |
+| code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
+| code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
+| code_error_full | within 1 LSB | +0.61 LSB | typical | extracted core |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0008 LSB | typical | extracted core |
+| read_noise (estimate from .noise) | at most 1.0 mV rms | 0.81 mV | fast_hot | extracted core |
+| dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | extracted core |
+| overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
+| overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 2.83 V, 3.09 V | fast_hot | extracted core |
+| overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.273 typical, 1.182 slow_cold) | fast_hot | extracted core |
+| overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.182 slow_cold) | fast_hot | extracted core |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL in Icarus |
 | model_dark, model_mid, model_full | within 1 LSB | not built | | |
 | flow_setup_slack, flow_hold_slack, flow_violations, counter_power | | not built | | |
 
-Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.024 LSB in that run (conversion_full at fast_hot), so every code-error figure is quantization. dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the rows in signoff/pending. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the two lv rows fail on edge overshoots of 30 to 50 mV past the rails; three attempts are recorded in doc/design_notes.rst.
 
-The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.44 mV from the chain, 0.75 mV from the comparator's integration and 0.23 mV from its output reset; kick-back at balance of 0.29 fC into the ramp and 0.52 fC into the column at slow_cold; the lowest pd and inp of an overexposed pixel, 0.77 V and -0.35 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 9.2 uA at typical with the clamp high and 0.4 nA with it released.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.105 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
-Records outside CI, each with the command that made it: the hold droop at fast_hot is 0.040 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0005 LSB sigma at slow_cold and 0.0036 LSB at fast_hot, with the reset decision between 22 and 41 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at six supply, temperature and passive crossings (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB (records/reset_edge_fast_hot.txt). These records are on the schematic.
+The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.37 mV from the chain, 0.68 mV from the comparator's integration and 0.21 mV from its output reset; kick-back at balance of 0.60 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-On the extracted core, from `signoff sim` on a copy of signoff/column.toml that gives the core its layout, read_noise is 0.82, 0.77 and 0.84 mV and the kick-back at most 0.64 fC at typical, slow_cold and fast_hot.
+Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset is in records/dark_offset_*.txt and the six supply, temperature and passive crossings of swing, comparator_delay and kickback in records/crossings.txt. With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt).
 
-The drawn core is 19.8 um wide and 164.8 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
+The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
 ![comparator core layout](doc/comparator_core_layout.png)
 
@@ -108,7 +107,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | vss | 0 V | supply | one ground for every domain |
 | ibias | vddh | input | 0.5 uA sunk into the column's reference |
 | ramp | vdda | input | rising ramp, 2 mV a count, shared by every column through 5 kOhm |
-| clk | vdda | input | 10 MHz counting clock, running from the clamp's release to the signal decision |
+| clk | vdda | input | 10 MHz counting clock, running through the row's 20 clamped counts and on to the signal decision, so that vcm and the pair current settle at their running levels before the release |
 | rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns |
 | sel | vddh | input | row select |
 | clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply |
