@@ -96,7 +96,7 @@ The first whole column was then read as a whole, cells, benches and measurement 
      - typical. Every dark sample lay between 0.16 and 0.32 LSB, so the 20-sample sigma of the integer code read 0.44 whatever the spread.
      - medium
      - dark_offset judges each sample's unquantized CDS dark level and prints the integer result and the reset-window margins beside it.
-     - dark_offset (20 samples at typical in CI; ``make mismatch`` at slow_cold and fast_hot): 0.0008 LSB sigma at typical (CI run of commit dd2bd2f, core extracted); records/dark_offset_*.txt for slow_cold and fast_hot
+     - dark_offset (20 samples at typical in CI; ``make mismatch`` at slow_cold and fast_hot): 0.0008 LSB sigma at typical (CI run of commit dd2bd2f, core extracted), 0.0007 and 0.0038 LSB at slow_cold and fast_hot (records/dark_offset_*.txt)
    * - L7
      - Decided neighbours keep evaluating, so the pair sees up to 0.3 V of input difference, but kick-back was measured at balance only.
      - medium

@@ -50,7 +50,7 @@ Each conversion bench sets the column-line difference at a code centre (n + 0.5 
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.37 mV from the chain, 0.68 mV from the comparator's integration and 0.21 mV from its output reset; kick-back at balance of 0.60 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset is in records/dark_offset_*.txt and the six supply, temperature and passive crossings of swing, comparator_delay and kickback in records/crossings.txt. With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt).
+Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0007 LSB sigma at slow_cold and 0.0038 LSB at fast_hot, with the reset decision between 22 and 45 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt).
 
 The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
