@@ -599,9 +599,10 @@ def build():
     core.route(band, "clki", 4)
     core.close(band)
 
-    # latch, isolation devices and tail mirrored about the axis; the isolation driver sits
-    # apart at the row's end, so that iso and ivcm pass near neither latch node, and iso
-    # takes the lowest track to keep its charge, drawn from ivcm every cycle, small
+    # latch, isolation devices and tail mirrored about the axis; the isolation driver's PMOS sits
+    # apart at the row's right end and its long NMOS at the left, so that iso and ivcm pass near
+    # neither latch node, and iso takes the lowest track to keep its charge, drawn from ivcm every
+    # cycle, small
     band = core.band("latchn", [centred(LATCH_ROW), group(3.0, ["Min"]),
                                 group(16.2, ["Mlevel"]), group(17.75, [("Mip", True)])])
     band.symmetric = True
