@@ -23,6 +23,10 @@ Rrst rst_source rst_n 1k
 Vsel sel_source 0 {vddh}
 Rsel sel_source sel 1k
 
+* anti-eclipse floor line held low; it is raised only for counts 10 to 19, before anything here is measured
+Vfloor_raise floor_raise_source 0 {vddh-3.0}
+Rfloor_raise floor_raise_source floor_raise 1k
+
 * ramp parked at the dark crossing, then stepped
 * A 10 mV step while clamped (counts 12 to 15) measures C_ramp, which is also C_col, so the bench needs
 * no capacitor size. Counts 25 to 27 evaluate at balance. From count 28 on, the ramp steps 25 ns
@@ -37,7 +41,7 @@ Vramp ramp_source 0 pwl(0 {clamp_level} 1.25u {clamp_level} {1.25u+edge} {clamp_
 Rramp ramp_source ramp 5k
 
 Xpd pd 0 photodiode iph=0
-Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column
+Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column
 
 * counter input standing in as the load
 XMloadn out_load out 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -17,18 +17,22 @@ Vrst rst_source 0 pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+edge} {vddh})
 Vsel sel_source 0 {vddh}
 Vramp ramp_source 0 {clamp_level}
 
+* anti-eclipse floor line held low; it is raised only for counts 10 to 19, before anything here is measured
+Vfloor_raise floor_raise_source 0 {vddh-3.0}
+
 * column with comparator_core
 Rclk_r clk_source clk_r 1k
 Rclamp_r clamp_source clamp_r 1k
 Rrst_r rst_source rst_r 1k
 Rsel_r sel_source sel_r 1k
+Rfloor_raise_r floor_raise_source floor_raise_r 1k
 Rramp_r ramp_source ramp_r 5k
 Xreference_r ibias_r vddh 0 bias_reference
 Xrail_r vrst_r vddh 0 reset_rail
 Xpd_r pd_r 0 photodiode iph=0
 Xpixel_r pd_r col_r rst_r sel_r vrst_r vab_r vddh 0 pixel3t
 Xbias_r ibias_r vbn_r vbc_r vfloor_r vab_r ivcm_r vddh 0 column_bias
-Xload_r col_r vbn_r vbc_r vfloor_r vddh 0 column_load
+Xload_r col_r vbn_r vbc_r vfloor_r floor_raise_r vddh 0 column_load
 Xwire_r col_r 0 cparasitic c=1p
 Xreduced col_r ramp_r ivcm_r clk_r clamp_r out_r vdda 0 comparator_core
 Cout_r out_r 0 5f
@@ -38,13 +42,14 @@ Rclk_c clk_source clk_c 1k
 Rclamp_c clamp_source clamp_c 1k
 Rrst_c rst_source rst_c 1k
 Rsel_c sel_source sel_c 1k
+Rfloor_raise_c floor_raise_source floor_raise_c 1k
 Rramp_c ramp_source ramp_c 5k
 Xreference_c ibias_c vddh 0 bias_reference
 Xrail_c vrst_c vddh 0 reset_rail
 Xpd_c pd_c 0 photodiode iph=0
 Xpixel_c pd_c col_c rst_c sel_c vrst_c vab_c vddh 0 pixel3t
 Xbias_c ibias_c vbn_c vbc_c vfloor_c vab_c ivcm_c vddh 0 column_bias
-Xload_c col_c vbn_c vbc_c vfloor_c vddh 0 column_load
+Xload_c col_c vbn_c vbc_c vfloor_c floor_raise_c vddh 0 column_load
 Xwire_c col_c 0 cparasitic c=1p
 Xconventional col_c ramp_c ivcm_c clk_c clamp_c out_c vdda 0 conventional_core
 Cout_c out_c 0 5f

@@ -13,11 +13,12 @@ Xrail vrst vddh 0 reset_rail
 Xpd pd 0 photodiode
 Vrst rst_n 0 {vddh}
 Vsel sel 0 {vddh}
+Vfloor_raise floor_raise 0 {vddh-3.0}
 Vramp ramp_source 0 0.364 ac 1
 Rramp ramp_source ramp 5k
 Vclk clk 0 0
 Vclamp clamp 0 0
-Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column
+Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column
 
 * The released inputs and the reset photodiode float, so noiseless ties give them their levels for the
 * operating point. The input ties corner at 160 Hz and the photodiode's at 16 Hz, far below 1/dt (30 kHz).

@@ -8,9 +8,9 @@ Vvdda vdda 0 {vdd}
 Xreference ibias vddh 0 bias_reference
 Xrail vrst vddh 0 reset_rail
 
-Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources
+Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources
 Xpd pd 0 photodiode iph=2n t_on=8.7u t_off=10.1u
-Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column
+Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column
 
 .control
 save v(vddh) v(vdda) i(vvddh) i(vvdda) v(out) v(xcol.col)

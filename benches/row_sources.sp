@@ -3,7 +3,7 @@
 * Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
 * The row driver slews rst_n up over 20 ns. A 1 ns edge lifts pd 50 to 60 mV at release, which leaves it
 * less than 0.15 V below the reset gate.
-.subckt row_sources clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0 reset_edge=20n
+.subckt row_sources clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0 reset_edge=20n
 .param tick=100n start=100n edge=1n
 .param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
@@ -24,6 +24,11 @@ Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
 Rrst rst_source rst_n 1k
 Vsel sel_source vss {vddh}
 Rsel sel_source sel 1k
+
+* anti-eclipse floor, high at vrst - 0.3 V from the reset rail's driver for counts 10 to 19
+Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.5}
++ {t20} {vddh-0.5} {t20+20n} {vddh-3.0})
+Rfloor_raise floor_raise_source floor_raise 1k
 
 * Ramp starts each window half a count before the first evaluation, so evaluations see window_start + 1 mV, + 3 mV, ...
 Vramp ramp_source vss pwl(0 {clamp_level} {t20} {clamp_level} {t20+edge} {window_start}

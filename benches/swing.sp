@@ -15,6 +15,7 @@ Vrst rst_drive 0 {vddh}
 Rrst rst_drive rst_n 1k
 Vsel sel_drive 0 {vddh}
 Rsel sel_drive sel 1k
+Vfloor_raise floor_raise 0 {vddh-3.0}
 
 * reset rail, feeding the released reset device and the anti-blooming device
 Vrail vrst 0 {vddh-0.2}
@@ -24,7 +25,7 @@ Ibias bias_supply ibias 0.5u
 
 Xpixel pd col rst_n sel vrst vab vddh 0 pixel3t
 Xbias ibias vbn vbc vfloor vab ivcm bias_supply 0 column_bias
-Xload col vbn vbc vfloor floor_supply sink_ground column_load
+Xload col vbn vbc vfloor floor_raise floor_supply sink_ground column_load
 Xwire col 0 cparasitic c=1p
 
 * comparator replica stand-in

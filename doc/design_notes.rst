@@ -48,6 +48,12 @@ Sink out of saturation and floor too high
 Floor follower needs a supply
    The column floor follower can only hold the column line up from a supply, so column_load has a vddh port (col vbn vbc vfloor vddh vss), one more than the first port list.
 
+Anti-eclipse floor too soft
+   The first anti-eclipse device was a weak 0.3u/4u copy of the follower with its gate on vrst, sized so that its larger gate-source drop would put the raised floor about 0.3 V under the dark level. Its square-law characteristic is soft, so at the dark level it still carried a few hundred nA and lifted the column 12 mV while the clamp sampled (DC deck of pixel, load and bias, typical, schematic). It is now an exact copy of the follower (0.5u/1u) with floor_raise at vrst minus 0.3 V. The raised floor sits 0.27 V under the dark level at all three corners and moves a dark column by 0.1 to 0.8 mV.
+
+Eclipsed pixel read as black
+   With floor_raise held low, a pixel lit with 100 nA from the start of the row sat at the low floor (0.34 V) when the clamp released at slow_cold. The column then settled 42 mV lower, and inp crossed vcm near count 80 of the reset window and near count 163 of the signal window, a result near 0 (eclipse bench with the line held low, slow_cold, extracted core). With the raised floor the clamp samples 1.32 V, and the same pixel reads 255 with the over flag.
+
 Comparator core
 ---------------
 
@@ -97,7 +103,7 @@ Pump node floating while clamped
    Gating the pump's discharge diode with the clamp, to stop the clamped idle current, left the pump node with no discharge while the clock ran, and clki pumped it to 2.04 V (overexposure, schematic). It was backed out.
 
 Rail overshoot at fast_hot
-   At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core latp reaches 1.351 V from latn's precharge, clki dips 40 mV below vss at the clock edge, and sp dips 40 mV below vss while latp sits 10 mV above vdda, which gives 1.367 V gate to source and 1.370 V drain to source (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold.
+   At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core latp reaches 1.351 V from latn's precharge, clki dips 40 mV below vss at the clock edge, and sp dips 40 mV below vss while latp sits 10 mV above vdda, which gives 1.367 V gate to source and 1.370 V drain to source (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold. The eclipsed row shows the same edges, at 1.367 V gate to source and 1.374 V drain to source (eclipse, fast_hot).
 
 Layout of the comparator core
 -----------------------------

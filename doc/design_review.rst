@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. The overexposed case of R6 is now a bench; the anti-eclipse mode of R7 is not built yet.
+The column plan was reviewed before design work against the specification alone. Each finding below was shown with a failing case worked through with numbers. The table keeps the result: the case, its severity, the fix taken into the plan, and the bench or run that covers it. The overexposed case of R6 and the eclipsed case of R7 are benches.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The column plan was reviewed before design work against the specification alone.
    * - R7
      - slow_cold, light during reset sampling. The photodiode empties before the clamp releases, and the code folds back toward 0.
      - low
-     - An anti-eclipse mode, planned once the whole column converts at every corner.
-     - not yet covered (listed in signoff/pending)
+     - An anti-eclipse floor in column_load, a copy of the pixel follower whose gate (floor_raise) sits at vrst minus 0.3 V for counts 10 to 19. It holds an emptied column 0.27 V below the dark level at every corner while the clamp samples, so both windows end without a decision and the code reads 255.
+     - eclipse (code, over flag and device ratings, every corner)
    * - R8
      - A dark offset of -3 LSB. S minus R spans -64 to 320, so a saturating code on the same port clips the negative half and the dark rows go blind.
      - low

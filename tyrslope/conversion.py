@@ -62,12 +62,12 @@ def common_lines(env, root):
 def calibration_deck(env, root, currents, probe_counts):
     """Columns with the clock stopped, one a photocurrent, to find the exposure of a code centre."""
     lines = [f"* exposure calibration at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
-    lines += [f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 reset_edge={RESET_EDGE_S[0]:.3e}"]
+    lines += [f"Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 reset_edge={RESET_EDGE_S[0]:.3e}"]
     for index, current in enumerate(currents):
         lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
                   f"Xrail{index} vrst{index} vddh 0 reset_rail",
                   f"Xpd{index} pd{index} 0 photodiode iph={current:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
-                  f"Xcol{index} pd{index} rst_n sel ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 column"]
+                  f"Xcol{index} pd{index} rst_n sel floor_raise ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 column"]
     stop = instant(max(probe_counts) + 1)
     lines += [".control", "tran 2n {:.6e} 0 20n".format(stop)]
     for index in range(len(currents)):
@@ -126,18 +126,19 @@ def calibrate(env, root, folder, code):
 ROW_PROBES = ("v(clk)", "v(out)", "v(xcol.col)", "v(xcol.xcore.inp)", "v(xcol.xcore.inn)")
 
 
-def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0, probes=()):
+def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0, probes=(),
+                    exposure=(EXPOSURE_ON, EXPOSURE_OFF)):
     written = list(ROW_PROBES) + [f"v({bit})" for bit in BITS]
     written += [f"v({node})" for node in probes if f"v({node})" not in written]
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines.append(logic.counter_subcircuit(vvp))
     lines += [
-        f"Xrow clk clamp rst_n sel ramp count_en phase logic_rst_n vddh vdda 0 row_sources ramp_shift={ramp_shift:.6e}"
+        f"Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources ramp_shift={ramp_shift:.6e}"
         f" reset_edge={RESET_EDGE_S[0]:.3e}",
         "Xreference ibias vddh 0 bias_reference",
         "Xrail vrst vddh 0 reset_rail",
-        f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
-        "Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column",
+        f"Xpd pd 0 photodiode iph={photocurrent:.6e} t_on={exposure[0]:.6e} t_off={exposure[1]:.6e}",
+        "Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column",
         f"Xcounter {COUNTER_PORTS} column_counter_digital",
         # The SR latch has no reset, and an operating point at its balanced state stopped one mismatch
         # sample on "timestep too small" at the first clock edge, so the run starts it low.

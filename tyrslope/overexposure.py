@@ -1,4 +1,4 @@
-"""Overexposed pixel over a whole row: saturated code, lowest levels and device stress (a signoff command bench)."""
+"""Overexposed and eclipsed pixels over a whole row: saturated code, lowest levels and device stress (signoff command benches)."""
 
 import os
 import sys
@@ -6,7 +6,12 @@ import sys
 from tyrslope import conversion, logic, measure, ratings, spice
 from tyrslope.measure import MeasureError, TICK_S
 
-PHOTOCURRENT_A = 30e-9
+# Overexposure: 30 nA between the windows. Eclipse: 100 nA from the start of the row, which empties pd
+# to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 20.
+CASES = {
+    "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF)),
+    "eclipse": (100e-9, (1e-9, 1.0)),
+}
 CODE_BITS = [f"code{index}" for index in range(8)]
 
 
@@ -15,13 +20,15 @@ def netlist_text(env, root, deck):
     return ratings.netlist_files(paths) + "\n" + deck
 
 
-def run(env, root, folder, vdd):
+def run(env, root, folder, vdd, case):
+    photocurrent, exposure = CASES[case]
     vvp = logic.build_cosim(folder)
-    plain = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, conversion.MAX_STEP_S)
+    plain = conversion.conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, conversion.MAX_STEP_S, exposure=exposure)
     devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
-    probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
-    deck = conversion.conversion_deck(env, root, vvp, PHOTOCURRENT_A, 3 * TICK_S, vdd, conversion.MAX_STEP_S, probes=probes)
-    spice.run(deck, folder, "overexposure")
+    probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.col", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
+    deck = conversion.conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, conversion.MAX_STEP_S,
+                                      probes=probes, exposure=exposure)
+    spice.run(deck, folder, case)
     return measure.read_table(os.path.join(folder, "row.txt")), devices
 
 
@@ -35,26 +42,32 @@ def figures(table, devices, vdd):
         "over": measure.read_bits([table["v(over)"][-1]], half)[0],
         "pd_min_v": min(table["v(pd)"]),
         "inp_min_v": min(table["v(xcol.xcore.inp)"]),
+        "column_at_release_v": measure.value_at(table["time"], table["v(xcol.col)"], conversion.instant(20)),
     }
     worst = ratings.stress(table, devices)
     return result, worst
 
 
-def main():
+def main(argv):
+    case = argv[0] if argv else "overexposure"
+    if len(argv) > 1 or case not in CASES:
+        print("usage: python3 -m tyrslope.overexposure [overexposure|eclipse]", file=sys.stderr)
+        return 2
     try:
         env = spice.signoff_environment("SIGNOFF_VDD")
         folder = env["SIGNOFF_DIR"]
         vdd = float(env["SIGNOFF_VDD"])
-        table, devices = run(env, os.getcwd(), folder, vdd)
+        table, devices = run(env, os.getcwd(), folder, vdd, case)
         result, worst = figures(table, devices, vdd)
     except (conversion.BenchError, MeasureError, spice.SpiceError, logic.LogicError, OSError, KeyError) as error:
-        print(f"overexposure failed: {error}", file=sys.stderr)
+        print(f"{case} failed: {error}", file=sys.stderr)
         return 1
 
     print(f"code = {result['code']}")
     print(f"over = {result['over']}")
     print(f"pd_min_v = {result['pd_min_v']:.4f}")
     print(f"inp_min_v = {result['inp_min_v']:.4f}")
+    print(f"column_at_release_v = {result['column_at_release_v']:.4f}")
     for family in sorted(worst):
         for pair, peak in worst[family].items():
             print(f"{family}_{pair}_v = {peak.volts:.4f}")
@@ -65,4 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

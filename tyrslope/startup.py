@@ -108,6 +108,15 @@ def reset_points(low, high, rows):
     return points
 
 
+def floor_points(low, high, rows):
+    """Anti-eclipse floor line high for counts 10 to 19 of each row."""
+    points = [(0.0, low)]
+    for start, _ in rows:
+        points += [(instant(start, 10), low), (instant(start, 10) + RESET_EDGE_S, high),
+                   (instant(start, 20), high), (instant(start, 20) + RESET_EDGE_S, low)]
+    return points
+
+
 def supply_lines(levels, starts):
     """Supplies, the reset rail behind its driver's 1 kOhm and line, and the bias reference following vddh."""
     lines = []
@@ -137,6 +146,8 @@ def row_lines(vdd, vddh, starts, rows, clock_windows, releases):
         "Rrst rst_source rst_n 1k",
         f"Vsel sel_source 0 {sel}",
         "Rsel sel_source sel 1k",
+        f"Vfloor_raise floor_raise_source 0 {pwl(floor_points(vddh - 3.0, vddh - 0.5, rows))}",
+        "Rfloor_raise floor_raise_source floor_raise 1k",
         f"Vramp ramp_source 0 {pwl(ramp_points(rows))}",
         "Rramp ramp_source ramp 5k",
     ]
@@ -149,7 +160,7 @@ def deck(env, root, title, supplies, rows, probes, stop, corner):
              f".include {root}/cells/column.sp",
              f".include {root}/benches/photodiode.sp"]
     lines += supplies + rows
-    lines += ["Xpd pd 0 photodiode", "Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column"]
+    lines += ["Xpd pd 0 photodiode", "Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column"]
     # An operating point at full supply finds the SR latch at its balanced state, where it draws
     # crowbar current for as long as the clock is stopped; a real latch falls one way at once.
     lines += [".ic v(out)=0"]
@@ -252,7 +263,7 @@ def main():
         levels = {"vddh": vddh, "vrst": vddh - 0.2, "vdda": vdd}
         corner = os.environ.get("SIGNOFF_CORNER", "corner")
 
-        column = ["Xcol pd rst_n sel ibias ramp clk clamp out vrst vddh vdda 0 column"]
+        column = ["Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column"]
         netlist = ratings.netlist_files([env["SIGNOFF_NETLIST"], os.path.join(root, "cells/column.sp")])
         devices = ratings.devices(netlist, column)
         probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) | {"clk", "out"})

@@ -40,6 +40,9 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 2.83 V, 3.09 V | fast_hot | extracted core |
 | overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.273 typical, 1.182 slow_cold) | fast_hot | extracted core |
 | overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.182 slow_cold) | fast_hot | extracted core |
+| eclipse_code, eclipse_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core, `signoff sim` of the bench eclipse |
+| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core, `signoff sim` |
+| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical) | fast_hot | extracted core, `signoff sim` |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL in Icarus |
 | model_dark, model_mid, model_full | within 1 LSB | not built | | |
 | flow_setup_slack, flow_hold_slack, flow_violations, counter_power | | not built | | |
@@ -110,6 +113,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | clk | vdda | input | 10 MHz counting clock, running through the row's 20 clamped counts and on to the signal decision, so that vcm and the pair current settle at their running levels before the release |
 | rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns |
 | sel | vddh | input | row select |
+| floor_raise | vddh | input | anti-eclipse floor, low level vddh minus 3.0 V, high level vrst minus 0.3 V from the reset rail's driver for counts 10 to 19 of every row |
 | clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply |
 | result[9:0] | vddd | output | signed S minus R, -64 to 320 |
 | code[7:0], over, under | vddd | output | saturating code and its flags |
