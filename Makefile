@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold reset-edge crossings mismatch clean
+.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row mismatch clean
 
 all: rtl
 
@@ -52,6 +52,13 @@ crossings: rtl gds
 	  $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --out build/crossings >> records/crossings.txt 2>&1 \
 	    || echo "exit status $$?" >> records/crossings.txt; \
 	done; done
+
+# A dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing (clamp NMOS rating)
+dark-row: rtl gds
+	@mkdir -p records
+	@echo "$$ $(SIGNOFF) sim records/crossings.toml dark_row --corner fast_cold_high" > records/dark_row_fast_cold_high.txt
+	$(SIGNOFF) sim records/crossings.toml dark_row --corner fast_cold_high --out build/dark_row >> records/dark_row_fast_cold_high.txt 2>&1 \
+	  || echo "exit status $$?" >> records/dark_row_fast_cold_high.txt
 
 # 20-sample dark offset runs at the two extreme corners
 MISMATCH_CORNERS := slow_cold fast_hot

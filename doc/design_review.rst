@@ -210,8 +210,8 @@ The comparator core as changed for the extracted delay (the replica at 0.2 uA, t
    * - D3
      - The ff, 1.32 V, 0 C crossing with a dark column and the ramp at its top. inp reaches 0.576 V while kgate is still falling 29 us after release (-0.69 V), so the clamp NMOS sees 1.265 V from gate to drain and rising, against 1.32 V. The higher replica current adds about 25 mV to vcm and so to inp.
      - low
-     - None yet. A shallower pump (kgate near -0.4 V) would hold it. The rating check over a whole row at this crossing has not been run.
-     - not covered; listed in signoff/pending (clamp_gate_cold_fast)
+     - None needed on the column as built. Over a whole dark row run to the ramp's top at that crossing, kgate holds at -0.29 V with the clock running, and the clamp NMOS sees at most 0.875 V (inp 0.580 V). The -0.69 V came from a deck of the core alone. The row's largest sg13_lv stress there is the clock-edge overshoot of 1.368 V at the clamp release, the same as in the rail overshoot note.
+     - ``make dark-row`` (records/dark_row_fast_cold_high.txt, extracted core)
    * - D4
      - ff, clamp high, clock stopped. vdda draws 6.7 uA through the clamp gate's pull-up, kgate at 1.26 V, the pump diode and the pump node at 0.67 V into the other pump diode.
      - low

@@ -7,7 +7,8 @@ VDD = 1.2
 
 
 def row(code, over, valid=VDD):
-    table = {"time": [0.0, 1.1e-6, 3.1e-6], "v(pd)": [3.1, 0.8, 0.9], "v(xcol.col)": [1.9, 1.6, 0.8], "v(xcol.xcore.inp)": [0.36, -0.31, -0.2],
+    table = {"time": [0.0, 1.1e-6, 3.1e-6], "v(pd)": [3.1, 0.8, 0.9], "v(xcol.col)": [1.9, 1.6, 0.8],
+             "v(xcol.xcore.inn)": [0.36, 0.35, 0.37], "v(xcol.xcore.kgate)": [1.2, 1.2, -0.3], "v(xcol.xcore.inp)": [0.36, -0.31, -0.2],
              "v(valid)": [0.0, 0.0, valid], "v(over)": [0.0, 0.0, VDD * over], "v(g)": [0.0, 1.0, 0.0]}
     for index in range(8):
         table[f"v(code{index})"] = [0.0, 0.0, VDD * ((code >> index) & 1)]
@@ -22,8 +23,11 @@ class Figures(unittest.TestCase):
         self.assertEqual((result["code"], result["over"]), (255, 1))
         self.assertAlmostEqual(result["pd_min_v"], 0.8)
         self.assertAlmostEqual(result["inp_min_v"], -0.31)
+        self.assertAlmostEqual(result["inp_max_v"], 0.36)
         # clamp release at count 20, 2.1 us: halfway from 1.6 V to 0.8 V
         self.assertAlmostEqual(result["column_at_release_v"], 1.2)
+        # only the sample after the release counts: inn 0.37 V over kgate -0.3 V
+        self.assertAlmostEqual(result["clamp_gate_drain_max_v"], 0.67)
         self.assertAlmostEqual(worst["sg13_hv_nmos"]["drain_source"].volts, 3.1)
 
     def test_code_bit_order(self):

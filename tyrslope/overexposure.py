@@ -8,9 +8,11 @@ from tyrslope.measure import MeasureError, TICK_S
 
 # Overexposure: 30 nA between the windows. Eclipse: 100 nA from the start of the row, which empties pd
 # to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 20.
+# Dark row: no light, run on to the end of the signal window, where the ramp's top lifts inp the most.
 CASES = {
-    "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF)),
-    "eclipse": (100e-9, (1e-9, 1.0)),
+    "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 3 * TICK_S),
+    "eclipse": (100e-9, (1e-9, 1.0), 3 * TICK_S),
+    "dark_row": (0.0, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 330 * TICK_S),
 }
 CODE_BITS = [f"code{index}" for index in range(8)]
 
@@ -21,12 +23,13 @@ def netlist_text(env, root, deck):
 
 
 def run(env, root, folder, vdd, case):
-    photocurrent, exposure = CASES[case]
+    photocurrent, exposure, margin = CASES[case]
     vvp = logic.build_cosim(folder)
-    plain = conversion.conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, conversion.MAX_STEP_S, exposure=exposure)
+    plain = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, conversion.MAX_STEP_S, exposure=exposure)
     devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
-    probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.col", "xcol.xcore.inp", "valid", "over", *CODE_BITS})
-    deck = conversion.conversion_deck(env, root, vvp, photocurrent, 3 * TICK_S, vdd, conversion.MAX_STEP_S,
+    probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.col", "xcol.xcore.inp", "xcol.xcore.inn", "xcol.xcore.kgate",
+                                                     "valid", "over", *CODE_BITS})
+    deck = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, conversion.MAX_STEP_S,
                                       probes=probes, exposure=exposure)
     spice.run(deck, folder, case)
     return measure.read_table(os.path.join(folder, "row.txt")), devices
@@ -42,7 +45,12 @@ def figures(table, devices, vdd):
         "over": measure.read_bits([table["v(over)"][-1]], half)[0],
         "pd_min_v": min(table["v(pd)"]),
         "inp_min_v": min(table["v(xcol.xcore.inp)"]),
+        "inp_max_v": max(table["v(xcol.xcore.inp)"]),
         "column_at_release_v": measure.value_at(table["time"], table["v(xcol.col)"], conversion.instant(20)),
+        # The clamp NMOS (review finding D3): its gate on kgate against either input, after the release
+        "clamp_gate_drain_max_v": max(max(inp, inn) - gate for time, inp, inn, gate in zip(
+            table["time"], table["v(xcol.xcore.inp)"], table["v(xcol.xcore.inn)"], table["v(xcol.xcore.kgate)"])
+            if time > conversion.instant(20)),
     }
     worst = ratings.stress(table, devices)
     return result, worst
@@ -51,7 +59,7 @@ def figures(table, devices, vdd):
 def main(argv):
     case = argv[0] if argv else "overexposure"
     if len(argv) > 1 or case not in CASES:
-        print("usage: python3 -m tyrslope.overexposure [overexposure|eclipse]", file=sys.stderr)
+        print("usage: python3 -m tyrslope.overexposure [overexposure|eclipse|dark_row]", file=sys.stderr)
         return 2
     try:
         env = spice.signoff_environment("SIGNOFF_VDD")
@@ -67,7 +75,9 @@ def main(argv):
     print(f"over = {result['over']}")
     print(f"pd_min_v = {result['pd_min_v']:.4f}")
     print(f"inp_min_v = {result['inp_min_v']:.4f}")
+    print(f"inp_max_v = {result['inp_max_v']:.4f}")
     print(f"column_at_release_v = {result['column_at_release_v']:.4f}")
+    print(f"clamp_gate_drain_max_v = {result['clamp_gate_drain_max_v']:.4f}")
     for family in sorted(worst):
         for pair, peak in worst[family].items():
             print(f"{family}_{pair}_v = {peak.volts:.4f}")

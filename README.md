@@ -82,6 +82,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make hold` | gate-leakage droop of the floating comparator inputs over 40 us at fast_hot |
 | `make mismatch` | 20-sample dark_offset runs at slow_cold and fast_hot |
 | `make crossings` | the shortest bench of each block (swing, comparator_delay, kickback) at six supply, temperature and passive crossings |
+| `make dark-row` | a dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing, for the clamp NMOS's rating |
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
 | `make layout-png` | the layout picture in doc/ |
 
