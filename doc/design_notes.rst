@@ -102,6 +102,9 @@ Latch sources below vss when the clock falls
 Pump node floating while clamped
    Gating the pump's discharge diode with the clamp, to stop the clamped idle current, left the pump node with no discharge while the clock ran, and clki pumped it to 2.04 V (overexposure, schematic). It was backed out.
 
+Long clamp-gate pull-up
+   A 1.5 um long series PMOS in the clamp gate's pull-up (XMkser), to limit the current that runs from vdda through kgate and both pump diodes while clamped, only halved it, from 6.7 to 3.17 uA at fast_hot (startup, schematic), because the pull-up still sits in strong inversion there. A pull-up weak enough to matter would no longer override the pump's 130 nA while the clock runs clamped, so the clamp would hold the inputs less firmly at slow_cold. It was backed out, and the clamped idle current (review finding D4) stays open.
+
 Rail overshoot at fast_hot
    At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core latp reaches 1.351 V from latn's precharge, clki dips 40 mV below vss at the clock edge, and sp dips 40 mV below vss while latp sits 10 mV above vdda, which gives 1.367 V gate to source and 1.370 V drain to source (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold. The eclipsed row shows the same edges, at 1.367 V gate to source and 1.374 V drain to source (eclipse, fast_hot).
 
