@@ -215,6 +215,6 @@ The comparator core as changed for the extracted delay (the replica at 0.2 uA, t
    * - D4
      - ff, clamp high, clock stopped. vdda draws 6.7 uA through the clamp gate's pull-up, kgate at 1.26 V, the pump diode and the pump node at 0.67 V into the other pump diode.
      - low
-     - None yet. Holding the pump node at vss while clamped, as proposed, makes the pump diode from kgate conduct harder, gating the discharge diode with the clamp left the pump node floating under the clock (2.04 V), and a 1.5 um long pull-up only halved the current (3.17 uA at fast_hot). The clamp is high for 20 of about 425 counts of a row, and the current flows whether the clock runs or not.
+     - None yet. Holding the pump node at vss while clamped, as proposed, makes the pump diode from kgate conduct harder, gating the discharge diode with the clamp left the pump node floating under the clock (2.04 V), and a 1.5 um long pull-up only halved the current (3.17 uA at fast_hot). The clamp is high for 20 of about 425 counts of a row.
      - startup prints the clamped idle current; listed in signoff/pending (clamped_idle_current)
 
