@@ -31,7 +31,7 @@ convert: rtl gds
 # Records too long for CI, written to records/ with the command that made them
 hold: gds
 	@mkdir -p records
-	@echo "$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot" > records/hold_fast_hot.txt
+	@echo "$$ $(SIGNOFF) sim records/column_records.toml hold --corner fast_hot" > records/hold_fast_hot.txt
 	$(SIGNOFF) sim records/column_records.toml hold --corner fast_hot | tee -a records/hold_fast_hot.txt
 
 # A dark conversion with a 1 ns rst_n edge, faster than the row driver's rule
@@ -85,3 +85,48 @@ build/gds/comparator_core.gds: layout/comparator_core.py
 
 layout-png: build/gds/comparator_core.gds
 	$(PYTHON_EXE) layout/comparator_core.py --png doc/comparator_core_layout.png $<
+
+# Datasheet: kick-back and delay sweeps, the noise terms by corner, and the plots in doc/
+# Each record holds the command, what signoff printed, then the bench's own 'name = number' lines.
+SWEEP_CORNERS := typical slow_cold fast_hot
+
+.PHONY: kickback-sweep delay-sweep noise-record plots
+
+define sweep_record
+	@mkdir -p records
+	@for corner in $(SWEEP_CORNERS); do \
+	  record=records/$(4)_$$corner.txt; out=build/sweeps/$(4)_$$corner; \
+	  echo "$$ $(SIGNOFF) sim $(1) $(2) --corner $$corner --out $$out" > $$record; \
+	  $(SIGNOFF) sim $(1) $(2) --corner $$corner --out $$out >> $$record 2>&1 \
+	    || echo "exit status $$?" >> $$record; \
+	  grep -hE '^\w+ = \S+$$' $$out/spec/$(2)/$$corner/$(3) >> $$record \
+	    || echo "no printed figures in $$out/spec/$(2)/$$corner/$(3)" >> $$record; \
+	done
+endef
+
+kickback-sweep: gds
+	$(call sweep_record,records/sweeps.toml,sweep_kickback,run.log,kickback_sweep)
+
+delay-sweep: gds
+	$(call sweep_record,records/sweeps.toml,sweep_delay,run.log,delay_sweep)
+
+noise-record: gds
+	$(call sweep_record,signoff/column.toml,noise,command.log,noise)
+
+plots:
+	$(PYTHON) -m tyrslope.plots records doc
+
+# Row sequencer: one transistor row that it drives through d_cosim, and the logic flow by hand
+.PHONY: sequenced-row logic-flow
+
+sequenced-row: gds
+	@mkdir -p records
+	@echo "$$ $(SIGNOFF) sim records/logic_records.toml sequenced_row --corner typical" > records/sequenced_row_typical.txt
+	$(SIGNOFF) sim records/logic_records.toml sequenced_row --corner typical --out build/sequenced_row >> records/sequenced_row_typical.txt 2>&1 \
+	  || echo "exit status $$?" >> records/sequenced_row_typical.txt
+	@echo "The bench's own output:" >> records/sequenced_row_typical.txt
+	@cat build/sequenced_row/spec/sequenced_row/typical/command.log >> records/sequenced_row_typical.txt \
+	  || echo "no output of the bench" >> records/sequenced_row_typical.txt
+
+logic-flow:
+	$(PYTHON) -m tyrslope.flow

@@ -151,7 +151,7 @@ Tail lifted at the clock edge
    At 6.4 uA a side the column kick-back still read 1.28 fC at slow_cold (kickback, schematic). When iso opens, the outputs charge dp and dn through the isolation devices, and that charge lifted the 0.6 um tail switch by 71 mV within half a nanosecond, which the device that is fully on couples into its gate. A 1.5 um tail switch brings it to 0.74 fC (3 um gave 0.71 fC).
 
 Output capacitance against delay on the extracted core
-   With 32 fF MIM units the extracted delay was 14.8 ns at slow_cold, and read_noise 0.86 to 0.89 mV at fast_hot. 20 and 24 fF gave 12.0 and 12.9 ns but 0.93 mV. The units are 28 fF, which leaves about 1.2 ns of margin.
+   With 32 fF MIM units the extracted delay was 14.8 ns at slow_cold, and read_noise 0.86 to 0.89 mV at fast_hot. 20 and 24 fF gave 12.0 and 12.9 ns but 0.93 mV. The units went to 28 fF, which left about 1.2 ns of margin. Once the pair ran at 6.4 uA a side (Pair current, not layout, set the extracted delay) they came back to 24 fF, where the extracted read noise is 0.81 mV at fast_hot and the delay 10.75 ns at slow_cold (CI on commit dd2bd2f).
 
 Benches and simulation
 ----------------------
@@ -206,3 +206,39 @@ Vectors over 32 bits
 
 Wrong node count
    ngspice only warns "mismatched XSPICE/co-simulator output counts" and exits 0 with shifted bits. The cosim test looks for that warning and checks the read-back values.
+
+Sequenced row at its operating point
+   ngspice takes the operating point before Icarus has run, with every d_cosim output at 0, so the clamp was released and the bench ramp integrator had no DC path ("source stepping failed"). The wrapper now hands clamp and ramp_reset over inverted, and the bench drivers invert them back.
+
+Logic and flow
+--------------
+
+Hold repair out of buffers in the clock tree
+   The 0.5 ns clock uncertainty also applied to hold, and with a 0.2 ns hold margin 33 endpoints stayed 0.38 ns short after 101 buffers (RSZ-0060). The uncertainty is now on setup only and the hold margin is 0.1 ns.
+
+Clock period read as 0 by ABC
+   The stock flow finds the period only in ``set clk_period`` or ``-period`` with a number. The SDC's variable is named clk_period.
+
+Counter not kept as a module
+   read_slang names modules by instance (``column_counter$column_logic.counter``), so SYNTH_KEEP_MODULES found no column_counter. The flow runs hierarchical synthesis with SYNTH_MINIMUM_KEEP_SIZE at 0, which keeps the counter apart for its power.
+
+Fanout count crashing OpenROAD
+   ``sta::max_fanout_violation_count`` ended OpenROAD with signal 11 on this design. The report script counts the VIOLATED lines of ``report_check_types`` instead.
+
+Unknown outputs flagged while known
+   In the logic bench, Icarus's ``$isunknown`` on the concatenation of result, code and the flags reported outputs that were all known. A small case did not reproduce it, so the bench reduces the vector with XOR and compares with ``1'bx``. The counter's own reset test, which calls ``$isunknown`` on single bits, was left as it is.
+
+Ramp check of the sequenced row too tight
+   At 0.2 mV the check of the bench ramp failed 18 counts, all from the column itself. The select step reaches the ramp line through the clamp (up to 2.1 mV at count 1), the exposure pulls the line 0.22 mV low through the coupling capacitors and 5 kOhm, and the 640 mV step back at count 425 settles over about 50 ns. The tolerance is now 0.5 mV, a quarter count, and those settling counts are skipped.
+
+Records
+-------
+
+Kick-back sweep lost its counter
+   The sweep deck stopped with "vector wrong is not available", because a ``let`` vector belongs to the plot of its analysis and the reference transient opens a new plot. The decision result now crosses over with ``set``, and the second loop keeps its own count of failed measures.
+
+Result line cut short
+   ``signoff sim`` prints about 30 figures and then "and N more", so per-point figures were missing from the records. The record targets append the bench's own ``name = number`` lines from its log, and the plot reader checks them against the printed line.
+
+No falling decision at -0.5 mV
+   After a high decision the extracted core decided high again at -0.5 mV at typical and fast_hot (delay sweep), so its threshold for a falling decision lies between -0.5 and -1 mV at the gates. A conversion uses only the first high decision of each window, and a constant offset cancels in CDS, so it does not reach the code.

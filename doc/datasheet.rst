@@ -1,0 +1,431 @@
+tyrslopecolumn datasheet
+========================
+
+tyrslopecolumn is the readout of one pixel column of a 3T image sensor on IHP SG13G2. It converts the pixel to 8 bits by single-slope conversion and subtracts the reset level from the signal level in its counter (digital CDS). Its analog power is 12.84 uW at the typical corner with a 10 MHz clock, against the specification's limit of 20 uW. It is meant for the sensor of a wearable or capsule medical camera, where a whole row converts in 42.5 us and every column of the array hangs on one shared ramp line.
+
+Each column contains a bias branch, a cascoded load and a comparator core. The pixels above it are 3T pixels with a hard reset to a reset rail and an anti-blooming device. The comparator core carries the column line and the ramp into the 1.2 V domain on two matched MIM capacitors and decides once per clock. An up/down counter in the 1.2 V digital domain counts down through the reset window and up through the signal window. A row sequencer, shared by the columns, drives the clamp, the pixel row lines and the counter windows.
+
+Block diagram
+-------------
+
+::
+
+    vddh 3.3 V                                  vdda 1.2 V                          vddd 1.2 V
+     pixel3t            column_load            comparator_core                      column_counter
+    +---------+  col  +-------------+  col  +-------------------------------+ out +------------------+
+    | reset P |---+---| cascoded    |  +--->| C_col --+                     |---->| down, reset win. |--> result[9:0]
+    | follow N|   |   | 2 uA sink,  |       |         +-- inp   isolated    |     | up, signal win.  |--> code[7:0]
+    | select N| 1 pF  | floor       | ramp->| C_ramp -+         sense amp,  |     +------------------+--> over, under, valid
+    +---------+ wire  +-------------+       | vcm replica, clamps  SR latch |
+      pd                column_bias         | inn -- C_ref (two units)      |
+    (photodiode)        ibias 0.5 uA        +-------------------------------+
+
+Both coupling capacitors land on one comparator input (inp), and the other input (inn) carries two units of the same capacitor to ground. The inputs are clamped to vcm while the column sits at its reset level and the ramp at its clamp level. After the release inp returns to vcm exactly when the ramp has risen by as much as the column line has fallen, so every decision is taken at the same input common mode. The comparator's offset, delay and kick-back are then the same in both conversions and cancel in CDS. The gain from the column line to the code is set by the ratio of C_ramp to C_col alone, and one LSB is 2 mV at the column line.
+
+The comparator is a sense amplifier whose clocked isolation devices sit between the input pair and the latch. Only the latch outputs are precharged, and the pair's drains and tail stay low, so the common-mode charge that the pair pushes back into its gates at each evaluation is small. An SR latch holds the decision through the clock's low half, and the counter samples it on the falling edge.
+
+Ports
+-----
+
+One column channel has these ports. The pixel lines (pd, rst_n, sel) belong to the array, one pixel per row on each column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 58
+
+   * - Port
+     - Domain
+     - Direction
+     - Use
+   * - vddh
+     - 3.0 to 3.6 V
+     - supply
+     - pixel, bias and load
+   * - vrst
+     - vddh minus 0.2 V
+     - supply
+     - pixel reset rail and anti-blooming drain, shared by the array
+   * - vdda
+     - 1.08 to 1.32 V
+     - supply
+     - comparator core
+   * - vddd
+     - 1.08 to 1.32 V
+     - supply
+     - counter
+   * - vss
+     - 0 V
+     - supply
+     - one ground for every domain
+   * - ibias
+     - vddh
+     - input
+     - 0.5 uA sunk into the column's bias reference, from a sensor-wide mirror
+   * - ramp
+     - vdda
+     - input
+     - shared ramp line, 2 mV a count (see Ramp line)
+   * - clk
+     - vdda
+     - input
+     - 10 MHz counting clock. The comparator evaluates while it is high.
+   * - clamp
+     - vdda
+     - input
+     - holds both comparator inputs at vcm while high
+   * - rst_n
+     - vddh
+     - input
+     - pixel reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns
+   * - sel
+     - vddh
+     - input
+     - row select
+   * - result[9:0]
+     - vddd
+     - output
+     - signed S minus R, -64 to 320
+   * - code[7:0]
+     - vddd
+     - output
+     - saturating 8-bit code
+   * - over, under
+     - vddd
+     - output
+     - code flags, also set when a window ends with no decision
+   * - valid
+     - vddd
+     - output
+     - set when the signal window ends
+
+The row sequencer (rtl/row_sequencer.sv) is shared by the columns of a sensor. It runs from clk and rst_n and starts a row on the start strobe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Use
+   * - supply_good
+     - input
+     - vddh is good, from the sensor's power-on detector
+   * - start
+     - input
+     - row-start strobe
+   * - clamp
+     - output
+     - high from reset until count 20 and again after the signal window
+   * - pixel_reset_n
+     - output
+     - the pixel's rst_n, low for counts 0 to 9
+   * - select
+     - output
+     - the pixel's sel, high from count 0 to the end of the row
+   * - floor_raise
+     - output
+     - high for counts 10 to 19, the anti-eclipse level on the column floor, which the column has no input for yet
+   * - count_en
+     - output
+     - counts 21 to 84 and 105 to 424, switched on rising edges
+   * - phase
+     - output
+     - high from count 95, the signal window
+   * - ramp_reset
+     - output
+     - holds the ramp at its window start while high and the clamp is low
+
+pixel_reset_n and select swing in the 1.2 V domain at the sequencer. The array's row drivers shift them to the vddh levels of rst_n and sel, with the low level of rst_n at vddh minus 3.0 V so that no sg13_hv gate sees more than 3.0 V.
+
+Supplies and bias lines
+-----------------------
+
+The pixel, load and bias run from vddh, the comparator core from vdda and the counter from vddd. They share one ground. vrst sits 0.2 V below vddh and feeds the source and well of every reset PMOS and the drain of every anti-blooming device. It must be derived from vddh by the array's rail driver, so that it never lags vddh. With vddh at 3.6 V and vrst still at 0 V, the follower and the reset PMOS would see 3.6 V.
+
+ibias is the only bias input. Each column sinks 0.5 uA into its own diode reference, which sets the 2 uA load, the cascode and floor levels, the 0.3 uA replica current for the comparator's vcm, and vab. vab is the anti-blooming gate level, 1.45 V at fast_hot, 1.62 V at typical and 1.76 V at slow_cold. It runs up the column to the anti-blooming gate of every pixel (about 0.3 pF on a 320-row column) and holds an overexposed photodiode near 0.8 V. It needs no connection outside the column.
+
+Three rules hold at power-up. The clamp stays high from power-up until vddh is good, the first row starts at least 5 us after the last supply has come up (vab charges its line at 0.1 uA), and the clock runs from the clamp's release to the signal decision of every row. With the clamp high and the clock stopped, vdda draws 0.13, 1.8 and 6.7 uA at slow_cold, typical and fast_hot, and under 30 nA with the clamp released.
+
+Row timing
+----------
+
+One count is one 100 ns clock period, and count k starts with the rising clock edge at 100 ns + k x 100 ns. A row takes 425 counts, 42.5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Counts
+     - Step
+   * - 0 to 9
+     - select and clamp high, pixel_reset_n low. The photodiode is reset to vrst.
+   * - 10 to 19
+     - pixel_reset_n high and floor_raise high. The column line settles to the reset level with the clamp still high.
+   * - 20
+     - clamp falls, and the ramp steps 64 mV down from its clamp level (0.364 V) to its window start.
+   * - 21 to 84
+     - reset window, 64 counts. ramp_reset is low, the ramp rises 128 mV and the counter counts down until the first high decision.
+   * - 85 to 104
+     - ramp_reset high, so the ramp rests at its window start. The exposure (a flash in a capsule camera) falls here, and phase rises at count 95.
+   * - 105 to 424
+     - signal window, 320 counts. The ramp rises 640 mV and the counter counts up until the first high decision.
+   * - 425
+     - result, code and flags are valid, and the clamp is high again.
+
+::
+
+    count         0         10        20 21                    85      95      105                       425
+    select        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    pixel_reset_n __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    clamp         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________________________________________/‾‾‾‾
+    floor_raise   __________/‾‾‾‾‾‾‾‾‾\_______________________________________________________________________
+    count_en      _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
+    ramp_reset    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾‾
+    phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+
+The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while the clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp covers every move of pixel_reset_n and select, so a step of the column line never reaches the floating comparator inputs. The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit dd2bd2f. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+
+Figures by corner
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 12 28
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Source and run
+   * - clock to output at 1 mV overdrive (ns)
+     - 9.07
+     - 10.75
+     - 9.90
+     - at most 15
+     - extracted core, comparator_delay in CI
+   * - largest kick-back into the ramp, -0.28 to +0.28 V at the gates (fC)
+     - 0.685
+     - 0.653
+     - 0.629
+     - at most 1
+     - extracted core, records/kickback_sweep_CORNER.txt
+   * - largest kick-back into the column, same sweep (fC)
+     - 0.681
+     - 0.838
+     - 0.457
+     - at most 1
+     - extracted core, records/kickback_sweep_CORNER.txt
+   * - kick-back at balance, ramp and column (fC)
+     - 0.60 and 0.61
+     - 0.53 and 0.73
+     - 0.60 and 0.44
+     -
+     - extracted core, records/kickback_sweep_CORNER.txt
+   * - read noise, both conversions, estimate from .noise (mV rms)
+     - 0.788
+     - 0.680
+     - 0.808
+     - at most 1.0
+     - extracted core, records/noise_CORNER.txt
+   * - dark drift between the decisions (LSB)
+     - 0.060
+     - 0.050
+     - 0.095
+     - within 0.25
+     - extracted core, conversion_dark in CI
+   * - dark offset sigma after CDS, 20 mismatch samples (LSB)
+     - 0.0008
+     - 0.0007
+     - 0.0038
+     - at most 0.5
+     - extracted core, dark_offset in CI (typical) and records/dark_offset_CORNER.txt
+   * - vdda current, clamp high and clock stopped (uA)
+     - 1.8
+     - 0.13
+     - 6.7
+     -
+     - extracted core, startup bench (CI at typical and fast_hot)
+
+Sign-off rows
+~~~~~~~~~~~~~
+
+A row is judged at the three corners unless one is named, and the worst corner is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 22 12 22
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - Source and run
+   * - column_power, analog at 10 MHz
+     - at most 20 uW
+     - 12.84 uW, 2.42 uW of it on vdda
+     - typical
+     - extracted core, CI
+   * - column_swing, at 3.0 V
+     - at least 550 mV
+     - 1116 mV
+     - slow_cold
+     - schematic, CI
+   * - code_error_dark
+     - within 1 LSB
+     - -0.51 LSB
+     - fast_hot
+     - extracted core, CI
+   * - code_error_mid
+     - within 1 LSB
+     - +0.55 LSB
+     - typical
+     - extracted core, CI
+   * - code_error_full
+     - within 1 LSB
+     - +0.61 LSB
+     - typical
+     - extracted core, CI
+   * - kickback_ratio against a conventional sense amplifier (stretch)
+     - at least 3
+     - 3.87
+     - typical
+     - extracted core against a schematic reference, CI
+   * - startup, failures over both supply orders
+     - 0
+     - 0
+     - all
+     - extracted core, CI
+   * - overexposure, code and over flag
+     - 255 and 1
+     - 255 and 1
+     - all
+     - extracted core, CI
+   * - largest sg13_hv gate and drain-to-source voltage, overexposed
+     - at most 3.6 V
+     - 2.83 V and 3.09 V
+     - fast_hot
+     - extracted core, CI
+   * - largest sg13_lv gate and drain-to-source voltage, overexposed
+     - at most 1.32 V
+     - 1.367 V and 1.370 V, not met
+     - fast_hot
+     - extracted core, CI
+   * - model_dark, model_mid, model_full
+     - within 1 LSB
+     - not yet filled in
+     -
+     - model
+   * - flow_setup_slack, flow_hold_slack, flow_violations, counter_power
+     -
+     - not yet filled in
+     -
+     - routed netlist
+
+The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.105 LSB.
+
+Kick-back
+~~~~~~~~~
+
+.. image:: kickback_sweep.png
+   :alt: kick-back into the ramp and the column against the input difference at three corners
+
+The sweep (benches/sweep_kickback.sp) parks a dark column at balance for three counts and then steps the ramp 25 ns before each rising edge, alternating in sign and growing, so the gates sit from about 3 mV to 0.28 V either side of balance. The kick of each evaluation is the peak charge over 70 ns from the edge, taken against a second run whose clock stops after count 24. The largest kick into the ramp comes at the far negative end of the sweep, where the input device on inp is off, and the largest into the column comes 0.1 to 0.2 V on the positive side at typical and slow_cold. Every figure stays under 1 fC, with the least margin into the column at slow_cold (0.838 fC), and agrees with the kickback row in CI (0.68 fC into the ramp at typical and 0.84 fC into the column at slow_cold).
+
+Delay against overdrive
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: delay_sweep.png
+   :alt: clock-to-output delay against overdrive at three corners
+
+The sweep (benches/sweep_delay.sp) sets seven overdrives from 0.5 to 50 mV at the gates, each as a rising and a falling decision, by the same three-pass search as the delay bench. At 1 mV the longer of the two delays is 9.07, 10.75 and 9.90 ns at typical, slow_cold and fast_hot, exactly the comparator_delay row. Rising decisions speed up steadily with overdrive, to 5.0 to 5.7 ns at 50 mV. Falling decisions level off near 7.4 to 8.6 ns at 20 to 50 mV. At -0.5 mV after a high decision the core decided high again at typical and fast_hot (drawn as a cross), so its threshold for a falling decision lies between -0.5 and -1 mV at the gates there. A conversion uses only the first high decision of each window, and a constant offset cancels in CDS, so this does not reach the code.
+
+Noise
+~~~~~
+
+.. image:: noise_terms.png
+   :alt: read noise terms by corner
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise. It takes the chain (pixel, load, bias and ramp source) at the comparator inputs, the comparator's integration noise through its integration window, and the latch outputs' reset kT/C over the integration gain, each through the CDS weighting of the two decisions. The reset kT/C of the photodiode is left out. The comparator's integration noise is the largest term at every corner (0.70, 0.60 and 0.68 mV at typical, slow_cold and fast_hot), the chain gives 0.31, 0.28 and 0.37 mV and the latch reset 0.19, 0.15 and 0.21 mV. The integration window is 3.3 to 4.1 ns. The totals agree with the read_noise row in CI, and the least margin is at fast_hot, 0.81 mV against 1.0 mV.
+
+Transfer curve
+~~~~~~~~~~~~~~
+
+The 256-code transfer curve, DNL and INL come from the real-number model fitted at each corner (records/model_transfer_CORNER.txt, drawn as model_transfer.png). The model and its records are not in yet, and this section will carry their figures.
+
+Ramp line
+---------
+
+Every column loads the ramp line with about 0.25 pF, C_ramp in series with C_col. For N columns on one line the ramp driver's output resistance must be at most 60 ns / (N x 0.25 pF), so that the line settles within a count. One 5 kOhm source serves about 50 columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Columns on the line
+     - Largest output resistance
+   * - 16
+     - 15 kOhm
+   * - 64
+     - 3.75 kOhm
+   * - 128
+     - 1.9 kOhm
+   * - 320
+     - 750 Ohm
+   * - 640
+     - 375 Ohm
+
+Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drives it, so a low source resistance does not remove the kick-back of the other columns. If a fraction f of the columns kicks the line by q more than the rest, the line moves by f x q / 0.25 pF, and that moves the decisions of every column by the same voltage at the column line. The kick into the ramp changes with the input difference by up to 0.25 fC over the sweep, so with half a row at each end of the range the error reaches 0.5 mV (0.25 LSB) at typical, and it depends on the image. This bound takes the peak of each kick, while a decision sees what is left of it at the end of the integration, so the real error is lower. The 16-column record with a 15 kOhm source and aggressor columns is not in yet.
+
+Layout and column pitch
+-----------------------
+
+.. image:: comparator_core_layout.png
+   :alt: comparator core layout
+   :height: 600px
+
+The drawn comparator core is 19.81 um wide and 164.6 um tall. Its supply spines and capacitor plates reach both sides, so it fits a column pitch of 20.1 um. Most of the height is the four 500 fF capacitor units, in a common-centroid group with the inp units on one diagonal and the C_ref units on the other. The input pair sits below them as a crossed quad with dummies and the vcm replica beside it, with the isolation devices and clamps mirrored about the pair's axis. The pixel, bias and load are not drawn yet.
+
+Changes from the 90 nm original
+-------------------------------
+
+The comparator follows the kick-back-reduced sense amplifier of *Design of High Speed ADCs*, section 4.1.5 (Kick-back, Figure 4.3), where clocked devices between the input pair and the cross-coupled latch keep the pair's drains and tail from precharging. That comparator was built in 90 nm CMOS for flash converters running at 1.5 to 2.5 GS/s (section 3.2.4, Flash ADC Performance). Three things change here.
+
+One threshold. The core uses the kit's sg13_lv devices, with one threshold for the whole comparator, and its inputs float for up to 37 us between the clamp and the signal decision. The 2.2 nm oxide leaks through the gate, and the leak grows about 30 times from 0.4 V to 0.74 V of gate bias. We therefore set the input common mode from a replica of the input device, so the pair sits about 0.1 V above its threshold at every corner, where it leaks little, holds little channel charge and stays saturated under the isolation devices.
+
+1.2 V headroom. At 1.08 V the stack of tail, pair, isolation device and latch has no room for a moving input common mode. Both coupling capacitors therefore land on one input, and every decision is taken at vcm. The isolation gates are driven only to one Vgs above vcm, not to vdda, which holds the pair's drains near 0.2 to 0.35 V, and a discharge device on the tail holds it at vss through the clock's low half.
+
+Microwatt clocking. The original decides billions of times a second. Here the core decides ten million times a second, and vdda draws 2.42 uW over a whole row at typical, about 240 fJ a decision. The pair runs at 6.8 to 8.9 uA a side only while it evaluates, the latch outputs carry 24 fF MIM units so that the integration noise stays under the limit, an SR latch holds the decision through the clock's low half for the counter, and the clamps' NMOS gates are pumped below vss by the clock so that they stay off while a bright column takes inp close to vss.
+
+Open rows
+---------
+
+These rows stand in signoff/pending, each with its best figure so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Row
+     - State
+   * - overexposure_lv_gate, overexposure_lv_drain_source
+     - 1.367 V and 1.370 V at fast_hot against 1.32 V, met at typical (1.273 V and 1.281 V) and slow_cold (1.182 V). vdda is the rating itself at fast_hot, and edge overshoots of 30 to 50 mV past the rails fail. Out of reach after three recorded attempts.
+   * - model_dark, model_mid, model_full
+     - the real-number model and its agreement bench are not in yet
+   * - flow_setup_slack, flow_hold_slack, flow_violations, counter_power
+     - the counter's flow script is not in yet
+   * - row_sequencer
+     - rtl/row_sequencer.sv is not in yet. The benches drive its lines from sources.
+   * - fault_coupling_network
+     - the planted coupling-network fault comes with the model
+   * - anti_eclipse
+     - the anti-eclipse mode (floor_raise) and its case expecting code 255 are not built
+   * - clamped_idle_current
+     - vdda draws 6.7 uA at fast_hot with the clamp high and the clock stopped
+   * - clamp_gate_cold_fast
+     - at ff, 1.32 V and 0 C the clamp NMOS reaches 1.265 V from gate to drain and rising (schematic), and no whole-row rating check has run there

@@ -86,6 +86,17 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
 | `make layout-png` | the layout picture in doc/ |
 
+## Datasheet
+
+doc/datasheet.rst describes the column for a sensor designer, with its ports, row timing, figures by corner, ramp-line rule and pitch. Its sweep and noise figures come from records that these targets write, each with the command first, failures included, one bench at one corner at a time:
+
+| Target | Run |
+|---|---|
+| `make kickback-sweep` | kick-back into the ramp and the column against the input difference, about -0.28 to +0.28 V at the gates (records/kickback_sweep_CORNER.txt) |
+| `make delay-sweep` | clock-to-output delay at seven overdrives from 0.5 to 50 mV, rising and falling (records/delay_sweep_CORNER.txt) |
+| `make noise-record` | the noise bench's terms (records/noise_CORNER.txt) |
+| `make plots` | the PNGs in doc/ from those records and the model's transfer records, by `python3 -m tyrslope.plots`, which needs matplotlib (`python3 -m pip install matplotlib`) |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -121,3 +132,29 @@ Runs too long for CI write their output, failures included, to records/ with the
 | valid | vddd | output | set when the signal window ends |
 
 One LSB is 2 mV at the column line. The reset window is 64 counts and the signal window 320 counts, and a row takes 425 counts (42.5 us).
+
+## Row sequencer and logic flow
+
+rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge that samples the strobe, once vddh is good, starts count 0, and every line then follows the row timing above, switched on rising edges, except ramp_reset, which switches on falling edges. Between rows, after a reset and whenever vddh goes bad, the clamp is high, the count windows are shut and the ramp is held. A strobe during a row is ignored. rtl/column_logic.sv puts the sequencer and column_counter together, and is the block that goes through the flow.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 10 MHz column clock, the same as the comparator's |
+| rst_n | input | logic reset, active low, asynchronous |
+| supply_good | input | vddh good from the sensor's power-on detector, synchronized inside over two rising edges |
+| start | input | row-start strobe, sampled on rising edges |
+| clamp | output | high from reset until a row reaches count 20, and again from count 425 |
+| pixel_reset_n | output | low for counts 0 to 9, to the row driver of rst_n |
+| select | output | high for counts 0 to 424, to the row driver of sel |
+| floor_raise | output | high for counts 10 to 19, for the anti-eclipse floor (not built in the cells yet) |
+| count_en | output | counts 21 to 84 and 105 to 424 |
+| phase | output | high from count 95 to the end of the row |
+| ramp_reset | output | low from the falling edge of count 20 to that of count 84, and from that of count 104 to that of count 424 |
+
+The first row can start on the third rising edge after vddh good rises. Two rules of the interface table stay with the sensor: the clock must run from the clamp's release to the signal decision, because the sequencer does not gate it, and the row driver must slew rst_n up over at least 20 ns.
+
+`python3 -m tyrslope.logic bench` runs the counter's own bench and then column_logic_tb, in which the sequencer drives column_model (model/, through ramp_source for the ramp) and the counter over 100 rows. The bench takes the model's gain from two code transitions found by bisection at its default (typical) parameters, and then checks every line of every count against the row timing and every code against the photocurrent times that gain, within 1 LSB, with the flags beyond full scale. The photocurrent flows only in the exposure gap (counts 86 to 99), as in the transistor benches. `python3 -m tyrslope.logic reset` runs the reset tests of the counter alone and of column_logic.
+
+The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
+
+`make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers, the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
