@@ -146,7 +146,7 @@ rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge t
 | clamp | output | high from reset until a row reaches count 20, and again from count 425 |
 | pixel_reset_n | output | low for counts 0 to 9, to the row driver of rst_n |
 | select | output | high for counts 0 to 424, to the row driver of sel |
-| floor_raise | output | high for counts 10 to 19, for the anti-eclipse floor (not built in the cells yet) |
+| floor_raise | output | high for counts 10 to 19, to the row driver of the column's anti-eclipse floor line |
 | count_en | output | counts 21 to 84 and 105 to 424 |
 | phase | output | high from count 95 to the end of the row |
 | ramp_reset | output | low from the falling edge of count 20 to that of count 84, and from that of count 104 to that of count 424 |
@@ -157,4 +157,4 @@ The first row can start on the third rising edge after vddh good rises. Two rule
 
 The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
 
-`make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers, the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
+`make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
