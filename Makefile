@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row mismatch clean
+.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row steady-light mismatch clean
 
 all: rtl
 
@@ -59,6 +59,16 @@ dark-row: rtl gds
 	@echo "$$ $(SIGNOFF) sim records/crossings.toml dark_row --corner fast_cold_high" > records/dark_row_fast_cold_high.txt
 	$(SIGNOFF) sim records/crossings.toml dark_row --corner fast_cold_high --out build/dark_row >> records/dark_row_fast_cold_high.txt 2>&1 \
 	  || echo "exit status $$?" >> records/dark_row_fast_cold_high.txt
+
+# A pixel under steady light, so that its reset window ends with no decision, at the three corners
+STEADY_CORNERS := typical slow_cold fast_hot
+steady-light: rtl gds
+	@mkdir -p records
+	@for corner in $(STEADY_CORNERS); do \
+	  echo "$$ $(SIGNOFF) sim records/column_records.toml steady_light --corner $$corner" > records/steady_light_$$corner.txt; \
+	  $(SIGNOFF) sim records/column_records.toml steady_light --corner $$corner --out build/steady_$$corner >> records/steady_light_$$corner.txt 2>&1 \
+	    || echo "exit status $$?" >> records/steady_light_$$corner.txt; \
+	done
 
 # 20-sample dark offset runs at the two extreme corners
 MISMATCH_CORNERS := slow_cold fast_hot

@@ -161,7 +161,7 @@ The cells as changed for L1 to L10 were read once more against the specification
      - fast_hot, vdda up first with the clamp released, so kgate is pumped to -0.60 V. vddh then comes up and the column line rises 2.4 V, which lifts inp by about 1.2 V and puts 1.79 to 1.95 V on the released clamp NMOS from gate to drain.
      - medium
      - The clamp stays high whenever no row is in progress and until vddh is good, which holds kgate at vdda and both inputs on vcm. This is a rule of the row sequencer.
-     - startup (every supply order, clamp high); the row sequencer is not built yet (listed in signoff/pending)
+     - startup (every supply order, clamp high); logic_bench (start strobes before vddh is good, vddh lost in mid row) and ``make sequenced-row`` (records/sequenced_row_typical.txt)
    * - C2
      - vddh up and vdda down. The replica mirror drives ivcm to about 0.8 V, which forward-biases the source of the isolation driver's PMOS into its well on the unpowered vdda (80 nA of 100 nA at slow_cold).
      - low
@@ -218,3 +218,43 @@ The comparator core as changed for the extracted delay (the replica at 0.2 uA, t
      - None yet. Holding the pump node at vss while clamped, as proposed, makes the pump diode from kgate conduct harder, gating the discharge diode with the clamp left the pump node floating under the clock (2.04 V), and a 1.5 um long pull-up only halved the current (3.17 uA at fast_hot). The clamp is high for 20 of about 425 counts of a row.
      - startup prints the clamped idle current; listed in signoff/pending (clamped_idle_current)
 
+
+Review of the anti-eclipse floor and the row logic
+--------------------------------------------------
+
+The anti-eclipse floor (a copy of the pixel follower on a new row line, floor_raise), the row sequencer, the counter's flags and the flow's constraints were read against the specification and the plan, with single-piece DC decks at the three corners and two supply crossings, a whole-column run under steady light and Icarus runs of the logic, with no part in the change. The floor held at every corner and crossing (0.270 to 0.275 V under the dark level, 0.78 to 1.04 V over a saturated column), and no timing fault was found in the constraints. Five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - typical, 85 pA of steady light. The column is 5.5 mV under its dark level at the clamp and falls 11.7 mV/us, so the reset window ends with no decision and the signal window decides at count 318. The counter set under for a missed reset, and the code read 0. A reset window can end undecided only when the column has fallen below it.
+     - high
+     - A missed reset decision sets over, and under is kept for negative results.
+     - logic_bench (two rows under steady light expecting 255 with over); ``make steady-light`` (records/steady_light_CORNER.txt, whole column at three corners, core extracted)
+   * - E2
+     - The logic bench instantiated the model, which was not in the tree yet, so it stopped on a missing source and the planted sequencer fault was caught only by that crash.
+     - high
+     - The model is in (model/), and the planted fault is caught by line and code mismatches.
+     - logic_bench; the sequencer fault entry in signoff/column.toml
+   * - E3
+     - vddh lost at count 200. The sequencer dropped count_en and phase on one edge, the counter took it as the end of the signal window and set valid, with code 255 and over for a pixel that was never converted.
+     - medium
+     - phase stays high for one count after a completed row, and the counter sets valid only if phase is high when the signal window closes.
+     - logic_bench (valid checked after the row dropped in mid row)
+   * - E4
+     - vddd last at power-up. The sequencer's clamp is active high, so unpowered logic releases the clamp, which is the C1 case (1.79 to 1.95 V on the clamp NMOS once vddh lifts the column).
+     - medium
+     - The driver that shifts the clamp from vddd to vdda holds the line high while vddd is down. The README's interface table and the datasheet state it. A clamp port of the other polarity would need a new core layout and was not taken.
+     - not simulated; the startup bench drives the clamp from a source
+   * - E5
+     - The benches put the raised floor at vddh minus 0.5 V, but the dark level follows vrst. A vrst sag of 0.1, 0.2 and 0.3 V lifts the dark column by 4, 23 and 55 to 62 mV while the clamp samples.
+     - low
+     - floor_raise is high at vrst minus 0.3 V within 0.1 V, from the reset rail's driver, so that it follows a sag. The interface table states it. In the benches vrst does not sag (30 uV at 30 nA through the rail's 1 kOhm).
+     - by the interface rule; DC decks of the review

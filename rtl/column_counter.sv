@@ -80,11 +80,13 @@ module column_counter (
             else if (count != COUNT_MIN) count <= count - 10'sd1;
           end
 
+          // A row is complete only if phase is still high when the signal window closes; the sequencer
+          // drops phase with count_en when it abandons a row.
           SIGNAL_WINDOW:
           if (closing) begin
             stage         <= IDLE;
             signal_missed <= ~decided;
-            valid         <= 1'b1;
+            valid         <= phase;
           end else if (!decided) begin
             if (decision) decided <= 1'b1;
             else if (count != COUNT_MAX) count <= count + 10'sd1;
@@ -97,12 +99,12 @@ module column_counter (
   end
 
   // Saturated code and flags
-  // under (a negative result or no reset decision) shows code 0, and over (above 255 or no signal
-  // decision) shows 255. Over wins when both are set, because a row that decides in neither window has
-  // its column line below both windows, as an eclipsed bright pixel does.
+  // under (a negative result) shows code 0, and over (above 255, or a window with no decision) shows 255.
+  // A reset window ends undecided only when the column has fallen below it by the decision, as a pixel
+  // under steady light does, so a missed reset decision reads bright, never black.
   assign result = count;
-  assign under  = reset_missed | count[9];
-  assign over   = signal_missed | (~count[9] & count[8]);
+  assign under  = count[9];
+  assign over   = reset_missed | signal_missed | (~count[9] & count[8]);
   assign code   = over ? 8'd255 : under ? 8'd0 : count[7:0];
 
 endmodule

@@ -4,7 +4,8 @@
 // that edge the start of count 0, and every line of the row is then decoded from the count and
 // registered, so each switches cleanly on a rising edge; ramp_reset alone is registered on the falling
 // edge. Between rows, after a reset and whenever vddh goes bad, the clamp is high, the count windows are
-// shut and the ramp is held at its window start; a start strobe during a row is ignored.
+// shut and the ramp is held at its window start; a start strobe during a row is ignored. phase stays high
+// for one count after a completed row, so the counter can tell its end from a row dropped when vddh goes bad.
 module row_sequencer (
     input  logic clk,
     input  logic rst_n,
@@ -74,7 +75,7 @@ module row_sequencer (
       floor_raise   <= next_busy && next_count >= 9'(FLOOR_START) && next_count <= 9'(FLOOR_END);
       count_en      <= next_busy && ((next_count >= 9'(RESET_WINDOW_START) && next_count <= 9'(RESET_WINDOW_END))
                                      || next_count >= 9'(SIGNAL_WINDOW_START));
-      phase         <= next_busy && next_count >= 9'(SIGNAL_PHASE);
+      phase         <= (next_busy && next_count >= 9'(SIGNAL_PHASE)) || (busy && supply_ok && count == 9'(LAST_COUNT));
     end
   end
 

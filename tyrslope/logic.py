@@ -152,7 +152,7 @@ def expected_lines(count):
         "rst_n": not (in_row and count <= 9),
         "sel": in_row,
         "count_en": in_row and (21 <= count <= 84 or count >= 105),
-        "phase": in_row and count >= 95,
+        "phase": (in_row and count >= 95) or count == LAST_COUNT + 1,
         "floor_raise": in_row and 10 <= count <= 19,
         "ramp_reset": not (in_row and (20 <= count <= 83 or 104 <= count <= 423)),
     }

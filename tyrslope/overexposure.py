@@ -9,10 +9,13 @@ from tyrslope.measure import MeasureError, TICK_S
 # Overexposure: 30 nA between the windows. Eclipse: 100 nA from the start of the row, which empties pd
 # to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 20.
 # Dark row: no light, run on to the end of the signal window, where the ramp's top lifts inp the most.
+# Steady light: 85 pA through the whole row, so the column falls about 12 mV/us from the reset release on
+# and the reset window ends with no decision; the row runs to its end.
 CASES = {
     "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 3 * TICK_S),
     "eclipse": (100e-9, (1e-9, 1.0), 3 * TICK_S),
     "dark_row": (0.0, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 330 * TICK_S),
+    "steady": (85e-12, (1e-9, 1.0), 330 * TICK_S),
 }
 CODE_BITS = [f"code{index}" for index in range(8)]
 
@@ -59,7 +62,7 @@ def figures(table, devices, vdd):
 def main(argv):
     case = argv[0] if argv else "overexposure"
     if len(argv) > 1 or case not in CASES:
-        print("usage: python3 -m tyrslope.overexposure [overexposure|eclipse|dark_row]", file=sys.stderr)
+        print("usage: python3 -m tyrslope.overexposure [overexposure|eclipse|dark_row|steady]", file=sys.stderr)
         return 2
     try:
         env = spice.signoff_environment("SIGNOFF_VDD")

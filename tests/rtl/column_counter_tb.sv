@@ -76,8 +76,8 @@ module column_counter_tb;
     logic [ 9:0] expected_result;
 
     expected_result = expected_count;
-    expected_under  = expected_reset_missed || expected_count < 0;
-    expected_over   = expected_signal_missed || expected_count > 255;
+    expected_under  = expected_count < 0;
+    expected_over   = expected_reset_missed || expected_signal_missed || expected_count > 255;
     expected_code   = expected_over ? 8'd255 : expected_under ? 8'd0 : expected_count[7:0];
 
     if (result !== expected_result)
@@ -158,7 +158,7 @@ module column_counter_tb;
       #1;
       count_en = in_reset || in_signal;
       if (k <= reset_end) phase = 1'b0;
-      else if (k <= last) phase = 1'b1;
+      else if (k <= last + 1) phase = 1'b1;
       else phase = coin();
 
       #4;

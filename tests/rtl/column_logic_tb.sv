@@ -104,7 +104,8 @@ module column_logic_tb;
 
   // Sequencer lines against the row timing
   // Checked late in each count; ramp_reset is then past its own falling edge.
-  task automatic check_lines(input bit in_row, input int count);
+  // closing marks the count after a completed row, in which phase is still high.
+  task automatic check_lines(input bit in_row, input int count, input bit closing = 1'b0);
     logic [6:0] seen;
     logic [6:0] expected;
     seen = {clamp, pixel_reset_n, select, floor_raise, count_en, phase, ramp_reset};
@@ -114,7 +115,7 @@ module column_logic_tb;
       in_row,
       in_row && count >= 10 && count <= 19,
       in_row && ((count >= 21 && count <= 84) || count >= 105),
-      in_row && count >= 95,
+      (in_row && count >= 95) || closing,
       !(in_row && ((count >= 20 && count <= 83) || (count >= 104 && count <= 423)))
     };
     if (seen !== expected)
@@ -133,9 +134,10 @@ module column_logic_tb;
   endtask
 
   // One row from a start strobe, with the photocurrent on through the exposure gap (counts 86 to 99)
-  // strobe_count, if not negative, raises start again during that count of the row.
+  // strobe_count, if not negative, raises start again during that count of the row. With steady set the
+  // photocurrent is left as it stands through the whole row.
   task automatic run_row(input real current_a, input int strobe_count, output int signed_result,
-                         output bit row_over, output bit row_under);
+                         output bit row_over, output bit row_under, input bit steady = 1'b0);
     reported = '0;
     @(negedge clk);
     start = 1'b1;
@@ -143,15 +145,15 @@ module column_logic_tb;
       @(posedge clk);
       #1;
       start = count == strobe_count;
-      if (count == 86) photocurrent_a = current_a;
-      if (count == 100) photocurrent_a = 0.0;
+      if (count == 86 && !steady) photocurrent_a = current_a;
+      if (count == 100 && !steady) photocurrent_a = 0.0;
       #79 check_lines(1, count);
     end
 
     // First count after the row: valid from its falling edge
     @(posedge clk);
     #1 start = 1'b0;
-    #79 check_lines(0, 0);
+    #79 check_lines(0, 0, 1'b1);
     if (valid !== 1'b1) fail(1, $sformatf("valid = %b after the row", valid));
     if ((^{result, code, over, under}) === 1'bx) fail(2, $sformatf("unknown counter output after the row: %b %b %b %b", result, code, over, under));
     signed_result = $signed(result);
@@ -212,6 +214,23 @@ module column_logic_tb;
     idle(1 + $unsigned($random(seed)) % 3, 1'b0);
   endtask
 
+  // Steady light through the whole row
+  // The column falls drop_lsb_per_count from the reset release on, so the reset window's crossing moves
+  // past its end; the row must read bright (code 255 with over), never black.
+  task automatic steady_row(input string label, input real drop_lsb_per_count);
+    int signed_result;
+    bit row_over;
+    bit row_under;
+    row_number = row_number + 1;
+    row_label  = label;
+    photocurrent_a = drop_lsb_per_count * 14.0 / gain_lsb_per_a;
+    run_row(photocurrent_a, -1, signed_result, row_over, row_under, 1'b1);
+    photocurrent_a = 0.0;
+    if (!row_over || row_under || code !== 8'd255)
+      fail(3, $sformatf("code %0d over %b under %b under steady light, expected 255 with over", code, row_over, row_under));
+    idle(2, 1'b0);
+  endtask
+
   initial begin
     real low_a;
     real high_a;
@@ -262,6 +281,8 @@ module column_logic_tb;
     checked_row("beyond full scale", 262.0 / gain_lsb_per_a, -1);
     checked_row("overexposed", 2000.0 / gain_lsb_per_a, -1);
     checked_row("after overexposure", 77.7 / gain_lsb_per_a, -1);
+    steady_row("steady light, reset window missed", 0.6);
+    steady_row("steady light, both windows missed", 1.2);
 
     // vddh lost in mid row
     // The synchronizer takes two rising edges, so the row is dropped on the third edge after the loss.
@@ -277,6 +298,7 @@ module column_logic_tb;
       #69 check_lines(count <= 152, count);
     end
     idle(4, 1'b1);
+    if (valid !== 1'b0) fail(1, $sformatf("valid = %b after a row dropped in its signal window", valid));
     supply_good = 1'b1;
     idle(3, 1'b0);
     checked_row("row after vddh returns", 40.2 / gain_lsb_per_a, -1);

@@ -125,8 +125,8 @@ doc/datasheet.rst describes the column for a sensor designer, with its ports, ro
 | clk | vdda | input | 10 MHz counting clock, running through the row's 20 clamped counts and on to the signal decision, so that vcm and the pair current settle at their running levels before the release |
 | rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns |
 | sel | vddh | input | row select |
-| floor_raise | vddh | input | anti-eclipse floor, low level vddh minus 3.0 V, high level vrst minus 0.3 V from the reset rail's driver for counts 10 to 19 of every row |
-| clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply |
+| floor_raise | vddh | input | anti-eclipse floor, low level vddh minus 3.0 V, high for counts 10 to 19 of every row at vrst minus 0.3 V (within 0.1 V), taken from the reset rail's driver so that it follows vrst when the rail sags |
+| clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply. The sequencer's clamp is in the vddd domain, so the driver that shifts it to vdda must hold the line high while vddd is down |
 | result[9:0] | vddd | output | signed S minus R, -64 to 320 |
 | code[7:0], over, under | vddd | output | saturating code and its flags |
 | valid | vddd | output | set when the signal window ends |
