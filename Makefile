@@ -140,3 +140,31 @@ sequenced-row: gds
 
 logic-flow:
 	$(PYTHON) -m tyrslope.flow
+
+# Column model records: the 256-code transfer and 16 columns on one ramp line, model fitted at each corner
+MODEL_CORNERS := typical slow_cold fast_hot
+
+.PHONY: transfer ramp-line
+
+transfer: gds
+	@mkdir -p records
+	@for corner in $(MODEL_CORNERS); do \
+	  record=records/model_transfer_$$corner.txt; \
+	  echo "$$ $(SIGNOFF) sim records/model_records.toml model_transfer --corner $$corner" > $$record; \
+	  if $(SIGNOFF) sim records/model_records.toml model_transfer --corner $$corner --out build/transfer_$$corner > build/transfer_$$corner.log 2>&1; then \
+	    cat build/transfer_$$corner/spec/model_transfer/$$corner/transfer.txt >> $$record; \
+	  else \
+	    cat build/transfer_$$corner.log >> $$record; echo "exit status 1" >> $$record; \
+	  fi; \
+	done
+
+ramp-line: gds
+	@mkdir -p records
+	@for corner in $(MODEL_CORNERS); do \
+	  record=records/ramp_line_$$corner.txt; \
+	  echo "$$ $(SIGNOFF) sim records/model_records.toml ramp_line --corner $$corner" > $$record; \
+	  $(SIGNOFF) sim records/model_records.toml ramp_line --corner $$corner --out build/ramp_line_$$corner > build/ramp_line_$$corner.log 2>&1 \
+	    || echo "exit status $$?" >> $$record; \
+	  cat build/ramp_line_$$corner/spec/ramp_line/$$corner/command.log >> $$record 2>/dev/null \
+	    || cat build/ramp_line_$$corner.log >> $$record; \
+	done

@@ -72,7 +72,7 @@ One column channel has these ports. The pixel lines (pd, rst_n, sel) belong to t
    * - clamp
      - vdda
      - input
-     - holds both comparator inputs at vcm while high
+     - holds both comparator inputs at vcm while high. Its driver from the vddd domain must hold it high while vddd is down.
    * - rst_n
      - vddh
      - input
@@ -81,6 +81,10 @@ One column channel has these ports. The pixel lines (pd, rst_n, sel) belong to t
      - vddh
      - input
      - row select
+   * - floor_raise
+     - vddh
+     - input
+     - anti-eclipse floor, low at vddh minus 3.0 V, and high for counts 10 to 19 at vrst minus 0.3 V (within 0.1 V) from the reset rail's driver, so that it follows vrst
    * - result[9:0]
      - vddd
      - output
@@ -124,18 +128,18 @@ The row sequencer (rtl/row_sequencer.sv) is shared by the columns of a sensor. I
      - the pixel's sel, high from count 0 to the end of the row
    * - floor_raise
      - output
-     - high for counts 10 to 19, the anti-eclipse level on the column floor, which the column has no input for yet
+     - high for counts 10 to 19, to the row driver of the column's floor_raise line
    * - count_en
      - output
      - counts 21 to 84 and 105 to 424, switched on rising edges
    * - phase
      - output
-     - high from count 95, the signal window
+     - high from count 95 to count 425 of a completed row. A row dropped when vddh goes bad drops phase with count_en, and the counter then leaves valid low.
    * - ramp_reset
      - output
      - holds the ramp at its window start while high and the clamp is low
 
-pixel_reset_n and select swing in the 1.2 V domain at the sequencer. The array's row drivers shift them to the vddh levels of rst_n and sel, with the low level of rst_n at vddh minus 3.0 V so that no sg13_hv gate sees more than 3.0 V.
+pixel_reset_n, select and floor_raise swing in the 1.2 V domain at the sequencer. The array's row drivers shift them to the vddh levels of rst_n, sel and floor_raise, with the low level of rst_n and floor_raise at vddh minus 3.0 V so that no sg13_hv gate sees more than 3.0 V. The clamp is shifted from vddd to vdda, and its driver must hold the line high while vddd is down, because unpowered logic would otherwise release the clamp (review finding E4).
 
 Supplies and bias lines
 -----------------------
@@ -144,7 +148,7 @@ The pixel, load and bias run from vddh, the comparator core from vdda and the co
 
 ibias is the only bias input. Each column sinks 0.5 uA into its own diode reference, which sets the 2 uA load, the cascode and floor levels, the 0.3 uA replica current for the comparator's vcm, and vab. vab is the anti-blooming gate level, 1.45 V at fast_hot, 1.62 V at typical and 1.76 V at slow_cold. It runs up the column to the anti-blooming gate of every pixel (about 0.3 pF on a 320-row column) and holds an overexposed photodiode near 0.8 V. It needs no connection outside the column.
 
-Three rules hold at power-up. The clamp stays high from power-up until vddh is good, the first row starts at least 5 us after the last supply has come up (vab charges its line at 0.1 uA), and the clock runs from the clamp's release to the signal decision of every row. With the clamp high and the clock stopped, vdda draws 0.13, 1.8 and 6.7 uA at slow_cold, typical and fast_hot, and under 30 nA with the clamp released.
+Three rules hold at power-up. The clamp stays high from power-up until vddh is good (also while vddd is down), the first row starts at least 5 us after the last supply has come up (vab charges its line at 0.1 uA), and the clock runs from the clamp's release to the signal decision of every row. With the clamp high and the clock stopped, vdda draws 0.13, 1.8 and 6.7 uA at slow_cold, typical and fast_hot, and under 30 nA with the clamp released.
 
 Row timing
 ----------
@@ -170,7 +174,7 @@ One count is one 100 ns clock period, and count k starts with the rising clock e
    * - 105 to 424
      - signal window, 320 counts. The ramp rises 640 mV and the counter counts up until the first high decision.
    * - 425
-     - result, code and flags are valid, and the clamp is high again.
+     - result, code and flags are valid, the clamp is high again, and phase falls at the end of the count.
 
 ::
 
@@ -181,9 +185,16 @@ One count is one 100 ns clock period, and count k starts with the rising clock e
     floor_raise   __________/‾‾‾‾‾‾‾‾‾\_______________________________________________________________________
     count_en      _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
     ramp_reset    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾‾
-    phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_
 
 The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while the clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp covers every move of pixel_reset_n and select, so a step of the column line never reaches the floating comparator inputs. The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
+
+Bright, eclipsed and overexposed pixels
+---------------------------------------
+
+A pixel under strong light while its reset level is sampled can empty before the clamp releases at count 20, and a plain 3T column would then sample a level near its floor and read the pixel as black (eclipse). The column load carries an anti-eclipse floor for this, a copy of the pixel follower from vddh to the column line whose gate is floor_raise. For counts 10 to 19 the line sits at vrst minus 0.3 V, so at the load current the copy holds the column 0.27 V below the dark level at every corner. The clamp then samples that level, the column falls to the plain floor once the line drops, both windows end with no decision, and the code reads 255 with over set. At the dark level the copy sits 0.3 V under its own threshold and moves the column by 0.1 to 0.8 mV while the clamp samples, which CDS removes.
+
+The counter reads a missed reset decision as bright, because a reset window can end undecided only when the column has fallen below it. A pixel under steady light through the whole row (85 pA, the column falling about 12 mV/us) misses its reset window in this way and reads 255 with over at all three corners (``make steady-light``, records/steady_light_CORNER.txt, extracted core). An overexposed pixel (30 nA between the windows) misses its signal window and also reads 255. The anti-blooming device holds its photodiode near 0.8 V, and the column floor keeps the column line and the select device within their ratings.
 
 Electrical characteristics
 --------------------------
@@ -394,7 +405,7 @@ The drawn comparator core is 19.81 um wide and 164.6 um tall. Its supply spines 
 Changes from the 90 nm original
 -------------------------------
 
-The comparator follows the kick-back-reduced sense amplifier of *Design of High Speed ADCs*, section 4.1.5 (Kick-back, Figure 4.3), where clocked devices between the input pair and the cross-coupled latch keep the pair's drains and tail from precharging. That comparator was built in 90 nm CMOS for flash converters running at 1.5 to 2.5 GS/s (section 3.2.4, Flash ADC Performance). Three things change here.
+The comparator follows the kick-back-reduced sense amplifier of *Design of High Speed ADCs*, section 4.1.5 (Kick-back), where clocked devices between the input pair and the cross-coupled latch keep the pair's drains and tail from precharging. That comparator was built in 90 nm CMOS for flash converters running at 1.5 to 2.5 GS/s (section 3.2.4, Flash ADC Performance). Three things change here.
 
 One threshold. The core uses the kit's sg13_lv devices, with one threshold for the whole comparator, and its inputs float for up to 37 us between the clamp and the signal decision. The 2.2 nm oxide leaks through the gate, and the leak grows about 30 times from 0.4 V to 0.74 V of gate bias. We therefore set the input common mode from a replica of the input device, so the pair sits about 0.1 V above its threshold at every corner, where it leaks little, holds little channel charge and stays saturated under the isolation devices.
 

@@ -210,6 +210,24 @@ Wrong node count
 Sequenced row at its operating point
    ngspice takes the operating point before Icarus has run, with every d_cosim output at 0, so the clamp was released and the bench ramp integrator had no DC path ("source stepping failed"). The wrapper now hands clamp and ramp_reset over inverted, and the bench drivers invert them back.
 
+Column model
+------------
+
+Model one count high on every code
+   The release step was fitted with the ramp held still, but in a row the ramp drops 64 mV as the clamp opens, and the closing clamp takes back about 2% of that step. At typical the model's crossings sat 0.7 counts late and every result read one higher (+1, +1, +1 in model_agreement). The block run now steps the ramp at release as a row does and subtracts the coupled moves, and the crossings came within 0.04 counts.
+
+Coupling gain read 0.63% high
+   The ramp step pushes the column line through both capacitors, and it had not settled (1.3 mV) when it was sampled. Dividing by the ramp step alone gave 1.0063. Solving from both plates' measured moves gives 0.99967 at typical (coupling).
+
+Kick-back fit read a ramp step
+   A 70 ns evaluation window reached the block run's ramp step 40 ns before the next edge and read 120 fC for 0.43 fC. The window is now 55 ns.
+
+Ramp-line crossings missed the kick-back
+   Samples taken before the clock edge saw the kicks only after the reset had taken them back, at about a quarter of their size and with the opposite sign. The ramp-line record's crossings use the gate difference at the decision instant.
+
+Reset crossing moved by the anti-eclipse floor
+   Once the anti-eclipse floor was in, model_agreement at fast_hot read +1, +1 and +1 LSB with the unquantized results within 0.04 LSB. The pixel fit took the dark level at the clamp release, where the raised floor still lifts the column by 0.8 mV, so the model's column stood that much high through both windows and its reset crossing came 0.42 counts early, while the transistors' crossing sat 0.04 counts past a clock edge. The fit now takes the window level back from the reset probe along the drift, and the difference at the release is a parameter of its own (clamp_lift_v) that only the clamp sample sees. It reads -0.11, -0.30 and +0.47 mV at typical, slow_cold and fast_hot, since it also takes in the column's settling from the reset release, and model_agreement then read 0, 0 and 0 LSB at every corner.
+
 Logic and flow
 --------------
 

@@ -158,3 +158,38 @@ The first row can start on the third rising edge after vddh good rises. Two rule
 The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
 
 `make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
+
+## Column model
+
+model/ holds a real-number SystemVerilog model of the column for Icarus. column_model carries the pixel (the column's dark level, the photodiode capacitance, the follower gain and the dark drift between the decisions), the coupling network (alpha = C_col/(C_col + C_ramp + Cp), the gain C_ramp/C_col, the differential step at the clamp release, and the droop of inp against inn), and the comparator (its offset at the gates, its delay against overdrive, the SR latch that holds each decision through the clock's low half, the kick-back charge of a decided and of an undecided column, and gaussian noise at the gates, seeded and off by default because ngspice's devices are silent in transient). ramp_source gives the row's ramp, and ramp_line models a ramp line shared by many columns: the driver's source resistance into N column loads, each column's kick-back landing on the line at every evaluation, and the charge that moving column lines push through the coupling capacitors.
+
+Every parameter comes from three short block runs at the bench's own corner, with the core extracted:
+
+| Run | Parameters |
+|---|---|
+| pixel run, seven whole columns from dark to past full scale with the clock stopped | dark level, drift, follower gain, photodiode capacitance |
+| benches/coupling.sp, opposite steps of the ramp and the column line at the released gates | alpha, C_ramp/C_col |
+| benches/model/comparator.sp, the clamp release with the ramp's step, a slow ramp of 0.5 mV a count, then the gates parked 0.23 V either side | release step, offset, delay and regeneration time, kick-back, droop |
+
+The defaults in model/column_model.sv are the fit at typical, and a plusarg named after each parameter in lower case (+alpha=0.4568) sets it.
+
+The model_agreement bench fits the model, converts dark, mid-scale and near full scale on the transistors (whole column with the counter, one ramp phase) with photocurrents from the pixel run that put the column-line difference near a code centre, and runs the model at the column-line difference that each transistor conversion sampled. It prints the model's result minus the transistor's (dark_lsb, mid_lsb, full_lsb, judged by model_dark, model_mid and model_full) and the same difference between the unquantized crossings (dark_analog_lsb and so on):
+
+    signoff sim signoff/column.toml model_agreement --corner typical
+
+With the core extracted and the pixel, bias and load as schematics, the model agrees with the transistors on every code at every corner (`signoff sim signoff/column.toml model_agreement --corner CORNER`, CPU time on a shared machine):
+
+| Corner | dark_lsb | mid_lsb | full_lsb | Unquantized, dark, mid and full | CPU time |
+|---|---|---|---|---|---|
+| typical | 0 | 0 | 0 | +0.004, -0.012 and -0.034 LSB | 11.1 min |
+| slow_cold | 0 | 0 | 0 | +0.004, -0.010 and -0.040 LSB | 9.8 min |
+| fast_hot | 0 | 0 | 0 | +0.006, -0.011 and -0.036 LSB | 9.9 min |
+
+The coupling_gain row holds C_ramp/C_col within 0.04% of 1, the 0.1 LSB at full scale that the code-error budget gives the ratio. The extracted core reads 0.99967, 0.99962 and 0.99974 at typical, slow_cold and fast_hot (`signoff sim signoff/column.toml coupling`), so slow_cold keeps only 0.002% of margin. The planted fault draws C_ramp 10% long in the schematic and the layout, which still pass DRC and LVS, and reads 1.0995 at every corner.
+
+Two records use the model, fitted at each corner, and write records/ with the command that made them:
+
+| Target | Record |
+|---|---|
+| `make transfer` | the 256-code transfer with DNL and INL, from a sweep of the column difference in steps of 0.1 LSB, which is also the resolution of each code's width (records/model_transfer_CORNER.txt) |
+| `make ramp-line` | 16 columns on one ramp line, the victim at mid-scale and the aggressors dark or at full scale, at 15 to 240 kOhm of source resistance (records/ramp_line_CORNER.txt) |
