@@ -367,7 +367,10 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Transfer curve
 ~~~~~~~~~~~~~~
 
-The 256-code transfer curve, DNL and INL come from the real-number model fitted at each corner (records/model_transfer_CORNER.txt, drawn as model_transfer.png). The model and its records are not in yet, and this section will carry their figures.
+.. image:: model_transfer.png
+   :alt: transfer curve, DNL and INL of the model at three corners
+
+The 256-code transfer curve, DNL and INL come from the real-number model fitted at each corner, with the core extracted (``make transfer``, records/model_transfer_CORNER.txt). The sweep steps the column-line difference by 0.02 LSB and puts each code edge midway between the two points around it, so 0.01 LSB is the record's resolution. The worst DNL is -0.019 LSB at every corner and the worst INL is -0.015, -0.019 and -0.023 LSB at typical, slow_cold and fast_hot, which is the sweep step and not the converter: the model's terms (gain, droop, offset, kick-back) move every code edge alike, to within the step. Linearity on the transistors is shown at three codes by the code_error rows, and the model agrees with them there within 0.04 LSB unquantized.
 
 Ramp line
 ---------
@@ -391,7 +394,9 @@ Every column loads the ramp line with about 0.25 pF, C_ramp in series with C_col
    * - 640
      - 375 Ohm
 
-Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drives it, so a low source resistance does not remove the kick-back of the other columns. If a fraction f of the columns kicks the line by q more than the rest, the line moves by f x q / 0.25 pF, and that moves the decisions of every column by the same voltage at the column line. The kick into the ramp changes with the input difference by up to 0.25 fC over the sweep, so with half a row at each end of the range the error reaches 0.5 mV (0.25 LSB) at typical, and it depends on the image. This bound takes the peak of each kick, while a decision sees what is left of it at the end of the integration, so the real error is lower. The 16-column record with a 15 kOhm source and aggressor columns is not in yet.
+Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drives it, so a low source resistance does not remove the kick-back of the other columns. If a fraction f of the columns kicks the line by q more than the rest, the line moves by f x q / 0.25 pF, and that moves the decisions of every column by the same voltage at the column line. The kick into the ramp changes with the input difference by up to 0.25 fC over the sweep, so with half a row at each end of the range the error reaches 0.5 mV (0.25 LSB) at typical, and it depends on the image. This bound takes the peak of each kick, while a decision sees what is left of it at the end of the integration, so the real error is lower.
+
+The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.06 LSB at fast_hot as all 15 aggressors decide, and from -0.22 to +0.22 LSB at slow_cold, where a decided column kicks the line by -0.04 fC and an undecided one by 0.34 fC. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
 
 Layout and column pitch
 -----------------------
@@ -416,27 +421,17 @@ Microwatt clocking. The original decides billions of times a second. Here the co
 Open rows
 ---------
 
-These rows stand in signoff/pending, each with its best figure so far.
+These items stand in signoff/pending, each with its best figure. The four rating rows miss only at fast_hot, where vdda is 1.32 V, the sg13_lv rating itself, so edge overshoots of 30 to 50 mV past the rails fail them. Three attempts at them are recorded in the design notes (Rail overshoot at fast_hot).
 
 .. list-table::
    :header-rows: 1
    :widths: 28 72
 
-   * - Row
+   * - Item
      - State
    * - overexposure_lv_gate, overexposure_lv_drain_source
-     - 1.367 V and 1.370 V at fast_hot against 1.32 V, met at typical (1.273 V and 1.281 V) and slow_cold (1.182 V). vdda is the rating itself at fast_hot, and edge overshoots of 30 to 50 mV past the rails fail. Out of reach after three recorded attempts.
-   * - model_dark, model_mid, model_full
-     - the real-number model and its agreement bench are not in yet
-   * - flow_setup_slack, flow_hold_slack, flow_violations, counter_power
-     - the counter's flow script is not in yet
-   * - row_sequencer
-     - rtl/row_sequencer.sv is not in yet. The benches drive its lines from sources.
-   * - fault_coupling_network
-     - the planted coupling-network fault comes with the model
-   * - anti_eclipse
-     - the anti-eclipse mode (floor_raise) and its case expecting code 255 are not built
-   * - clamped_idle_current
-     - vdda draws 6.7 uA at fast_hot with the clamp high and the clock stopped
-   * - clamp_gate_cold_fast
-     - at ff, 1.32 V and 0 C the clamp NMOS reaches 1.265 V from gate to drain and rising (schematic), and no whole-row rating check has run there
+     - 1.367 V and 1.370 V at fast_hot against 1.32 V, met at typical (1.273 V and 1.281 V) and slow_cold (1.182 V)
+   * - eclipse_lv_gate, eclipse_lv_drain_source
+     - 1.367 V and 1.374 V at fast_hot against 1.32 V, met at typical (1.272 V and 1.281 V) and slow_cold (1.183 V)
+   * - clamped_idle_current (review finding D4)
+     - vdda draws 0.13, 1.8 and 6.7 uA at slow_cold, typical and fast_hot with the clamp high and the clock stopped, so a column parked with the clamp high between rows burns it. Three attempts failed to remove it without loosening the clamp.

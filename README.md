@@ -82,6 +82,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make hold` | gate-leakage droop of the floating comparator inputs over 40 us at fast_hot |
 | `make mismatch` | 20-sample dark_offset runs at slow_cold and fast_hot |
 | `make crossings` | the shortest bench of each block (swing, comparator_delay, kickback) at six supply, temperature and passive crossings |
+| `make steady-light` | a pixel under 85 pA of steady light through the whole row, whose reset window ends with no decision, at the three corners |
 | `make dark-row` | a dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing, for the clamp NMOS's rating |
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
 | `make layout-png` | the layout picture in doc/ |
@@ -103,13 +104,15 @@ doc/datasheet.rst describes the column for a sensor designer, with its ports, ro
 |---|---|
 | cells/ | one block a file, hand-written SPICE: pixel3t, column_bias, column_load, comparator_core, and column (the channel that benches include) |
 | layout/ | the comparator core's layout, one KLayout Python script that places the kit's PCells (`make gds`) |
-| rtl/ | column_counter and its d_cosim wrapper |
+| rtl/ | column_counter, row_sequencer, column_logic (the two together) and their d_cosim wrappers |
+| model/ | the real-number SystemVerilog model of the column, the row's ramp and a shared ramp line, with their model benches |
+| flow/ | the logic's configuration, constraints and report script for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, the photodiode model, row drive sources, and the conventional comparator used as the kick-back reference |
-| tyrslope/ | measurement scripts: conversions with the counter in the loop, waveform measures, the noise estimate, the logic checks |
+| tyrslope/ | measurement scripts: conversions with the counter in the loop, waveform measures, the noise estimate, the model's fit and agreement, the logic checks and flow reports, and the plots |
 | tests/ | unit tests, RTL testbenches, test cases, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | records/ | runs too long for CI, with the command that made them |
-| doc/ | design review and design notes |
+| doc/ | datasheet with its plots, design review and design notes |
 
 ## Interface
 
@@ -191,5 +194,5 @@ Two records use the model, fitted at each corner, and write records/ with the co
 
 | Target | Record |
 |---|---|
-| `make transfer` | the 256-code transfer with DNL and INL, from a sweep of the column difference in steps of 0.1 LSB, which is also the resolution of each code's width (records/model_transfer_CORNER.txt) |
+| `make transfer` | the 256-code transfer with DNL and INL, from a sweep of the column difference in steps of 0.02 LSB, with each code edge taken midway between the two sweep points around it (records/model_transfer_CORNER.txt) |
 | `make ramp-line` | 16 columns on one ramp line, the victim at mid-scale and the aggressors dark or at full scale, at 15 to 240 kOhm of source resistance (records/ramp_line_CORNER.txt) |
