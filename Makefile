@@ -19,8 +19,19 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Each configuration in signoff/, whole; only SIGNOFF PASS is signed off.
+# The configurations run side by side, since the core's own run fits in the column run's tail, and each
+# one's output is printed in turn once all have ended.
 signoff: rtl gds
-	@set -e; for config in $(RUNS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p build
+	@for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); rm -f build/$$name.signoff.status; \
+	  ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status ) & \
+	done; wait; \
+	status=0; for config in $(RUNS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat build/$$name.signoff.log; \
+	  test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || { echo "== $$config: exit status $$(cat build/$$name.signoff.status 2>/dev/null || echo missing)"; status=1; }; \
+	done; exit $$status
 
 test: unit signoff
 

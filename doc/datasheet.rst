@@ -1,7 +1,7 @@
 tyrslopecolumn datasheet
 ========================
 
-tyrslopecolumn is the readout of one pixel column of a 3T image sensor on IHP SG13G2. It converts the pixel to 8 bits by single-slope conversion and subtracts the reset level from the signal level in its counter (digital CDS). Its analog power is 12.84 uW at the typical corner with a 10 MHz clock, against the specification's limit of 20 uW. It is meant for the sensor of a wearable or capsule medical camera, where a whole row converts in 42.5 us and every column of the array hangs on one shared ramp line.
+tyrslopecolumn is the readout of one pixel column of a 3T image sensor on IHP SG13G2. It converts the pixel to 8 bits by single-slope conversion and subtracts the reset level from the signal level in its counter (digital CDS). Its analog power is 12.84 uW at the typical corner with a 10 MHz clock, against the specification's limit of 20 uW, and its counter draws another 11.06 uW in the routed netlist. It is meant for the sensor of a wearable or capsule medical camera, where a whole row converts in 42.5 us and every column of the array hangs on one shared ramp line.
 
 Each column contains a bias branch, a cascoded load and a comparator core. The pixels above it are 3T pixels with a hard reset to a reset rail and an anti-blooming device. The comparator core carries the column line and the ramp into the 1.2 V domain on two matched MIM capacitors and decides once per clock. An up/down counter in the 1.2 V digital domain counts down through the reset window and up through the signal window. A row sequencer, shared by the columns, drives the clamp, the pixel row lines and the counter windows.
 
@@ -199,7 +199,7 @@ The counter reads a missed reset decision as bright, because a reset window can 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit dd2bd2f. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit CIHASH. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
@@ -319,7 +319,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - extracted core, CI
    * - largest sg13_hv gate and drain-to-source voltage, overexposed
      - at most 3.6 V
-     - 2.83 V and 3.09 V
+     - 3.00 V and 3.09 V
      - fast_hot
      - extracted core, CI
    * - largest sg13_lv gate and drain-to-source voltage, overexposed
@@ -327,18 +327,55 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - 1.367 V and 1.370 V, not met
      - fast_hot
      - extracted core, CI
-   * - model_dark, model_mid, model_full
+   * - eclipse, code and over flag
+     - 255 and 1
+     - 255 and 1
+     - all
+     - extracted core, CI
+   * - largest sg13_hv gate and drain-to-source voltage, eclipsed
+     - at most 3.6 V
+     - 3.00 V and 3.11 V
+     - fast_hot
+     - extracted core, CI
+   * - largest sg13_lv gate and drain-to-source voltage, eclipsed
+     - at most 1.32 V
+     - 1.367 V and 1.374 V, not met
+     - fast_hot
+     - extracted core, CI
+   * - coupling_gain, C_ramp/C_col
+     - 0.9996 to 1.0004
+     - 0.99962
+     - slow_cold
+     - extracted core, CI
+   * - model_dark, model_mid, model_full, model code minus transistor code
      - within 1 LSB
-     - not yet filled in
+     - 0, 0 and 0 LSB, unquantized within 0.04 LSB
+     - all
+     - model against extracted core, CI
+   * - logic_bench, logic_reset
+     - 0 and 0
+     - 0 and 0
      -
-     - model
-   * - flow_setup_slack, flow_hold_slack, flow_violations, counter_power
+     - RTL and model in Icarus, CI
+   * - flow_setup_slack, flow_hold_slack, slow and fast corners, 5% derate
+     - at least 0
+     - 27.47 ns and 0.116 ns
      -
-     - not yet filled in
+     - routed logic, CI
+   * - flow_violations
+     - 0
+     - 0
      -
-     - routed netlist
+     - routed logic, CI
+   * - counter_power at 10 MHz, reported
+     -
+     - 11.06 uW
+     - typical
+     - routed netlist at 10% input activity, clock tree left out, CI
 
-The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.105 LSB.
+The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.106 LSB.
+
+The counter's 11.06 uW is nearly all the internal power of its registers (about 0.54 uW each in the flow's power report), which the clock drives through every count of the row. It is reported beside the analog power, which the specification's limit covers, and the column with its counter draws 23.9 uW at typical. Gating the counter's clock outside its windows and after each decision would remove most of it; that is not built.
 
 Kick-back
 ~~~~~~~~~

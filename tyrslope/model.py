@@ -3,6 +3,7 @@
 import math
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -537,16 +538,21 @@ def fit(env, root, folder, vdd):
     """Every model parameter from the block runs at this corner, and the pixel run's levels."""
     counts = probe_counts()
     currents = list(PIXEL_CURRENTS_A)
-    log = spice.run(pixel_deck(env, root, currents, counts), folder, "model_pixel")
-    levels = pixel_levels(spice.figures(log), len(currents), counts)
+
+    # The three block runs are independent, so they run side by side, one single-thread ngspice each.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pixel = pool.submit(spice.run, pixel_deck(env, root, currents, counts), folder, "model_pixel")
+        coupling = pool.submit(spice.run, plain_deck(env, root, "benches/coupling.sp"), folder, "model_coupling")
+        comparator = pool.submit(spice.run, plain_deck(env, root, "benches/model/comparator.sp"), folder, "model_comparator")
+        pixel_log, coupling_log = pixel.result(), coupling.result()
+        comparator.result()
+
+    levels = pixel_levels(spice.figures(pixel_log), len(currents), counts)
     full = signal_probe(conversion.TARGET_CODES["full"])
     target = (conversion.TARGET_CODES["full"] + 0.5) * LSB_V
     parameters = fit_pixel(currents, levels, RESET_PROBE, full, target)
+    parameters.update(fit_coupling(spice.figures(coupling_log)))
 
-    log = spice.run(plain_deck(env, root, "benches/coupling.sp"), folder, "model_coupling")
-    parameters.update(fit_coupling(spice.figures(log)))
-
-    spice.run(plain_deck(env, root, "benches/model/comparator.sp"), folder, "model_comparator")
     table = measure.read_table(os.path.join(folder, "comparator.txt"))
     parameters.update(fit_comparator(table, vdd, parameters))
     return parameters, currents, levels
@@ -576,9 +582,20 @@ def agreement():
     model_vvp = compile_model(folder)
     counter_vvp = logic.build_cosim(folder)
 
-    for kind, photocurrent in exposures(currents, levels).items():
+    # The three transistor conversions run side by side, each in a folder of its own for its waveform file.
+    def convert(kind, photocurrent):
+        own = os.path.join(folder, kind)
+        os.makedirs(own, exist_ok=True)
+        return conversion.run_row(env, root, own, counter_vvp, photocurrent, vdd, 0.0, f"model_{kind}")
+
+    photocurrents = exposures(currents, levels)
+    with ThreadPoolExecutor(max_workers=len(photocurrents)) as pool:
+        runs = {kind: pool.submit(convert, kind, current) for kind, current in photocurrents.items()}
+        transistors = {kind: run.result() for kind, run in runs.items()}
+
+    for kind, photocurrent in photocurrents.items():
         print(f"{kind}_photocurrent_na = {photocurrent * 1e9:.6f}")
-        transistor = conversion.run_row(env, root, folder, counter_vvp, photocurrent, vdd, 0.0, f"model_{kind}")
+        transistor = transistors[kind]
         reset_count = transistor["reset_count"] + measure.RESET_WINDOW[0]
         signal_count = transistor["signal_count"] + measure.SIGNAL_WINDOW[0]
         difference = transistor["column_diff_lsb"] * LSB_V

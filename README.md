@@ -18,11 +18,12 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit dd2bd2f, 22 minutes on 8 cores, while two single-thread record runs shared the machine). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias and load as schematics. There is no model yet. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit CIHASH, CIMIN minutes on 8 cores). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias and load as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 12.84 uW (2.42 uW of it on vdda) | typical | extracted core |
+| column_power | at most 20 uW | 12.84 uW | typical | extracted core |
+| counter_power (reported, no limit) | | 11.06 uW | typical | routed netlist, 10% input activity, clock tree left out |
 | comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.75 ns (9.07 typical, 9.90 fast_hot) | slow_cold | extracted core |
 | kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.68 fC | typical | extracted core |
 | kickback_column (same sweep) | at most 1 fC | 0.84 fC | slow_cold | extracted core |
@@ -35,25 +36,27 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | code_error_full | within 1 LSB | +0.61 LSB | typical | extracted core |
 | dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0008 LSB | typical | extracted core |
 | read_noise (estimate from .noise) | at most 1.0 mV rms | 0.81 mV | fast_hot | extracted core |
+| model_dark, model_mid, model_full | within 1 LSB | 0, 0 and 0 LSB at every corner | all | model against extracted core |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL and model in Icarus |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 | 27.47 ns, 0.116 ns | | routed logic |
+| flow_violations | 0 | 0 | | routed logic |
 | dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | extracted core |
+| coupling_gain (project row) | 0.9996 to 1.0004 | 0.99962 (0.99967 typical, 0.99974 fast_hot) | slow_cold | extracted core |
 | overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
-| overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 2.83 V, 3.09 V | fast_hot | extracted core |
+| overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.09 V | fast_hot | extracted core |
 | overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.273 typical, 1.182 slow_cold) | fast_hot | extracted core |
 | overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.182 slow_cold) | fast_hot | extracted core |
-| eclipse_code, eclipse_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core, `signoff sim` of the bench eclipse |
-| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core, `signoff sim` |
-| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical) | fast_hot | extracted core, `signoff sim` |
-| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL in Icarus |
-| model_dark, model_mid, model_full | within 1 LSB | not built | | |
-| flow_setup_slack, flow_hold_slack, flow_violations, counter_power | | not built | | |
+| eclipse_code, eclipse_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
+| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core |
+| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical, 1.183 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the rows in signoff/pending. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the two lv rows fail on edge overshoots of 30 to 50 mV past the rails; three attempts are recorded in doc/design_notes.rst.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails; three attempts are recorded in doc/design_notes.rst.
 
-Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.105 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.106 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.37 mV from the chain, 0.68 mV from the comparator's integration and 0.21 mV from its output reset; kick-back at balance of 0.60 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0007 LSB sigma at slow_cold and 0.0038 LSB at fast_hot, with the reset decision between 22 and 45 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt).
+Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0007 LSB sigma at slow_cold and 0.0038 LSB at fast_hot, with the reset decision between 22 and 45 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.875 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). One mid-scale row driven by the sequencer through d_cosim reads 129 for a column difference of 128.48 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt), and on one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.22 LSB as its neighbours decide, every column staying within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
 
 The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
@@ -69,7 +72,7 @@ One whole conversion at the typical corner, mid-scale, counter in the loop, prin
 
     make convert
 
-All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/:
+All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/, side by side, each one's output printed in turn:
 
     make test
 
@@ -180,13 +183,15 @@ The model_agreement bench fits the model, converts dark, mid-scale and near full
 
     signoff sim signoff/column.toml model_agreement --corner typical
 
-With the core extracted and the pixel, bias and load as schematics, the model agrees with the transistors on every code at every corner (`signoff sim signoff/column.toml model_agreement --corner CORNER`, CPU time on a shared machine):
+With the core extracted and the pixel, bias and load as schematics, the model agrees with the transistors on every code at every corner (`signoff sim signoff/column.toml model_agreement --corner CORNER`, run one corner at a time with the three block runs and then the three conversions one after another, CPU time on a shared machine):
 
 | Corner | dark_lsb | mid_lsb | full_lsb | Unquantized, dark, mid and full | CPU time |
 |---|---|---|---|---|---|
-| typical | 0 | 0 | 0 | +0.004, -0.012 and -0.034 LSB | 11.1 min |
-| slow_cold | 0 | 0 | 0 | +0.004, -0.010 and -0.040 LSB | 9.8 min |
-| fast_hot | 0 | 0 | 0 | +0.006, -0.011 and -0.036 LSB | 9.9 min |
+| typical | 0 | 0 | 0 | +0.004, -0.012 and -0.034 LSB | 11.2 min |
+| slow_cold | 0 | 0 | 0 | +0.004, -0.010 and -0.039 LSB | 11.3 min |
+| fast_hot | 0 | 0 | 0 | +0.004, -0.014 and -0.037 LSB | 11.0 min |
+
+The bench now runs its three block runs side by side, and then its three conversions, each a single-thread ngspice, so it ends in under 7 minutes (6.8 at fast_hot) with the same figures.
 
 The coupling_gain row holds C_ramp/C_col within 0.04% of 1, the 0.1 LSB at full scale that the code-error budget gives the ratio. The extracted core reads 0.99967, 0.99962 and 0.99974 at typical, slow_cold and fast_hot (`signoff sim signoff/column.toml coupling`), so slow_cold keeps only 0.002% of margin. The planted fault draws C_ramp 10% long in the schematic and the layout, which still pass DRC and LVS, and reads 1.0995 at every corner.
 
