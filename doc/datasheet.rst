@@ -199,7 +199,7 @@ The counter reads a missed reset decision as bright, because a reset window can 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit CIHASH. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d97b136. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
