@@ -40,8 +40,8 @@ The column plan was reviewed before design work against the specification alone.
    * - R6
      - vddh 3.6 V. rst_n at 0 V puts 3.6 V on the reset PMOS gate, and an overexposed pixel lets the column fall to about 0.1 V.
      - medium
-     - rst_n low level at vddh minus 3.0 V, in every bench. A column floor follower in column_load holds the column line at 0.30 V (slow_cold) to 1.14 V (fast_hot), below the compliance edge at 3.0 V. The overexposed bench case is not built yet.
-     - swing bench (floor off through the normal swing); the overexposed case is listed in signoff/pending
+     - rst_n low level at vddh minus 3.0 V, in every bench. A column floor follower in column_load holds the column line at 0.30 V (slow_cold) to 1.14 V (fast_hot), below the compliance edge at 3.0 V. An overexposed case prints the code, the lowest inp and the largest sg13_hv voltages.
+     - swing bench (floor off through the normal swing); overexposure at every corner
    * - R7
      - slow_cold, light during reset sampling. The photodiode empties before the clamp releases, and the code folds back toward 0.
      - low
@@ -131,7 +131,7 @@ The first whole column was then read as a whole, cells, benches and measurement 
      - Half a row changing its kick-back by 0.2 fC moves the ramp line 0.4 mV whatever its source.
      - medium
      - The model carries the term and the 16-column record shows it.
-     - not yet covered: the model is not built (listed in signoff/pending)
+     - ``make ramp-line`` (records/ramp_line_CORNER.txt, model fitted at each corner): at 15 kOhm the victim moves by at most 0.22 LSB as its neighbours decide
    * - P4
      - vab at 1.4 V held pd near 0.45 V at slow_cold.
      - low-medium
