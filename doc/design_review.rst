@@ -111,7 +111,7 @@ The first whole column was then read as a whole, cells, benches and measurement 
      - One 5 kOhm source settles about 50 columns of 0.25 pF within a count.
      - medium
      - The ramp driver's output resistance is given as at most 60 ns / (N x 0.25 pF).
-     - not yet covered: the 16-column record comes with the model (listed in signoff/pending)
+     - datasheet (Ramp line); ``make ramp-line`` (records/ramp_line_CORNER.txt): every column within 1 LSB up to 120 kOhm for 16 columns
    * - L10
      - With clamp high the clamp-gate pull-up and pump draw a standing current, and with the clock stopped kgate leaks up.
      - low
