@@ -46,10 +46,13 @@ def source_paths(sources, root=ROOT):
     return paths
 
 
-def compile_design(top, sources, output, root=ROOT):
+def compile_design(top, sources, output, root=ROOT, overrides=()):
+    """Compile top from sources into output, with (parameter, value) overrides of the top module."""
     paths = source_paths(sources, root)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output), *map(str, paths)]
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
+    command += [f"-P{top}.{parameter}={value}" for parameter, value in overrides]
+    command += [str(path) for path in paths]
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise LogicError(f"iverilog failed on {top}:\n{run.stdout}{run.stderr}")
@@ -97,13 +100,18 @@ def build_logic_cosim(folder):
                           Path(folder).resolve() / "column_logic_cosim.vvp")
 
 
-def counter_subcircuit(vvp):
-    """The text of the digital subcircuit with its d_cosim model pointed at vvp."""
-    text = (ROOT / SUBCIRCUIT).read_text()
+def pointed_subcircuit(path, vvp, root=ROOT):
+    """The text of a d_cosim subcircuit file with its model's sim_args pointed at vvp."""
+    text = (Path(root) / path).read_text()
     pattern = re.compile(r'sim_args=\["[^"]*"\]')
     if len(pattern.findall(text)) != 1:
-        raise LogicError(f"{SUBCIRCUIT} needs exactly one sim_args entry")
+        raise LogicError(f"{path} needs exactly one sim_args entry")
     return pattern.sub(lambda match: f'sim_args=["{Path(vvp).resolve()}"]', text)
+
+
+def counter_subcircuit(vvp):
+    """The text of the digital subcircuit with its d_cosim model pointed at vvp."""
+    return pointed_subcircuit(SUBCIRCUIT, vvp)
 
 
 
@@ -111,7 +119,7 @@ def counter_subcircuit(vvp):
 # The sequencer needs two clock edges to pass vddh good through its synchronizer, so count 0 of the
 # row starts on the third rising edge, two counts later than in benches/row_sources.sp.
 SEQUENCED = "benches/sequenced_row.sp"
-TICK_S = 100e-9
+TICK_S = measure.TICK_S
 FIRST_EDGE_S = 100e-9
 ROW_START_S = FIRST_EDGE_S + 2 * TICK_S
 LAST_COUNT = 424
@@ -134,11 +142,7 @@ SEQUENCED_LINES = ["clamp", "rst_n", "sel", "floor_raise", "ramp", "count_en_d",
 
 def logic_subcircuit(vvp, root=ROOT):
     """The text of the sequenced-row logic subcircuit with its d_cosim model pointed at vvp."""
-    text = (Path(root) / SEQUENCED).read_text()
-    pattern = re.compile(r'sim_args=\["[^"]*"\]')
-    if len(pattern.findall(text)) != 1:
-        raise LogicError(f"{SEQUENCED} needs exactly one sim_args entry")
-    return pattern.sub(lambda match: f'sim_args=["{Path(vvp).resolve()}"]', text)
+    return pointed_subcircuit(SEQUENCED, vvp, root)
 
 
 def expected_lines(count):

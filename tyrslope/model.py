@@ -360,16 +360,9 @@ def compile_model(folder, top="column_row_tb", name="column_row", overrides=()):
     """One model bench compiled into folder, with parameter overrides of its top module."""
     sources = MODEL_SOURCES + [f"model/{top}.sv"]
     try:
-        paths = logic.source_paths(sources, ROOT)
+        return logic.compile_design(top, sources, Path(folder).resolve() / f"{name}.vvp", ROOT, overrides)
     except logic.LogicError as error:
         raise ModelError(str(error)) from None
-    output = Path(folder).resolve() / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)]
-    command += [f"-P{top}.{parameter}={value}" for parameter, value in overrides]
-    done = subprocess.run(command + [str(path) for path in paths], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ModelError(f"iverilog failed on {top}:\n{done.stdout}{done.stderr}")
-    return output
 
 
 def simulate_model(vvp, folder, arguments):
