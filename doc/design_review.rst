@@ -258,3 +258,43 @@ The anti-eclipse floor (a copy of the pixel follower on a new row line, floor_ra
      - low
      - floor_raise is high at vrst minus 0.3 V within 0.1 V, from the reset rail's driver, so that it follows a sag. The interface table states it. In the benches vrst does not sag (30 uV at 30 nA through the rail's 1 kOhm).
      - by the interface rule; DC decks of the review
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the sensor's own ramp generator, a 16-column slice, the column drawn whole, standby and a gated counter clock was reviewed against the specification and the plan, with numbers from the crossings, dark offset and model records. Five findings. N2 is built with the ramp generator. The others belong to work that is not built yet, and they stay open here and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Gain 2x, fast_hot, a column with +26 mV of offset at the column line (the latest reset decision of the 20-sample record, 45 counts at 1x). With the clamp level at count 64 of a 128-count reset window it decides at count 90, so a 320-count signal window ends at a signal of 230 counts and codes 231 to 254 are lost.
+     - high
+     - At 2x the reset window is 128 counts and the signal window 384 (128 + 256), the row takes 553 counts on a 10-bit count, and the result spans -128 to 384.
+     - open: row_sequencer and the counter still run the 1x windows only
+   * - N2
+     - fast_hot at vdda 1.08 V with the low MIM corner. A ramp integrated from a bias current on a MIM capacitor moves its slope about 17% over the corners, and the 1x window spans about 0.75 V above the OTA's input, more than one cascoded stage swings at 1.08 V. A 1 MHz loop at 80 pF needs about 0.5 mS.
+     - medium-high
+     - The generator is a switched-capacitor integrator fed once a count with the charge of a MIM unit charged to vref, so the slope is vref x C1/C2. The power budget is 150 uW, and the INL and headroom are shown at the fast, hot, 1.08 V crossing.
+     - ramp bench (ramp_slope, ramp_ratio, ramp_inl, ramp_settling, ramp_power), ramp_stability and ramp_noise at every corner; ``make ramp-crossing`` (records/ramp_fast_hot_low.txt)
+   * - N3
+     - 15 aggressors changing their kick by 0.2 fC on the full 80 pF line move it 0.04 mV (0.02 LSB), while in the array 319 columns deciding move it 0.4 LSB, so a slice row on the full line could never fail.
+     - medium
+     - The slice's aggressor cases run on a line scaled to 16 columns (about 4.1 pF), and the 80 pF line is kept for the generator's settling, INL and stability.
+     - open: the slice is not built
+   * - N4
+     - The counter mapped on the kit's cells leaks 21 nA at typical and 104 nA at slow and 125 C (Liberty), so a 20 nA standby limit with vddd up can't be met.
+     - medium
+     - vddd is switched off in standby, the 20 nA limit covers vddh, vrst and vdda, and the counter's leakage is reported apart.
+     - open: standby is not built
+   * - N5
+     - With every counter register gated from a reset decision at count 40, idle_last keeps its count-40 sample when the clock resumes at count 105, so the signal window never opens and every row reads 0 with under set.
+     - medium-low
+     - Only the ten count registers are gated. stage, idle_last, decided, the miss flags and valid stay on the running clock.
+     - open: the counter's clock is not gated yet
