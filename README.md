@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core |
 | eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical, 1.183 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails; three attempts are recorded in doc/design_notes.rst.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails. Each of the three attempts has its record (records/rail_overshoot_attempt1.txt to attempt3.txt), which the rows name as out of reach.
 
 Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.106 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
