@@ -210,6 +210,12 @@ Wrong node count
 Sequenced row at its operating point
    ngspice takes the operating point before Icarus has run, with every d_cosim output at 0, so the clamp was released and the bench ramp integrator had no DC path ("source stepping failed"). The wrapper now hands clamp and ramp_reset over inverted, and the bench drivers invert them back.
 
+Counter lost in a folder with capitals
+   In a clone under a folder such as /home/Sensor every conversion failed with "column_counter_cosim.vvp: Unable to open input file", because ngspice lowercases the d_cosim model's sim_args and the absolute path no longer existed. The model now names the vvp file alone, and every deck runs in the folder that holds its vvp (ngspice's working folder, where Icarus opens it). The cosim test runs the short row from a folder with capitals too.
+
+ngspice hanging on a missing vvp
+   With the vvp path wrong, ngspice sometimes reported the missing file, finished the run with every counter output at 0 and exited 0, and sometimes hung at no CPU load until it was killed. Both were seen on the same deck. The cosim test runs with a time-out, and its log is searched for "unable to open" as well as for errors.
+
 Column model
 ------------
 

@@ -93,8 +93,8 @@ class Runs(unittest.TestCase):
 class Cosim(unittest.TestCase):
     """One short row through benches/column_counter.sp, d_cosim and Icarus in ngspice."""
 
-    def test_short_row(self):
-        folder = Path(tempfile.mkdtemp(prefix="cosim_"))
+    def run_row(self, prefix):
+        folder = Path(tempfile.mkdtemp(prefix=prefix))
         self.addCleanup(shutil.rmtree, folder)
         vvp = logic.build_cosim(folder)
         deck = CASE.read_text()
@@ -103,13 +103,15 @@ class Cosim(unittest.TestCase):
         kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(kit, folder / ".spiceinit")
 
+        # ngspice has been seen to hang when the vvp file is missing, so the run has a time-out.
         environment = dict(os.environ, PDK="ihp-sg13g2")
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, timeout=60)
         log = run.stdout + run.stderr
         self.assertEqual(run.returncode, 0, log)
 
         # d_cosim only warns about a node list of the wrong length, so the log is searched for it
-        self.assertNotRegex(log, r"(?i)mismatched|cannot open|error")
+        self.assertNotRegex(log, r"(?i)mismatched|cannot open|unable to open|error")
         figures = dict(re.findall(r"(?m)^(cosim_\w+) = (-?\d+)$", log))
         self.assertEqual(len(re.findall(r"(?m)^cosim_failures = ", log)), 1, log)
         self.assertEqual(figures.get("cosim_result_reset"), "-3")
@@ -117,6 +119,22 @@ class Cosim(unittest.TestCase):
         self.assertEqual(figures.get("cosim_code_end"), "19")
         self.assertEqual(figures.get("cosim_flags_end"), "1")
         self.assertEqual(figures.get("cosim_failures"), "0")
+
+    def test_short_row(self):
+        self.run_row("cosim_")
+
+    def test_folder_with_capitals(self):
+        # ngspice lowercases the model's sim_args, so a clone under such a folder lost its counter.
+        self.run_row("Cosim_Capitals_")
+
+    def test_sim_args_name_only(self):
+        text = logic.counter_subcircuit("/work/Some/Folder/column_counter_cosim.vvp")
+        self.assertIn('sim_args=["column_counter_cosim.vvp"]', text)
+        self.assertNotIn("/work/", text)
+
+    def test_capital_file_name_refused(self):
+        with self.assertRaises(logic.LogicError):
+            logic.counter_subcircuit("/tmp/Counter.vvp")
 
 
 if __name__ == "__main__":

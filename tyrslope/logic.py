@@ -100,16 +100,25 @@ def build_logic_cosim(folder):
 
 
 def pointed_subcircuit(path, vvp, root=ROOT):
-    """The text of a d_cosim subcircuit file with its model's sim_args pointed at vvp."""
+    """The text of a d_cosim subcircuit file with its model's sim_args pointed at vvp.
+
+    The deck that includes it must run in the vvp's own folder.
+    """
     text = (Path(root) / path).read_text()
     pattern = re.compile(r'sim_args=\["[^"]*"\]')
     if len(pattern.findall(text)) != 1:
         raise LogicError(f"{path} needs exactly one sim_args entry")
-    return pattern.sub(lambda match: f'sim_args=["{Path(vvp).resolve()}"]', text)
+
+    # ngspice lowercases sim_args, which breaks any path with a capital in it, so the model names
+    # the file alone and Icarus opens it in ngspice's working folder.
+    name = Path(vvp).name
+    if name != name.lower() or '"' in name:
+        raise LogicError(f"d_cosim can't open {name}: ngspice lowercases the name")
+    return pattern.sub(lambda match: f'sim_args=["{name}"]', text)
 
 
 def counter_subcircuit(vvp):
-    """The text of the digital subcircuit with its d_cosim model pointed at vvp."""
+    """The text of the digital subcircuit with its d_cosim model pointed at vvp, for a deck run in its folder."""
     return pointed_subcircuit(SUBCIRCUIT, vvp)
 
 

@@ -573,12 +573,13 @@ def agreement():
     for name, value in sorted(parameters.items()):
         print(f"{name} = {value:.6e}")
     model_vvp = compile_model(folder)
-    counter_vvp = logic.build_cosim(folder)
 
-    # The three transistor conversions run side by side, each in a folder of its own for its waveform file.
+    # The three transistor conversions run side by side, each in a folder of its own for its waveform
+    # file, with the counter's vvp beside it.
     def convert(kind, photocurrent):
         own = os.path.join(folder, kind)
         os.makedirs(own, exist_ok=True)
+        counter_vvp = logic.build_cosim(own)
         return conversion.run_row(env, root, own, counter_vvp, photocurrent, vdd, 0.0, f"model_{kind}")
 
     photocurrents = exposures(currents, levels)
