@@ -1,4 +1,7 @@
+import contextlib
+import io
 import math
+import os
 import shutil
 import tempfile
 import unittest
@@ -76,6 +79,23 @@ class PixelTest(unittest.TestCase):
     def test_column_drops_are_reset_minus_signal(self):
         levels = [{RESET: (1.8, 3.0), SIGNAL: (1.5, 2.6)}]
         self.assertAlmostEqual(model.column_drops(levels, RESET, SIGNAL)[0], 0.3)
+
+    def drifting_levels(self, dark_drop):
+        """Columns whose drop between the decision counts is dark_drop plus 0.1 V per nA."""
+        counts = [model.signal_probe(code) for code in model.conversion.TARGET_CODES.values()]
+        return [{RESET: (1.8, 3.0), **{count: (1.8 - dark_drop - current * 1e8, 2.9) for count in counts}}
+                for current in (0.0, 1e-9, 3e-9)]
+
+    def test_exposures_of_the_three_codes(self):
+        found = model.exposures([0.0, 1e-9, 3e-9], self.drifting_levels(0.0))
+        self.assertAlmostEqual(found["dark"], 1e-3 / 1e8)
+        self.assertAlmostEqual(found["mid"], 0.257 / 1e8)
+        self.assertAlmostEqual(found["full"], 0.501 / 1e8)
+
+    def test_exposure_below_zero_fails(self):
+        # The dark column alone drifts 1.5 mV, past the 1 mV of the dark code's centre.
+        with self.assertRaises(model.ModelError):
+            model.exposures([0.0, 1e-9, 3e-9], self.drifting_levels(1.5e-3))
 
 
 def row(counts, values):
@@ -306,6 +326,24 @@ class RecordTest(unittest.TestCase):
         self.assertAlmostEqual(errors[1]["analog_lsb"], -0.3)
         with self.assertRaises(model.ModelError):
             model.slice_errors([dict(rows[0], photocurrent=3e-9)], alone)
+
+
+class CommandTest(unittest.TestCase):
+    def test_parameters_printed_by_name(self):
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            model.print_parameters({"ramp_gain": 0.99967, "alpha": 0.4568})
+        self.assertEqual(printed.getvalue(), "alpha = 4.568000e-01\nramp_gain = 9.996700e-01\n")
+
+    def test_fit_outside_signoff_fails_with_no_figure(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith("SIGNOFF_")}
+        self.addCleanup(os.environ.update, saved)
+        with contextlib.redirect_stdout(io.StringIO()) as printed, contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(model.main(["fit"]), 1)
+        self.assertNotIn("ramp_gain", printed.getvalue())
+
+    def test_unknown_command(self):
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(model.main(["fitted"]), 2)
 
 
 if __name__ == "__main__":

@@ -439,8 +439,7 @@ def transfer():
     root = os.getcwd()
     folder = env["SIGNOFF_DIR"]
     parameters, _, _ = fit(env, root, folder, float(env["SIGNOFF_VDD"]))
-    for name, value in sorted(parameters.items()):
-        print(f"{name} = {value:.6e}")
+    print_parameters(parameters)
 
     # A 1 ns line step is coarse against the 1.25 ns of one column's line, but the update is the exact
     # exponential, and the lag it leaves is the same in both windows.
@@ -556,11 +555,24 @@ def exposures(currents, levels):
     found = {}
     for kind, code in conversion.TARGET_CODES.items():
         target = (code + 0.5) * LSB_V
-        found[kind] = exposure_for(currents, column_drops(levels, RESET_PROBE, signal_probe(code)), target)
+        drops = column_drops(levels, RESET_PROBE, signal_probe(code))
+        found[kind] = exposure_for(currents, drops, target)
         if found[kind] < 0:
             raise ModelError(f"no positive photocurrent for code {code}: the dark column drifts "
                              f"{drops[0] / LSB_V:.3f} LSB between the decision counts")
     return found
+
+
+def print_parameters(parameters):
+    for name, value in sorted(parameters.items()):
+        print(f"{name} = {value:.6e}")
+
+
+def fitted():
+    """The block runs and the fit alone, printing every parameter (ramp_gain is C_ramp/C_col)."""
+    env = spice.signoff_environment("SIGNOFF_VDD")
+    parameters, _, _ = fit(env, os.getcwd(), env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"]))
+    print_parameters(parameters)
 
 
 def agreement():
@@ -570,8 +582,7 @@ def agreement():
     vdd = float(env["SIGNOFF_VDD"])
 
     parameters, currents, levels = fit(env, root, folder, vdd)
-    for name, value in sorted(parameters.items()):
-        print(f"{name} = {value:.6e}")
+    print_parameters(parameters)
     model_vvp = compile_model(folder)
 
     # The three transistor conversions run side by side, each in a folder of its own for its waveform
@@ -607,17 +618,17 @@ def agreement():
         print(f"{kind}_lsb = {model['result'] - transistor['result']}")
 
 
-COMMANDS = {"agreement": agreement, "transfer": transfer, "ramp_line": ramp_line}
+COMMANDS = {"fit": fitted, "agreement": agreement, "transfer": transfer, "ramp_line": ramp_line}
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in COMMANDS:
-        print("usage: python3 -m tyrslope.model agreement|transfer|ramp_line", file=sys.stderr)
+        print("usage: python3 -m tyrslope.model fit|agreement|transfer|ramp_line", file=sys.stderr)
         return 2
     try:
         COMMANDS[argv[0]]()
     except (ModelError, MeasureError, conversion.BenchError, spice.SpiceError, logic.LogicError, OSError) as error:
-        print(f"model agreement failed: {error}", file=sys.stderr)
+        print(f"model {argv[0]} failed: {error}", file=sys.stderr)
         return 1
     return 0
 
