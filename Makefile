@@ -35,9 +35,10 @@ signoff: rtl gds
 
 test: unit signoff
 
-# One whole conversion at the typical corner, mid-scale, printing its code
+# One whole conversion at the typical corner with the counter in the loop, at a photocurrent in nA
+EXPOSURE_NA ?= 1.27
 convert: rtl gds
-	$(SIGNOFF) sim signoff/column.toml conversion_mid --corner typical
+	$(SIGNOFF) sim records/column_records.toml row --corner typical --at exposure_na=$(EXPOSURE_NA) --out build/convert
 
 # Records too long for CI, written to records/ with the command that made them
 hold: gds

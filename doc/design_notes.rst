@@ -195,6 +195,9 @@ Balanced SR latch in the start-up deck
 Timestep too small in a full-scale conversion
    The full-scale conversion at typical stopped at the clock edge of count 241 with the largest time step at 20 ns, and ran through at 10 ns. Later two of 20 dark_offset mismatch samples at slow_cold stopped the same way at 10 ns. They passed on a retry at 7 ns, but any ngspice error voids a run, so the retry was dropped and every whole-row run now uses 7 ns from the start.
 
+Nine minutes before make convert printed a code
+   ``make convert`` ran conversion_mid, the code-error bench, which calibrates the exposure at its corner and converts at two ramp phases, so a first run took 8 min 52 s at typical. It now runs the bench row (tyrslope/row.py), one whole conversion at a stated photocurrent. That row alone took about 4 CPU minutes with the benches' settings, about 190 time points a count, most of them at the two clock edges. It stops four counts after the signal decision instead of 24, and runs at reltol 1e-3, which took it to 2.1 CPU minutes at 1.27 nA with the sampled difference within 0.007 LSB of the run at 1e-4. A larger trtol (7 for 2) did not shorten it, and the largest time step is not what sets the step count.
+
 d_cosim
 -------
 

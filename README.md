@@ -68,9 +68,12 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 
 The project needs these tools, all of which are on the machine image: ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3.11, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
 
-One whole conversion at the typical corner, mid-scale, counter in the loop, printing its code:
+One whole conversion at the typical corner, counter in the loop, at a photocurrent in nA through the exposure gap (1.27 nA by default, which lands near code 128):
 
     make convert
+    make convert EXPOSURE_NA=2.0
+
+It runs the bench row of records/column_records.toml (tyrslope/row.py) and prints the code, the signed result, the over and under flags and the column-line difference sampled at the two decisions, in LSB. With the default it read code 128 for 128.03 LSB in 2.1 CPU minutes, and at 0 nA code 0 for 0.06 LSB in 1.0 CPU minute (core extracted). The run stops four counts after the signal decision, before valid rises at the window's end, and runs at reltol 1e-3 instead of the configuration's 1e-4, so its figures can differ from the conversion benches' by a few hundredths of an LSB. A photocurrent past full scale runs to the end of the window and reads 255 with over set (3 nA gave result 289 in 2.9 CPU minutes), with no column-line difference, since the signal window never decided.
 
 All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/, side by side, each one's output printed in turn:
 
