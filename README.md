@@ -166,7 +166,7 @@ The first row can start on the third rising edge after vddh good rises. Two rule
 
 The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
 
-`make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
+`make sequenced-row` (the bench sequenced_row of records/logic_records.toml, `python3 -m tyrslope.sequenced_row`) converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
 
 ## Column model
 
