@@ -241,7 +241,7 @@ A missing exposure stopped on its own message
    When the pixel run found no positive photocurrent for a code, the bench meant to name the dark column's drift, but the message used a list that the function never built, so the run ended on a NameError with a traceback instead of the bench's error. The list of column drops is now kept, and a unit test drives that case.
 
 Model figures that no fault moved
-   The C_ramp fault was caught by coupling_gain alone, a transistor bench. The model fits the same gain, but only inside model_agreement, whose rows compare the model with transistors that carry the same fault, so no row judged a model figure that the fault moves. The fit now has its own bench, model_fit, and its row model_ramp_gain holds the fitted ramp gain to the coupling limits. It reads 0.99967 at typical and 1.0995 with the fault applied (`signoff sim signoff/column.toml model_fit --corner typical`, core extracted). The bench costs 5.9 CPU minutes a corner, nearly all of it the pixel run.
+   The C_ramp fault was caught by coupling_gain alone, a transistor bench. The model fits the same gain, but only inside model_agreement, whose rows compare the model with transistors that carry the same fault, so no row judged a model figure that the fault moves. The fit now has its own bench, model_fit, and its row model_ramp_gain holds the fitted ramp gain to the coupling limits. It reads 0.99967 at typical and 1.0995 with the fault applied (`signoff sim signoff/column.toml model_fit --corner typical`, core extracted). The bench costs about 6 CPU minutes a corner, nearly all of it the pixel run.
 
 CI over 30 minutes
    With the model bench in, CI on a clean clone took 34 minutes. signoff starts the benches in the order of the rows, and model_agreement, whose rows come late, started 15.6 minutes in and ran its six ngspice runs one after another for 13 minutes while five cores stood idle. It now runs its three block runs side by side and then its three conversions side by side (6.8 minutes at fast_hot, the same figures), and the Makefile runs the two signoff configurations side by side, so the core's own run fits in the column's tail. CI then took 33 minutes (commit d97b136), because the run is bound by CPU: the column's benches take about 200 CPU minutes, and the machine gave about seven cores' worth. Getting under 30 minutes needs about 30 CPU minutes less, for example from the 20 dark_offset samples (28 CPU minutes) or the three start-up runs (16), and is not done.

@@ -186,7 +186,7 @@ The model_fit bench makes the three block runs and the fit alone, and prints eve
 
     signoff sim signoff/column.toml model_fit --corner typical
 
-With the core extracted it reads 0.99967 at typical, the same as the coupling row, in 5.9 CPU minutes (3.7 minutes on the clock, since the three runs go side by side). The pixel run takes most of that. With the planted C_ramp fault applied to a copy of the project (`make gds` there) the same command reads 1.0995 at typical, outside the row, which is what the patch's second fault entry (ramp_cap_large_model) expects. Its other corners were not run by hand.
+With the core extracted it reads 0.99967 at typical, the same as the coupling row, in 6.0 CPU minutes (3.7 minutes on the clock, since the three runs go side by side). The pixel run takes most of that. With the planted C_ramp fault applied to a copy of the project (`make gds` there) the same command reads 1.0995 at typical, outside the row, which is what the patch's second fault entry (ramp_cap_large_model) expects. Its other corners were not run by hand.
 
 The model_agreement bench fits the model again, since benches share no results, converts dark, mid-scale and near full scale on the transistors (whole column with the counter, one ramp phase) with photocurrents from the pixel run that put the column-line difference near a code centre, and runs the model at the column-line difference that each transistor conversion sampled. It prints the model's result minus the transistor's (dark_lsb, mid_lsb, full_lsb, judged by model_dark, model_mid and model_full) and the same difference between the unquantized crossings (dark_analog_lsb and so on):
 
