@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core |
 | eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical, 1.183 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails; three attempts are recorded in doc/design_notes.rst.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails. Each of the three attempts has its record (records/rail_overshoot_attempt1.txt to attempt3.txt), which the rows name as out of reach.
 
 Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.106 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
@@ -68,9 +68,12 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 
 The project needs these tools, all of which are on the machine image: ngspice 45 (with XSPICE d_cosim), Icarus Verilog 13, Python 3.11, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends SIGNOFF OPEN.
 
-One whole conversion at the typical corner, mid-scale, counter in the loop, printing its code:
+One whole conversion at the typical corner, counter in the loop, at a photocurrent in nA through the exposure gap (1.27 nA by default, which lands near code 128):
 
     make convert
+    make convert EXPOSURE_NA=2.0
+
+It runs the bench row of records/column_records.toml (tyrslope/row.py) and prints the code, the signed result, the over and under flags and the column-line difference sampled at the two decisions, in LSB. With the default it read code 128 for 128.03 LSB in 2.1 CPU minutes, and at 0 nA code 0 for 0.06 LSB in 1.0 CPU minute (core extracted). The run stops four counts after the signal decision, before valid rises at the window's end, and runs at reltol 1e-3 instead of the configuration's 1e-4, so its figures can differ from the conversion benches' by a few hundredths of an LSB. A photocurrent past full scale runs to the end of the window and reads 255 with over set (3 nA gave result 289 in 2.9 CPU minutes), with no column-line difference, since the signal window never decided.
 
 All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/, side by side, each one's output printed in turn:
 
@@ -163,7 +166,7 @@ The first row can start on the third rising edge after vddh good rises. Two rule
 
 The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
 
-`make sequenced-row` converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
+`make sequenced-row` (the bench sequenced_row of records/logic_records.toml, `python3 -m tyrslope.sequenced_row`) converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
 
 ## Column model
 
@@ -179,7 +182,13 @@ Every parameter comes from three short block runs at the bench's own corner, wit
 
 The defaults in model/column_model.sv are the fit at typical, and a plusarg named after each parameter in lower case (+alpha=0.4568) sets it.
 
-The model_agreement bench fits the model, converts dark, mid-scale and near full scale on the transistors (whole column with the counter, one ramp phase) with photocurrents from the pixel run that put the column-line difference near a code centre, and runs the model at the column-line difference that each transistor conversion sampled. It prints the model's result minus the transistor's (dark_lsb, mid_lsb, full_lsb, judged by model_dark, model_mid and model_full) and the same difference between the unquantized crossings (dark_analog_lsb and so on):
+The model_fit bench makes the three block runs and the fit alone, and prints every parameter, so a circuit fault shows in the model's own figures. Its row model_ramp_gain holds the fitted ramp_gain (C_ramp/C_col) to the coupling_gain limits, 0.9996 to 1.0004:
+
+    signoff sim signoff/column.toml model_fit --corner typical
+
+With the core extracted it reads 0.99967 at typical, the same as the coupling row, in 6.0 CPU minutes (3.7 minutes on the clock, since the three runs go side by side). The pixel run takes most of that. With the planted C_ramp fault applied to a copy of the project (`make gds` there) the same command reads 1.0995 at typical, outside the row, which is what the patch's second fault entry (ramp_cap_large_model) expects. Its other corners were not run by hand.
+
+The model_agreement bench fits the model again, since benches share no results, converts dark, mid-scale and near full scale on the transistors (whole column with the counter, one ramp phase) with photocurrents from the pixel run that put the column-line difference near a code centre, and runs the model at the column-line difference that each transistor conversion sampled. It prints the model's result minus the transistor's (dark_lsb, mid_lsb, full_lsb, judged by model_dark, model_mid and model_full) and the same difference between the unquantized crossings (dark_analog_lsb and so on):
 
     signoff sim signoff/column.toml model_agreement --corner typical
 
