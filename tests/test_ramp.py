@@ -215,6 +215,34 @@ class LoopGain(unittest.TestCase):
             ramp.loop_gain(0.0, -1.0, 0.5)
 
 
+class Probe(unittest.TestCase):
+    CELL = (".subckt ramp_generator ramp vref iramp clk clamp ramp_reset gain vdda vss\n"
+            "XMinp fold_p level tail tail sg13_lv_pmos w=50u l=0.5u\n"
+            "XMinn fold_n sum tail tail sg13_lv_pmos w=50u\n+ l=0.5u\n"
+            "XMreset1 sum reset_on reset_mid vss sg13_lv_nmos w=1u l=0.13u\n"
+            "XC2 sum ramp cap_cmim w=3u l=3u m=735\n"
+            ".ends ramp_generator\n")
+
+    def test_gate_moved_and_ports_added(self):
+        probe = ramp.probe_cell("* cells\n" + self.CELL)
+        lines = probe.splitlines()
+        self.assertEqual(lines[0].split()[1], "ramp_generator_probe")
+        self.assertEqual(lines[0].split()[-2:], ["gate", "sum"])
+        self.assertIn("XMinn fold_n gate tail tail sg13_lv_pmos w=50u l=0.5u", lines)
+        # a switch on sum keeps it, and so does the capacitor
+        self.assertIn("XMreset1 sum reset_on reset_mid vss sg13_lv_nmos w=1u l=0.13u", lines)
+        self.assertIn("XC2 sum ramp cap_cmim w=3u l=3u m=735", lines)
+        self.assertEqual(lines[-1], ".ends ramp_generator_probe")
+
+    def test_missing_cell_or_gate_fails(self):
+        with self.assertRaises(MeasureError):
+            ramp.probe_cell("* nothing here\n")
+        with self.assertRaises(MeasureError):
+            ramp.probe_cell(self.CELL.replace("fold_n sum tail", "fold_n level tail"))
+        with self.assertRaises(MeasureError):
+            ramp.probe_cell(self.CELL.replace(".ends ramp_generator\n", ""))
+
+
 def log_grid(low, high, per_decade):
     count = int(round(math.log10(high / low) * per_decade))
     return [low * 10 ** (index / per_decade) for index in range(count + 1)]
@@ -258,24 +286,40 @@ class Noise(unittest.TestCase):
 
     def test_ktc_terms(self):
         kt = 1.380649e-23 * 300.15
-        c1_term, reset_term = ramp.ktc_terms(self.UNIT, 27.0, "1x")
+        c1_term, reset_term = ramp.ktc_terms(self.UNIT, 27.0, "1x", 512)
         self.assertAlmostEqual(c1_term / (319 * 2 * kt * 2 * self.UNIT / (512 * self.UNIT) ** 2), 1.0, places=9)
         self.assertAlmostEqual(reset_term / (2 * kt / (512 * self.UNIT)), 1.0, places=9)
-        half, _ = ramp.ktc_terms(self.UNIT, 27.0, "2x")
+        half, _ = ramp.ktc_terms(self.UNIT, 27.0, "2x", 512)
         self.assertAlmostEqual(half / c1_term, 0.5, places=9)
+        # twice the C2 units: a quarter of the packet variance and half of the release variance
+        c1_double, reset_double = ramp.ktc_terms(self.UNIT, 27.0, "1x", 1024)
+        self.assertAlmostEqual(c1_double / c1_term, 0.25, places=9)
+        self.assertAlmostEqual(reset_double / reset_term, 0.5, places=9)
 
     def test_white_line_noise(self):
         # white noise doubles across two conversions: 2 S B, here 2 x 1e-16 x 1e9 = 2e-7 V^2
         frequencies = log_grid(1.0, 1e9, 20)
-        total, parts = ramp.noise_estimate(frequencies, [1e-8] * len(frequencies), self.UNIT, 27.0, "1x")
+        total, parts = ramp.noise_estimate(frequencies, [1e-8] * len(frequencies), self.UNIT, 27.0, "1x", 512)
         self.assertAlmostEqual(parts["line"] ** 2 / 2e-7, 1.0, places=3)
         self.assertAlmostEqual(total ** 2, sum(part ** 2 for part in parts.values()), places=15)
 
     def test_bad_inputs_fail(self):
         with self.assertRaises(MeasureError):
-            ramp.ktc_terms(0.0, 27.0, "1x")
+            ramp.ktc_terms(0.0, 27.0, "1x", 512)
         with self.assertRaises(MeasureError):
-            ramp.noise_estimate([1.0, 10.0], [1e-8, -1e-8], self.UNIT, 27.0, "1x")
+            ramp.ktc_terms(self.UNIT, 27.0, "1x", 0)
+        with self.assertRaises(MeasureError):
+            ramp.noise_estimate([1.0, 10.0], [1e-8, -1e-8], self.UNIT, 27.0, "1x", 512)
+
+    def test_c2_units_from_the_netlist(self):
+        netlist = ("* cells\n.subckt other a b\nXC2 sum ramp cap_cmim w=3u l=3u m=9\n.ends other\n"
+                   ".subckt ramp_generator ramp vref\nXC1a c1a_top c1a_bot cap_cmim w=3u l=3u\n"
+                   "XC2 sum ramp cap_cmim w=3u\n+ l=3u m=735\n.ends ramp_generator\n")
+        self.assertEqual(ramp.c2_units(netlist), 735)
+        with self.assertRaises(MeasureError):
+            ramp.c2_units(netlist.replace("XC2 sum ramp", "XC2 sum other"))
+        with self.assertRaises(MeasureError):
+            ramp.c2_units(netlist.replace(".ends ramp_generator", "XC3 ramp sum cap_cmim w=3u l=3u\n.ends ramp_generator"))
 
 
 if __name__ == "__main__":

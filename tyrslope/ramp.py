@@ -25,7 +25,6 @@ PARTS = ("line", "c1_ktc", "reset_ktc")
 # C_ramp equals C_col, so a ramp step reaches the column-referred input one to one.
 RAMP_TO_COLUMN = 1.0
 C1_UNITS = {"1x": 2, "2x": 1}
-C2_UNITS = 512
 # Charge packets held by the two samples that CDS subtracts: the reset decision 32 counts into its window
 # and the signal decision of code 255 at count 287 of its own, as noise.CDS_SPACING_S takes them.
 PACKETS = 32 + 287
@@ -193,7 +192,27 @@ def phase_margin(frequencies, gains):
     return min(margins)
 
 
-def ktc_terms(unit_capacitance, temperature_c, gain):
+def c2_units(netlist):
+    """Unit count of C2 in the generator's netlist: the m of its one capacitor from the summing node to ramp."""
+    found = []
+    inside = False
+    for line in netlist.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ramp_generator"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 3 and words[3] == "cap_cmim" and {words[1], words[2]} == {"sum", "ramp"}:
+            units = [word.split("=", 1)[1] for word in words[4:] if word.lower().startswith("m=")]
+            found.append(int(units[0]) if units else 1)
+    if len(found) != 1:
+        raise MeasureError(f"ramp_generator has {len(found)} capacitors from sum to ramp, not one")
+    return found[0]
+
+
+def ktc_terms(unit_capacitance, temperature_c, gain, c2_count):
     """Variances (V^2) of the switched C1's kT/C over the packets CDS keeps, and of the two reset releases on C2.
 
     Each packet samples C1 twice (charged to vref, then emptied into the summing node), 2kT C1 of charge
@@ -202,17 +221,19 @@ def ktc_terms(unit_capacitance, temperature_c, gain):
     if not unit_capacitance > 0:
         raise MeasureError(f"the unit capacitance must be positive, not {unit_capacitance:.4g} F")
     kt = noise.BOLTZMANN * (temperature_c + 273.15)
+    if not c2_count > 0:
+        raise MeasureError(f"C2 must hold one unit or more, not {c2_count}")
     c1 = C1_UNITS[gain] * unit_capacitance
-    c2 = C2_UNITS * unit_capacitance
+    c2 = c2_count * unit_capacitance
     return PACKETS * 2 * kt * c1 / c2 ** 2, RELEASES * kt / c2
 
 
-def noise_estimate(frequencies, densities, unit_capacitance, temperature_c, gain):
+def noise_estimate(frequencies, densities, unit_capacitance, temperature_c, gain, c2_count):
     """Column-referred ramp noise in V rms over both conversions, with its parts."""
     if any(not (density >= 0 and math.isfinite(density)) for density in densities):
         raise MeasureError("a noise density is negative or not finite")
     line = noise.cds_variance(frequencies, [density ** 2 for density in densities]) * RAMP_TO_COLUMN ** 2
-    c1_ktc, reset_ktc = (term * RAMP_TO_COLUMN ** 2 for term in ktc_terms(unit_capacitance, temperature_c, gain))
+    c1_ktc, reset_ktc = (term * RAMP_TO_COLUMN ** 2 for term in ktc_terms(unit_capacitance, temperature_c, gain, c2_count))
     parts = {"line": line, "c1_ktc": c1_ktc, "reset_ktc": reset_ktc}
     return math.sqrt(sum(parts.values())), {name: math.sqrt(value) for name, value in parts.items()}
 
@@ -345,9 +366,11 @@ def line_noise(root, env, folder, temperature_c):
     table = read_table(os.path.join(folder, "ramp_noise.txt"), scale="frequency")
     if "onoise_spectrum" not in table:
         raise MeasureError("the noise deck wrote no onoise_spectrum")
-    figures = {"unit_ff": printed["unit_f"] * 1e15}
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        units = c2_units(handle.read())
+    figures = {"unit_ff": printed["unit_f"] * 1e15, "c2_units": units}
     for gain in GAINS:
-        total, parts = noise_estimate(table["frequency"], table["onoise_spectrum"], printed["unit_f"], temperature_c, gain)
+        total, parts = noise_estimate(table["frequency"], table["onoise_spectrum"], printed["unit_f"], temperature_c, gain, units)
         figures[f"noise_{gain}_mv"] = total * 1e3
         for name, value in parts.items():
             figures[f"{name}_{gain}_mv"] = value * 1e3
