@@ -2,9 +2,9 @@
 .subckt ramp_generator ramp vref iramp clk clamp ramp_reset gain vdda vss
 
 * bias from iramp
-* iramp (5 uA) is sunk by a unit NMOS mirror whose bottom devices all sit at the fold-node Vds behind a
-* cascode, so the sinks, the tail reference and the cascode references copy it within a few percent. A
-* plain mirror gave the tail 38% more than its share through DIBL and starved the cascodes.
+* iramp (5 uA) is sunk by a unit NMOS mirror. Every bottom device sits behind a cascode at the fold-node
+* drain voltage, so the sinks and the tail copy it within a few percent. With plain mirrors DIBL gave the
+* tail 38% more than its share, and the cascode branches went dry.
 XMbias nref iramp vss vss sg13_lv_nmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 units, 0.3 uA/sq, weak inversion for a 0.1 V fold node
 XMbiasc iramp ncasc nref vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density as the output cascodes
 XMbiasp pref_n iramp vss vss sg13_lv_nmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 5 uA into the PMOS reference
@@ -18,14 +18,15 @@ XMpcasc pcasc pcasc vdda vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u 
 
 * folded cascode
 * The input common mode is the window start (0.19 V), so the input pair is PMOS. The cascode branches
-* carry 5 uA only, so the output resistance is high enough for a gain of about 300 with these short-channel
-* devices. Slew is set by the 25 uA sinks either way.
-XMtail tail_top pbias vdda vdda sg13_lv_pmos w=4u l=1u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 uA
-XMtailc tail pcasc tail_top vdda sg13_lv_pmos w=16u l=1u ng=2 m=8 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ cascoded, so the tail keeps its share
-XMinp fold_p level tail tail sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 100 sq at 20 uA, gm about 0.45 mS; well on its source
+* carry only 5 uA, which gives a gain near 300 with these short-channel devices. Slew is set by the 35 uA
+* sinks either way. The 60 uA tail is there for gm: the OTA's input lags by the line current over gm, and
+* that lag shortens each 1x packet twice as much as a 2x packet.
+XMtail tail_top pbias vdda vdda sg13_lv_pmos w=4u l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 60 uA
+XMtailc tail pcasc tail_top vdda sg13_lv_pmos w=16u l=1u ng=2 m=12 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ cascoded, so the tail keeps its share
+XMinp fold_p level tail tail sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 100 sq, moderate inversion at 30 uA; well on its source
 XMinn fold_n sum tail tail sg13_lv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
-XMsinkp fold_p iramp vss vss sg13_lv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 25 uA
-XMsinkn fold_n iramp vss vss sg13_lv_nmos w=4u l=1u m=20 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsinkp fold_p iramp vss vss sg13_lv_nmos w=4u l=1u m=28 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 35 uA
+XMsinkn fold_n iramp vss vss sg13_lv_nmos w=4u l=1u m=28 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcasnp mirror ncasc fold_p vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 5 uA, 0.6 uA/sq
 XMcasnn ramp ncasc fold_n vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMcaspp mirror pcasc top_p vdda sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
@@ -35,7 +36,7 @@ XMtopn top_n mirror vdda vdda sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21
 
 * reference divider
 * Eight equal rhigh units from vref: the window start is 3/8 of vref and the clamp level 4/8, 64 mV above
-* it at vref = 0.512 V. No switched charge returns to either tap, because the taps are 127 and 136 kOhm.
+* it at vref = 0.512 V. No switched charge returns to either tap, whose resistance is 127 and 136 kOhm.
 XRtop1 vref tap1 vss rhigh w=0.5u l=25u
 XRtop2 tap1 tap2 vss rhigh w=0.5u l=25u
 XRtop3 tap2 tap3 vss rhigh w=0.5u l=25u
@@ -55,9 +56,10 @@ XMselclamp level clamp_i clamp_level vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p a
 * integrator
 * Every capacitor is a 3 um by 3 um unit (14.0 fF), so C1/C2 is a ratio of unit counts at every corner.
 * Each count C1 is charged from vref with its top plate at vss, then emptied into the summing node, so it
-* takes C1 (vref + window start) from the summing node: 0.704 V x 2/704 = 2.000 mV at 1x (both units),
-* 1.000 mV at 2x (unit a alone).
-XC2 sum ramp cap_cmim w=3u l=3u m=704
+* takes C1 (vref + window start) from the summing node, 0.704 V x 2/704 at 1x (both units) and half that
+* at 2x (unit a alone). The top plate's junctions and wire and the summing switch's channel add about 4%,
+* so C2 has 735 units for 2.00 mV a count at typical.
+XC2 sum ramp cap_cmim w=3u l=3u m=735
 XC1a c1a_top c1a_bot cap_cmim w=3u l=3u
 XC1b c1b_top c1b_bot cap_cmim w=3u l=3u
 XMrefa c1a_bot ref_a vref vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
