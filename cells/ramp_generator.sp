@@ -36,7 +36,7 @@ XMtopn top_n mirror vdda vdda sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21
 
 * reference divider
 * Eight equal rhigh units from vref: the window start is 3/8 of vref and the clamp level 4/8, 64 mV above
-* it at vref = 0.512 V. No switched charge returns to either tap, whose resistance is 127 and 136 kOhm.
+* it at vref = 0.512 V. No switched charge returns to either tap, whose resistance is 152 and 163 kOhm.
 XRtop1 vref tap1 vss rhigh w=0.5u l=25u
 XRtop2 tap1 tap2 vss rhigh w=0.5u l=25u
 XRtop3 tap2 tap3 vss rhigh w=0.5u l=25u
@@ -45,7 +45,7 @@ XRstep clamp_level start vss rhigh w=0.5u l=25u
 XRbot1 start tap5 vss rhigh w=0.5u l=25u
 XRbot2 tap5 tap6 vss rhigh w=0.5u l=25u
 XRbot3 tap6 vss vss rhigh w=0.5u l=25u
-XCstart start vss cap_cmim w=81.6u l=81.6u $ 10 pF, 20 uV of kT/C and a 1.3 us corner
+XCstart start vss cap_cmim w=81.6u l=81.6u $ 10 pF, 20 uV of kT/C and a 1.5 us time constant
 XCclamp clamp_level vss cap_cmim w=36.5u l=36.5u $ 2 pF
 XCvref vref vss cap_cmim w=25.8u l=25.8u $ 1 pF, supplies C1 at each charge phase
 
