@@ -435,6 +435,111 @@ Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drive
 
 The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.06 LSB at fast_hot as all 15 aggressors decide, and from -0.22 to +0.22 LSB at slow_cold, where a decided column kicks the line by -0.04 fC and an undecided one by 0.34 fC. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
 
+Ramp generator
+--------------
+
+One ramp generator serves a whole sensor, and every column's C_ramp hangs on its line. It is a switched-capacitor integrator in the vdda domain on sg13_lv devices (cells/ramp_generator.sp, schematic, not yet drawn). Once a count, in the clock-low half, a capacitor C1 charged to vref with its top plate at vss is emptied into the summing node of a PMOS-input folded cascode whose feedback capacitor C2 drives the line. Each packet is C1 (vref + window start), so the slope is a ratio of capacitor units times vref. At 2x one of the two C1 units is parked with both plates at vss. A T switch across C2 holds the line at the OTA's reference while clamp or ramp_reset is high, and the reference is the clamp level while clamp is high and the window start otherwise. Both levels come from a divider of eight rhigh units on vref, so the 64 mV clamp step is a ratio too. The comparators evaluate on the rising edge, while the line is nearly still.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 60
+
+   * - Port
+     - Domain
+     - Direction
+     - Use
+   * - ramp
+     - vdda
+     - output
+     - the shared ramp line, 0.25 pF a column and a few hundred ohms of wire
+   * - vref
+     - vdda
+     - input
+     - 0.512 V from the sensor's bandgap buffer, within 1%; it draws 0.79 uA for the divider and 0.14 uA of packets at 1x
+   * - iramp
+     - vdda
+     - input
+     - 5 uA sunk from the sensor's bias, for the OTA and its cascode biases
+   * - clk
+     - vdda
+     - input
+     - the 10 MHz counting clock
+   * - clamp
+     - vdda
+     - input
+     - holds the line at the clamp level (0.256 V) while high
+   * - ramp_reset
+     - vdda
+     - input
+     - holds the line at the window start (0.192 V) while high and clamp is low; the line ramps while both are low
+   * - gain
+     - vdda
+     - input
+     - low for 2 mV a count (1x), high for 1 mV a count (2x), held for a whole row
+   * - vdda, vss
+     -
+     - supply
+     - 1.08 to 1.32 V
+
+The figures below come from the schematic with the array's line (80 pF in three sections of 100 Ohm), vref behind 2 kOhm with 10 pF, iramp with 1 GOhm and 100 fF, and the row sequencer's timing behind 1 kOhm with 1 ns edges. Each is printed by ``signoff sim signoff/column.toml BENCH --corner CORNER``. The line is sampled at every rising clock edge, and slope, INL and settling are fitted from count 22 of a window on, since no decision falls earlier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure (bench)
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - slope at 1x, signal window (ramp)
+     - 2.003 mV
+     - 1.996 mV
+     - 2.011 mV
+     - 1.90 to 2.10 mV
+   * - slope at 2x over slope at 1x, signal window (ramp)
+     - 0.5019
+     - 0.5020
+     - 0.5023
+     - 0.4975 to 0.5025
+   * - the same ratio over 64 counts from a settled start (ramp_gain)
+     - 0.5010
+     - 0.5015
+     - 0.4999
+     - 0.4975 to 0.5025
+   * - INL against the best-fit line, worse gain (ramp)
+     - 0.040 LSB
+     - 0.054 LSB
+     - 0.219 LSB
+     - 0.25 LSB
+   * - settling, counts 22 to 63 of both windows, worse gain (ramp)
+     - 0.025 LSB
+     - 0.014 LSB
+     - 0.040 LSB
+     - 0.1 LSB
+   * - reset window against signal window at count 32, 1x and 2x (ramp)
+     - -0.13, -0.52 LSB
+     - +0.04, -0.25 LSB
+     - -0.19, -0.60 LSB
+     - none
+   * - phase margin, 4.1 pF and 80 pF lines (ramp_stability)
+     - 77.4, 92.5 deg
+     - 75.0, 92.6 deg
+     - 78.2, 92.2 deg
+     - 60 deg
+   * - noise over both conversions at the column line, estimate (ramp_noise)
+     - 0.060 mV
+     - 0.057 mV
+     - 0.065 mV
+     - 0.2 mV
+   * - power from vdda, vref and iramp over a row (ramp)
+     - 109.9 uW
+     - 97.5 uW
+     - 124.6 uW
+     - 150 uW at typical
+
+The INL at fast_hot is the 2x window's first counts, where the line sits near 0.21 V and the output cascode at the bottom of the OTA leaves saturation. The noise is an estimate: .noise of the line in the integrating state at mid-swing, weighted for the difference of two samples 33.9 us apart, plus the kT/C of the switched C1 over the 319 packets that the two samples hold and kT/C2 for each release of the reset switch, which .noise can't see. The reset window's line sits below the signal window's because the clamp step (64 mV in the 50 ns before the release) has not settled at the release, so the summing node starts that window higher and its parasitic capacitance leaves charge on C2. The offset is the same for every column, a shift of the black level. The loop crosses unity at 0.65 to 0.76 MHz on the array's line and at 11.8 to 13.6 MHz on the slice's, with a DC loop gain of 260 to 320.
+
 Layout and column pitch
 -----------------------
 

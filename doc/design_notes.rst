@@ -263,3 +263,36 @@ Result line cut short
 
 No falling decision at -0.5 mV
    After a high decision the extracted core decided high again at -0.5 mV at typical and fast_hot (delay sweep), so its threshold for a falling decision lies between -0.5 and -1 mV at the gates. A conversion uses only the first high decision of each window, and a constant offset cancels in CDS, so it does not reach the code.
+
+Ramp generator
+--------------
+
+Tail starved by its own mirror
+   The first bias copied iramp with plain unit mirrors. The NMOS feeding the PMOS reference sat at about 0.6 V of drain voltage against 0.27 V on the diode, and DIBL gave the tail 55 uA for 40 (OTA swept open loop, typical). The input pair then carried all of the sinks' current, both cascodes were off and the output sat at vss. Every bottom device of the bias now sits behind a cascode at the fold-node drain voltage, and the tail is cascoded too.
+
+Fold nodes too high
+   With a cascode bias diode at about ten times the density of the cascodes, the fold nodes sat at 0.2 to 0.3 V and the gain collapsed below 0.35 V, where the 2x window runs. A recurrence of the charge per count on the OTA's static input error predicted 2 to 7 LSB of INL. A diode at about twenty times the density (1u/1.4u) puts the fold nodes at 0.10 to 0.12 V.
+
+Gain near 230
+   These devices have an intrinsic gain of about 30 in weak inversion at low drain voltage, and a longer channel barely raises it (a 16 um NMOS at 5 uA and 0.15 V shows 190 to 230 kOhm from L = 1 um to 4 um). With 15 uA in each cascode branch the gain was near 230. With 5 uA it is 260 to 340 over the corners (stability bench), and since slew is set by the sinks it costs no speed.
+
+Window-start tap pumped by C1
+   C1's top plate first returned to the window start in its charge phase, so the tap took C1 x vref every count (0.25 uA into 152 kOhm) and drifted 30 mV over the first 9 us (row deck at typical). The clamp step shrank with it. The top plate now goes to vss in the charge phase. Each packet is then C1 (vref + window start), and no switched charge reaches either tap.
+
+Mirror pole at the slice load
+   Top PMOS of 20u/2u put the mirror pole near 27 MHz, and the slice loop, which crosses unity near 11 MHz, had 66 degrees of margin at slow_cold. At 10u/1u it has 79 degrees, with no loss of gain.
+
+Units with different drivers
+   Unit a's switches were first driven straight from the phase gates and unit b's through its parking gates. Their edges differed, the two units left different charge, and the ratio over the reset window read 0.4974 (gain bench, typical). Both units now have the same gates in front of them.
+
+Slope 4% high
+   The top plate's own capacitance (its junctions and about 2 fF of wire) swings between vss and the summing node every count, and the summing switch leaves part of its channel on the plate. Together they added about 4% to each packet, 2.087 mV a count at typical with C2 at 704 units (ramp bench). C2 is now 735 units, so the slope is 2.00 mV at typical. The two units carry the same parasitics, so the ratio does not move.
+
+Ratio set by the OTA's lag
+   While the line ramps, the OTA's input carries the line current over gm, about 3.7 mV at 1x on 80 pF with a 40 uA tail and half that at 2x. Each packet is also taken before the summing node has recovered from the packet's own dip, about 1.7 mV at 1x. Both shortfalls are twice as large at 1x, so the ratio read 0.5022 at typical (ramp bench). With a 60 uA tail it reads 0.5019, 0.5020 and 0.5023 at typical, slow_cold and fast_hot, a thin margin. An 80 uA tail with the window start at 7/16 of vref moved the ratio over 64 counts up, not down (0.5013 at typical, ramp_gain), because the higher window start also removes the low-gain knee that had been shortening the 2x slope. That version was set aside.
+
+Timestep too small with looser tolerances
+   With reltol = 1e-3, or with the default trtol of 7 at reltol = 1e-4, ngspice stopped on a clock edge of the row with "trouble with node clk" (at 30.7 us and at 4.7 us, typical). The row decks keep the project's options (method=gear reltol=1e-4 trtol=2), which cost about 1.6 times the time points.
+
+Window offset from the clamp step
+   The line is still 58 mV above the window start when ramp_reset releases the reset window, 50 ns after the clamp step, since the OTA moves the 80 pF line by only about 8 mV in that time (ramp bench, typical). The summing node then falls to the window start with the line, and its parasitic capacitance (mostly the input gate; the offsets at the two gains put it near 0.16 pF) leaves that charge on C2, while the packets of the first counts come out large. In the signal window the release starts from a settled line. The reset window's line therefore sits -0.13 and -0.52 LSB below the signal window's at 1x and 2x at typical (-0.19 and -0.60 at fast_hot, ramp bench, window_offset figures), the same shift of the black level for every column. No row judges it. It would go with a faster slew while the reset switch is closed, or with a line held at the clamp level until each release, so that both windows start alike; the second changes the ramp's behaviour between windows.

@@ -88,6 +88,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make steady-light` | a pixel under 85 pA of steady light through the whole row, whose reset window ends with no decision, at the three corners |
 | `make dark-row` | a dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing, for the clamp NMOS's rating |
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
+| `make ramp-crossing` | the ramp generator's whole row at both gains at the ff, 1.08 V, 70 C crossing, for its INL and output headroom (records/ramp_fast_hot_low.txt) |
 | `make layout-png` | the layout picture in doc/ |
 
 ## Datasheet
@@ -105,7 +106,7 @@ doc/datasheet.rst describes the column for a sensor designer, with its ports, ro
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: pixel3t, column_bias, column_load, comparator_core, and column (the channel that benches include) |
+| cells/ | one block a file, hand-written SPICE: pixel3t, column_bias, column_load, comparator_core, ramp_generator (the sensor's own ramp), and column (the channel that benches include) |
 | layout/ | the comparator core's layout, one KLayout Python script that places the kit's PCells (`make gds`) |
 | rtl/ | column_counter, row_sequencer, column_logic (the two together) and their d_cosim wrappers |
 | model/ | the real-number SystemVerilog model of the column, the row's ramp and a shared ramp line, with their model benches |
