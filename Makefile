@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row steady-light mismatch clean
+.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row steady-light mismatch ramp-crossing clean
 
 all: rtl
 
@@ -63,6 +63,13 @@ crossings: rtl gds
 	  $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner --out build/crossings >> records/crossings.txt 2>&1 \
 	    || echo "exit status $$?" >> records/crossings.txt; \
 	done; done
+
+# The ramp generator's row at the fast, hot, 1.08 V crossing, for its INL and output headroom
+ramp-crossing:
+	@mkdir -p records
+	@echo "$$ $(SIGNOFF) sim records/crossings.toml ramp --corner fast_hot_low" > records/ramp_fast_hot_low.txt
+	$(SIGNOFF) sim records/crossings.toml ramp --corner fast_hot_low --out build/ramp_crossing >> records/ramp_fast_hot_low.txt 2>&1 \
+	  || echo "exit status $$?" >> records/ramp_fast_hot_low.txt
 
 # A dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing (clamp NMOS rating)
 dark-row: rtl gds
