@@ -540,6 +540,8 @@ The figures below come from the schematic with the array's line (80 pF in three 
 
 The INL at fast_hot is the 2x window's first counts, where the line sits near 0.21 V and the output cascode at the bottom of the OTA leaves saturation. The noise is an estimate: .noise of the line in the integrating state at mid-swing, weighted for the difference of two samples 33.9 us apart, plus the kT/C of the switched C1 over the 319 packets that the two samples hold and kT/C2 for each release of the reset switch, which .noise can't see. The reset window's line sits below the signal window's because the clamp step (64 mV in the 50 ns before the release) has not settled at the release, so the summing node starts that window higher and its parasitic capacitance leaves charge on C2. The offset is the same for every column, a shift of the black level. The loop crosses unity at 0.65 to 0.76 MHz on the array's line and at 11.8 to 13.6 MHz on the slice's, with a DC loop gain of 260 to 320.
 
+At the fast, hot, 1.08 V crossing (``make ramp-crossing``, records/ramp_fast_hot_low.txt, schematic) the slope is 1.997 mV, the INL 0.057 LSB at 1x and 0.241 LSB at 2x, the settling 0.042 LSB and the power 100.7 uW. The last sample of the 1x signal window sits at 0.826 V, 254 mV below vdda, 0.057 LSB below the fitted line. The ratio reads 0.5026 there, just over the limit of 0.5025 that the three sign-off corners meet.
+
 Layout and column pitch
 -----------------------
 

@@ -296,3 +296,6 @@ Timestep too small with looser tolerances
 
 Window offset from the clamp step
    The line is still 58 mV above the window start when ramp_reset releases the reset window, 50 ns after the clamp step, since the OTA moves the 80 pF line by only about 8 mV in that time (ramp bench, typical). The summing node then falls to the window start with the line, and its parasitic capacitance (mostly the input gate; the offsets at the two gains put it near 0.16 pF) leaves that charge on C2, while the packets of the first counts come out large. In the signal window the release starts from a settled line. The reset window's line therefore sits -0.13 and -0.52 LSB below the signal window's at 1x and 2x at typical (-0.19 and -0.60 at fast_hot, ramp bench, window_offset figures), the same shift of the black level for every column. No row judges it. It would go with a faster slew while the reset switch is closed, or with a line held at the clamp level until each release, so that both windows start alike; the second changes the ramp's behaviour between windows.
+
+Ratio over its limit at the fast, hot, 1.08 V crossing
+   The crossing record reads a ratio of 0.5026 against 0.5025, with the 2x INL at 0.241 LSB (records/ramp_fast_hot_low.txt). At 70 C the weakly inverted input pair has less gm, so the lag that shortens the 1x packets grows, and at 1.08 V the output cascode's knee lifts the 2x window's first counts. It is listed, not mended: the OTA needs more gm for the same gate capacitance, or more gain at the bottom of its range.
