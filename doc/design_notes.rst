@@ -314,3 +314,6 @@ Window offset from the clamp step
 
 Ratio over its limit at the fast, hot, 1.08 V crossing
    The crossing record reads a ratio of 0.5026 against 0.5025, with the 2x INL at 0.241 LSB (records/ramp_fast_hot_low.txt). At 70 C the weakly inverted input pair has less gm, so the lag that shortens the 1x packets grows, and at 1.08 V the output cascode's knee lifts the 2x window's first counts. It is listed, not mended: the OTA needs more gm for the same gate capacitance, or more gain at the bottom of its range.
+
+Time points spent in the phase generator
+   The row decks spend about 207 time points a count, and 170 of them fall in the 2 ns after each clock edge (gain deck cut at 2.5 us, 1x, typical, schematic). At every edge the clock buffer, the phase gate that turns off, its buffer, the 1 um delay inverter, the phase gate that turns on, its buffer and the switch drivers switch one after another over about 0.9 ns, and C1's bottom plate then charges from vref for another 0.7 ns. ngspice holds the step near 12 ps through that whole sequence. The depth of the chain sets the count, not the number of gates or the sharpness of their edges. At 2x, with unit b's four drivers parked, the count is the same (210). A 3 fF wire load on each of the 39 logic nodes slows every edge, so the chain lasts longer and the count rises to 239. A 0.2 ns bench clock edge (5030 points against 5023) and a largest step of 20 ns instead of 5 ns (4% fewer) barely move it. Delay inverters at l = 0.13 um save 12% but shorten the non-overlap gap, so that was not kept. A real cut needs a shallower phase generator, with the non-overlap taken from fewer sequential stages, and has to be checked against the ratio's margin at every corner. The cell is unchanged.
