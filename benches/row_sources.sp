@@ -58,3 +58,17 @@ Ireference vddh ibias 0.5u
 Routput vddh ibias 1G
 Xline ibias vss cparasitic c=100f
 .ends bias_reference
+
+* pixel row lines alone, for decks without a comparator core: the same rst_n, sel and floor_raise as
+* row_sources, with no clock, whose edges would set breakpoints every count even when it is stopped
+.subckt pixel_row_sources rst_n sel floor_raise vddh vss reset_edge=20n
+.param tick=100n start=100n
+.param t10={start+10*tick} t20={start+20*tick}
+Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
+Rrst rst_source rst_n 1k
+Vsel sel_source vss {vddh}
+Rsel sel_source sel 1k
+Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.5}
++ {t20} {vddh-0.5} {t20+20n} {vddh-3.0})
+Rfloor_raise floor_raise_source floor_raise 1k
+.ends pixel_row_sources

@@ -1,5 +1,6 @@
 """Whole-column conversions on transistors with the counter in the loop (signoff command benches)."""
 
+import math
 import os
 import sys
 
@@ -16,8 +17,9 @@ COUNTER_PORTS = "clk logic_rst_n phase count_en out " + " ".join(BITS) + " " + "
 # rst_n rise time of the row driver; a record overrides it
 RESET_EDGE_S = [20e-9]
 
-# The run goes on this long after the signal decision, so that the input difference still crosses zero
-# inside the waveform when the comparator's offset decides 15 counts (4.5 sigma) early.
+# A row runs on at most this long after the signal decision, so that the input difference still crosses
+# zero inside the waveform when the comparator's offset decides 15 counts (4.5 sigma) early. It stops two
+# counts after the crossing, which is far sooner unless the offset is large.
 STOP_MARGIN_S = 24 * TICK_S
 
 # Ramp phases of the code-error benches, half a count apart
@@ -27,9 +29,12 @@ RAMP_SHIFTS_V = (0.0, LSB_V / 2)
 EXPOSURE_ON = START_S + 86 * TICK_S
 EXPOSURE_OFF = START_S + 100 * TICK_S
 
-# First calibration currents for a 0.25 V drop, scaled to the target; the dark column rides along.
-CALIBRATION_CURRENTS = (1e-9, 2.5e-9, 4e-9)
-CALIBRATION_DROP_V = 0.25
+# Calibration columns: a dark one, then lit ones in 8% steps from 0.6 to 1.5 times the photocurrent that
+# a typical column needs for the target drop (about 5 nA per volt), so that every corner's target falls
+# between two of them. A miss is run once more around the estimate, in 3% steps.
+CALIBRATION_A_PER_V = 5e-9
+CALIBRATION_FACTORS = tuple(0.6 * 1.08 ** step for step in range(13))
+RETRY_FACTORS = tuple(0.91 + 0.03 * step for step in range(7))
 
 # Largest time step. Runs at 20 ns and, over mismatch samples at slow_cold, at 10 ns stopped on
 # "timestep too small" at a clock edge, and any ngspice error voids a run, so no retry stands by.
@@ -59,21 +64,49 @@ def common_lines(env, root):
     ]
 
 
+def pixel_side(root):
+    """cells/column.sp without its comparator core, as the subcircuit column_pixel_side."""
+    path = os.path.join(root, "cells/column.sp")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    kept, cores, named = [], 0, 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[-1] == "comparator_core":
+            cores += 1
+            continue
+        if words[:2] == [".subckt", "column"]:
+            line = " ".join([".subckt", "column_pixel_side"] + words[2:])
+            named += 1
+        elif words[:2] == [".ends", "column"]:
+            line = ".ends column_pixel_side"
+        kept.append(line)
+    if cores != 1 or named != 1:
+        raise BenchError(f"{path} holds {named} column subcircuits and {cores} comparator cores, not one of each")
+    return "\n".join(kept)
+
+
 def calibration_deck(env, root, currents, probe_counts):
-    """Columns with the clock stopped, one a photocurrent, to find the exposure of a code centre."""
+    """Columns without their comparator cores, one dark and the rest lit, to find the exposure of a code centre.
+
+    The core only couples to the column line through its capacitor, so the settled column levels are the
+    same without it, and the pixel side alone runs about five times faster with no clock.
+    """
     lines = [f"* exposure calibration at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
-    lines += [f"Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 reset_edge={RESET_EDGE_S[0]:.3e}"]
+    lines += [pixel_side(root),
+              f"Xrow rst_n sel floor_raise vddh 0 pixel_row_sources reset_edge={RESET_EDGE_S[0]:.3e}"]
     for index, current in enumerate(currents):
         lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
                   f"Xrail{index} vrst{index} vddh 0 reset_rail",
                   f"Xpd{index} pd{index} 0 photodiode iph={current:.6e} t_on={EXPOSURE_ON:.6e} t_off={EXPOSURE_OFF:.6e}",
-                  f"Xcol{index} pd{index} rst_n sel floor_raise ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 column"]
+                  f"Xcol{index} pd{index} rst_n sel floor_raise ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 "
+                  "column_pixel_side"]
     stop = instant(max(probe_counts) + 1)
     lines += [".control", "tran 2n {:.6e} 0 20n".format(stop)]
     for index in range(len(currents)):
         for count in probe_counts:
             lines.append(f"meas tran col{index}_{count} find v(xcol{index}.col) at={instant(count):.6e}")
-            lines.append(f"echo \"col{index}_{count} = $&col{index}_{count}\"")
+            lines.append(f"print col{index}_{count}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -90,6 +123,48 @@ def interpolate(points, target):
     return current_low + (target - drop_low) * (current_high - current_low) / (drop_high - drop_low)
 
 
+def quadratic_current(points, target):
+    """Current at which the drop reaches the target, through the two points around it and the next nearest.
+
+    points are (current, drop) with the drop rising; the target must lie between the first and last drop.
+    """
+    points = sorted(points)
+    drops = [drop for _, drop in points]
+    if len(points) < 3 or any(later <= earlier for earlier, later in zip(drops, drops[1:])):
+        raise BenchError("the calibration needs three or more columns whose drop rises with photocurrent")
+    if not drops[0] <= target <= drops[-1]:
+        raise BenchError(f"the target drop {target:.6g} V lies outside {drops[0]:.6g} to {drops[-1]:.6g} V")
+
+    low = max(index for index in range(len(points) - 1) if drops[index] <= target)
+    if low == 0:
+        first = 0
+    elif low + 2 >= len(points):
+        first = len(points) - 3
+    else:
+        first = low - 1 if target - drops[low - 1] < drops[low + 2] - target else low
+    chosen = points[first:first + 3]
+
+    current = 0.0
+    for index, (point_current, drop) in enumerate(chosen):
+        weight = 1.0
+        for other, (_, other_drop) in enumerate(chosen):
+            if other != index:
+                weight *= (target - other_drop) / (drop - other_drop)
+        current += weight * point_current
+    return current
+
+
+def calibration_drops(log, count, reset_count, signal_count):
+    figures = spice.figures(log)
+    drops = []
+    for index in range(count):
+        try:
+            drops.append(figures[f"col{index}_{reset_count}"] - figures[f"col{index}_{signal_count}"])
+        except KeyError as missing:
+            raise BenchError(f"calibration printed no {missing}") from None
+    return drops
+
+
 def calibrate(env, root, folder, code):
     """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner.
 
@@ -98,28 +173,22 @@ def calibrate(env, root, folder, code):
     target = (code + 0.5) * LSB_V
     reset_count = measure.RESET_WINDOW[0] + 32
     signal_count = measure.SIGNAL_WINDOW[0] + 32 + code
-    currents = [0.0] + [current * target / CALIBRATION_DROP_V for current in CALIBRATION_CURRENTS]
+    lit = [target * CALIBRATION_A_PER_V * factor for factor in CALIBRATION_FACTORS]
     dark_drift = None
-    for attempt in range(3):
+    for attempt in range(2):
+        currents = [0.0] + lit
         log = spice.run(calibration_deck(env, root, currents, (reset_count, signal_count)), folder, f"calibration{attempt}")
-        figures = spice.figures(log)
-        points = []
-        for index, current in enumerate(currents):
-            try:
-                drop = figures[f"col{index}_{reset_count}"] - figures[f"col{index}_{signal_count}"]
-            except KeyError as missing:
-                raise BenchError(f"calibration printed no {missing}") from None
-            points.append((current, drop))
+        drops = calibration_drops(log, len(currents), reset_count, signal_count)
         if dark_drift is None:
-            dark_drift = points[0][1]
+            dark_drift = drops[0]
+        points = list(zip(currents, drops))
+        if drops[1] <= target <= drops[-1]:
+            return quadratic_current(points[1:], target), dark_drift
         estimate = interpolate(points, target)
         if estimate <= 0:
             raise BenchError(f"calibration found no positive photocurrent for code {code}: the dark column alone "
                              f"drifts {dark_drift / LSB_V:.3f} LSB between the decision counts")
-        nearest = min(abs(drop - target) for _, drop in points)
-        if nearest < 0.02 * LSB_V:
-            return min(points, key=lambda point: abs(point[1] - target))[0], dark_drift
-        currents = [estimate * 0.98, estimate, estimate * 1.02]
+        lit = [estimate * factor for factor in RETRY_FACTORS]
     return estimate, dark_drift
 
 
@@ -127,7 +196,12 @@ ROW_PROBES = ("v(clk)", "v(out)", "v(xcol.col)", "v(xcol.xcore.inp)", "v(xcol.xc
 
 
 def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0, probes=(),
-                    exposure=(EXPOSURE_ON, EXPOSURE_OFF)):
+                    exposure=(EXPOSURE_ON, EXPOSURE_OFF), until_crossed=False):
+    """A whole row that ends stop_margin after the signal decision.
+
+    With until_crossed it ends two counts after the first count, from the decision on, whose comparator
+    input difference sampled before its edge is positive, and stop_margin after the decision at the latest.
+    """
     written = list(ROW_PROBES) + [f"v({bit})" for bit in BITS]
     written += [f"v({node})" for node in probes if f"v({node})" not in written]
     lines = [f"* whole-column conversion at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
@@ -157,6 +231,10 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
         f"tran 2n {instant(measure.SIGNAL_WINDOW[1] + 2):.6e} 0 {max_step:.3e}",
         "let decided_at = time[length(time) - 1]",
         f"let end_at = decided_at + {stop_margin:.6e}",
+    ]
+    if until_crossed:
+        lines += crossing_stop(stop_margin)
+    lines += [
         "delete all",
         "stop when time > $&end_at",
         "resume",
@@ -168,9 +246,37 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
     return "\n".join(lines)
 
 
+def crossing_stop(stop_margin):
+    """Control lines that pause the run before each edge after the decision until the inputs have crossed.
+
+    Each pause falls at or before its edge, since the clock's corners are breakpoints, so the input
+    difference there is the one that the measurement samples 1 ns before that edge.
+    """
+    checks = math.ceil(stop_margin / TICK_S)
+    return [
+        f"let sample_at = {START_S:.6e} + (floor((decided_at - {START_S:.6e}) / {TICK_S:.6e}) + 1) * {TICK_S:.6e}"
+        f" - {measure.SAMPLE_BEFORE_S:.6e}",
+        "let checks = 0",
+        f"while checks lt {checks}",
+        "  delete all",
+        "  stop when time > $&sample_at",
+        "  resume",
+        "  let last = length(time) - 1",
+        "  let inputs = v(xcol.xcore.inp)[last] - v(xcol.xcore.inn)[last]",
+        "  if inputs gt 0",
+        f"    let end_at = sample_at + {2 * TICK_S:.6e}",
+        "    break",
+        "  end",
+        f"  let sample_at = sample_at + {TICK_S:.6e}",
+        "  let checks = checks + 1",
+        "end",
+    ]
+
+
 def run_row(env, root, folder, vvp, photocurrent, vdd, ramp_shift, name):
     """One whole row with the counter in the loop, and its figures."""
-    spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, MAX_STEP_S, ramp_shift), folder, name)
+    spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, MAX_STEP_S, ramp_shift, until_crossed=True),
+              folder, name)
     table = measure.read_table(os.path.join(folder, "row.txt"))
     for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
         table[short] = table.pop(probe)
