@@ -1,5 +1,6 @@
-* read-chain noise, part 2: the comparator through its integration phase
-* Run by tyrslope.noise, which puts the models and cells ahead of this text.
+* read-chain noise, part 3: the comparator held as in its integration phase
+* Run by tyrslope.noise, which puts the models and cells ahead of this text, and sets running_vcm to the
+* clocked core's vcm from part 2.
 .include $ROOT/benches/row_sources.sp
 
 Vvddh vddh 0 {vddh}
@@ -17,7 +18,7 @@ Xbias ibias vbn vbc vfloor vab ivcm vddh 0 column_bias
 Vclk_high clk_high 0 {vdd}
 Vclamp_low clamp_low 0 0
 Xcmp col ramp ivcm clk_high clamp_low out vdda 0 comparator_core
-Vrunning running_vcm 0 0.3
+Vrunning running_vcm 0 {running_vcm}
 Rtie_p xcmp.inp running_vcm 1G noisy=0
 Rtie_n xcmp.inn running_vcm 1G noisy=0
 Rout_p xcmp.latp vdda 10k noisy=0
@@ -26,7 +27,8 @@ Rout_n xcmp.latn vdda 10k noisy=0
 * The held core's operating point, like the chain's, needs more than 100 Newton iterations at slow_cold.
 .option itl1=1000
 
-* the same core clocked, clamped for 20 counts as in a row, for its running vcm and integration time
+* The clocked core of part 2 stays here as a load on the ramp, whose pole above 60 MHz it sets with the
+* held core, but only the held core is measured.
 Xreference_clocked ibias_clocked vddh 0 bias_reference
 Xbias_clocked ibias_clocked vbn_clocked vbc_clocked vfloor_clocked vab_clocked ivcm_clocked vddh 0 column_bias
 Vclk clk_source 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
@@ -38,22 +40,6 @@ Xclocked col ramp ivcm_clocked clk clamp out_clocked vdda 0 comparator_core
 .control
 set wr_singlescale
 set wr_vecnames
-
-* integration time: clock edge to the output common mode 0.35 V (one PMOS threshold) below vdda
-tran 0.05n 2.3u 0 0.05n
-let vdda_level = v(vdda)[0]
-let common = (v(xclocked.latp) + v(xclocked.latn)) / 2
-let integration_swing_v = 0.35
-let threshold = vdda_level - integration_swing_v
-let half = vdda_level / 2
-meas tran clock_edge when v(clk)=$&half rise=1 td=2150n
-meas tran common_drop when common=$&threshold fall=1 td=2150n
-let integration_s = common_drop - clock_edge
-echo "integration_s = $&integration_s"
-echo "integration_swing_v = $&integration_swing_v"
-meas tran vcm_running avg v(xclocked.vcm) from=1975n to=2075n
-echo "vcm_running_v = $&vcm_running"
-alter vrunning dc = $&vcm_running
 
 * evaluation current of each side, gain from the column to the inputs and to the held outputs
 op

@@ -2,8 +2,9 @@ import math
 import os
 import tempfile
 import unittest
+from unittest import mock
 
-from tyrslope import noise
+from tyrslope import noise, spice
 from tyrslope.measure import MeasureError
 
 
@@ -153,6 +154,39 @@ class EstimateTest(unittest.TestCase):
     def test_implausible_gain_fails(self):
         with self.assertRaises(MeasureError):
             noise.estimate(self.folder, dict(VALUES, alpha=0.9), 27.0)
+
+
+class DeckTest(unittest.TestCase):
+    ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    def run_decks(self, printed):
+        decks = {}
+
+        def run(text, folder, name):
+            decks[name] = text
+            path = os.path.join(folder, f"{name}.log")
+            with open(path, "w") as handle:
+                handle.write(printed.get(name, ""))
+            return path
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(spice, "run", run):
+            values = noise.run_decks(self.ROOT, folder, self.ENV)
+        return values, decks
+
+    def test_held_comparator_takes_the_running_vcm(self):
+        values, decks = self.run_decks({"noise_integration": "vcm_running_v = 3.5533910000e-01\n",
+                                        "noise_comparator": "side_current_a = 6.4e-06\n"})
+        self.assertEqual(list(decks), ["noise_chain", "noise_integration", "noise_comparator"])
+        self.assertIn("\n.param running_vcm=3.553391000e-01\n", decks["noise_comparator"])
+        self.assertNotIn("running_vcm=", decks["noise_integration"])
+        self.assertEqual(values["side_current_a"], 6.4e-6)
+        for deck in decks.values():
+            self.assertTrue(deck.split("\n")[1:3] == [".include header.spice", ".include cells.spice"])
+
+    def test_missing_running_vcm_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_decks({"noise_integration": "integration_s = 3.3e-09\n"})
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Read-chain noise estimate from .noise: benches/noise_chain.sp and benches/noise_comparator.sp (a command bench)."""
+"""Read-chain noise estimate from .noise: benches/noise_chain.sp, noise_integration.sp and noise_comparator.sp (a command bench)."""
 
 import bisect
 import math
@@ -12,7 +12,7 @@ from tyrslope.measure import MeasureError, read_table
 CDS_SPACING_S = 33.9e-6
 
 BOLTZMANN = 1.380649e-23
-PARTS = ("chain", "comparator")
+PARTS = ("chain", "integration", "comparator")
 
 
 def cds_weight_integral(f_low, f_high, spacing):
@@ -135,13 +135,16 @@ def estimate(folder, values, temperature_c):
 
 
 def run_decks(root, folder, env):
+    """The three decks in turn; the held comparator takes its inputs' level from the clocked one."""
     values = {}
     for part in PARTS:
         with open(os.path.join(root, "benches", f"noise_{part}.sp")) as handle:
             body = handle.read().replace("$ROOT", root)
         title, _, rest = body.partition("\n")
-        deck = f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}"
-        log = spice.run(deck, folder, f"noise_{part}")
+        lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        if part == "comparator":
+            lines.append(f".param running_vcm={require(values, ('vcm_running_v',))[0]:.9e}")
+        log = spice.run("\n".join(lines + [rest]), folder, f"noise_{part}")
         values.update(spice.figures(log))
     return values
 
