@@ -44,7 +44,9 @@ set num_threads=1
 save v(vdda) v(clk) v(out) v(xcore.inp) v(xcore.inn)
 
 * pass 1 at the first guess
-tran 0.05n 2.56u 0 0.2n
+* The two search passes take steps of up to 1 ns, which moves their gate differences by under 1 uV,
+* and the measured pass keeps 0.2 ns.
+tran 0.05n 2.56u 0 1n
 let diff = v(xcore.inp) - v(xcore.inn)
 meas tran d_up find diff at=2300n
 meas tran d_dn find diff at=2500n
@@ -59,7 +61,7 @@ alterparam r_dn = $r_dn_2
 reset
 
 * pass 2, then a secant step
-tran 0.05n 2.56u 0 0.2n
+tran 0.05n 2.56u 0 1n
 let diff = v(xcore.inp) - v(xcore.inn)
 meas tran d_up find diff at=2300n
 meas tran d_dn find diff at=2500n

@@ -56,7 +56,9 @@ save v(ramp_source) v(ramp) v(xcol.col) v(xcol.xcore.inp) v(xcol.xcore.inn) v(vd
 * carries the same drift and the same ramp steps, so the kick-back is the difference of the two runs, on
 * one 0.1 ns grid. Its clock runs on after the release until the pump has taken kgate below vss, because
 * a clamp gate left near 0.1 V conducts once a step takes inp below vss.
-tran 0.1n 3.7u 0 0.2n
+* Steps of up to 1 ns, where 0.2 ns took 1.8 times as long and moved no kick by more than 0.004 fC, since
+* the edges set much finer steps of their own.
+tran 0.1n 3.7u 0 1n
 
 * core power at 10 MHz over the balanced counts 25 to 27, since vdda feeds the core alone
 meas tran vdda_a avg i(vvdda) from=2.599u to=2.899u
@@ -103,7 +105,7 @@ linearize q_ramp v_col
 set clocked_plot = $curplot
 alterparam pulses = 25
 reset
-tran 0.1n 3.7u 0 0.2n
+tran 0.1n 3.7u 0 1n
 let q_ramp = integ((v(ramp) - v(ramp_source)) / 5k) * 1e15
 let v_col = v(xcol.col) - v(xcol.xcore.inp)
 let v_ramp = v(ramp) - v(xcol.xcore.inp)

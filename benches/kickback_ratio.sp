@@ -59,15 +59,15 @@ set num_threads=1
 save v(ramp_source) v(ramp_r) v(ramp_c)
 
 * A second run with the clock stopped carries the column lines' settling drift alone, so the kick-back
-* is the difference of the two runs, sampled on one 0.1 ns grid.
-tran 0.1n 2.7u 0 0.2n
+* is the difference of the two runs, sampled on one 0.1 ns grid. Steps of up to 1 ns, as in the kickback bench.
+tran 0.1n 2.7u 0 1n
 let q_r = integ((v(ramp_r) - v(ramp_source)) / 5k) * 1e15
 let q_c = integ((v(ramp_c) - v(ramp_source)) / 5k) * 1e15
 linearize q_r q_c
 set clocked_plot = $curplot
 alterparam clocked = 0
 reset
-tran 0.1n 2.7u 0 0.2n
+tran 0.1n 2.7u 0 1n
 let q_r = integ((v(ramp_r) - v(ramp_source)) / 5k) * 1e15
 let q_c = integ((v(ramp_c) - v(ramp_source)) / 5k) * 1e15
 linearize q_r q_c
