@@ -12,6 +12,10 @@ Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0
 Xpd pd 0 photodiode iph=2n t_on=8.7u t_off=10.1u
 Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column
 
+* ngspice's default truncation tolerance rather than the configuration's 2, which takes a third fewer
+* time points and moved the power by under 0.1% at typical
+.option trtol=7
+
 .control
 save v(vddh) v(vdda) i(vvddh) i(vvdda) v(out) v(xcol.col)
 tran 2n 42.7u 0 10n

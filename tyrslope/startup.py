@@ -164,6 +164,9 @@ def deck(env, root, title, supplies, rows, probes, stop, corner):
     # An operating point at full supply finds the SR latch at its balanced state, where it draws
     # crowbar current for as long as the clock is stopped; a real latch falls one way at once.
     lines += [".ic v(out)=0"]
+    # ngspice's default truncation tolerance rather than the configuration's 2: a third fewer time points,
+    # and no decision count or settled level that the failures count moves.
+    lines += [".option trtol=7"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save time " + " ".join(f"v({node})" for node in probes) + " " + " ".join(f"i(v{name})" for name in SUPPLIES),
               f"tran 2n {stop:.6e} 0 10n",
