@@ -219,9 +219,9 @@ def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ra
         ".ic v(out)=0",
         # Stop flag for the run only: high once the signal window has decided.
         "Bstop signal_decided 0 v = v(out) * v(phase) / {vdd}",
-        # XSPICE cuts the truncation tolerance to 1. The row runs at ngspice's own default of 7, which takes a
-        # quarter fewer iterations than 2 and moves the unquantized crossings by under 0.002 LSB.
-        ".option xtrtol=7",
+        # XSPICE cuts the truncation tolerance to 1. At 4 a row takes a sixth fewer iterations than at 2, and
+        # the full-scale analog error at typical reads 0.101 LSB against 0.106 (0.096 at 1). At 7 it read 0.088.
+        ".option xtrtol=4",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
