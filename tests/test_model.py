@@ -56,6 +56,20 @@ class PixelTest(unittest.TestCase):
         self.assertAlmostEqual(fitted["clamp_lift_v"], 0.8e-3, places=12)
         self.assertAlmostEqual(fitted["column_dark_v"], level, places=12)
 
+    def test_whole_dark_column_gives_the_dark_terms(self):
+        # The columns without cores stand 0.5 mV low; the whole dark column lifts 0.8 mV at the release.
+        currents = [0.0, 1e-9, 3e-9]
+        side = [{count: (level - 0.5e-3, pd) for count, (level, pd) in column.items()} for column in pixel_levels(currents)]
+        whole = pixel_levels([0.0])[0]
+        level, pd = whole[model.RELEASE_COUNT]
+        whole[model.RELEASE_COUNT] = (level + 0.8e-3, pd)
+        fitted = model.fit_pixel(currents, side, RESET, SIGNAL, 0.3, whole_dark=whole)
+        self.assertAlmostEqual(fitted["follower_gain"], 0.8, places=9)
+        self.assertAlmostEqual(fitted["clamp_lift_v"], 0.8e-3, places=12)
+        self.assertAlmostEqual(fitted["column_dark_v"], level, places=12)
+        alone = model.fit_pixel(currents, side, RESET, SIGNAL, 0.3)
+        self.assertAlmostEqual(alone["column_dark_v"], level - 0.5e-3, places=12)
+
     def test_fit_needs_a_dark_first_column(self):
         with self.assertRaises(model.ModelError):
             model.fit_pixel([1e-9, 2e-9], pixel_levels([1e-9, 2e-9]), RESET, SIGNAL, 0.3)

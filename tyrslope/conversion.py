@@ -165,12 +165,14 @@ def calibration_drops(log, count, reset_count, signal_count):
     return drops
 
 
-def calibrate(env, root, folder, code):
+def calibrate(env, root, folder, code, target=None):
     """Photocurrent that puts the column-line difference at code + 0.5 LSB at this corner.
+
+    A bench on another ramp gives its own target drop for the code, from its own slope.
 
     Returns the photocurrent and the dark column's own drift between the two decision counts, in volts.
     """
-    target = (code + 0.5) * LSB_V
+    target = (code + 0.5) * LSB_V if target is None else target
     reset_count = measure.RESET_WINDOW[0] + 32
     signal_count = measure.SIGNAL_WINDOW[0] + 32 + code
     lit = [target * CALIBRATION_A_PER_V * factor for factor in CALIBRATION_FACTORS]

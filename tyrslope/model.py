@@ -52,19 +52,28 @@ def probe_counts():
 # Pixel run
 
 def pixel_deck(env, root, currents, counts):
-    """Whole columns with the clock stopped, one for each photocurrent, probing the column line and pd."""
+    """Columns with the clock stopped, probing the column line and pd: a whole dark column, then one column
+    without its core for each photocurrent.
+
+    The whole column's level at the clamp release carries what the core's release puts on the line. The
+    others give the follower's gain and the photodiode's capacitance, which the core does not touch, and
+    run several times faster without it.
+    """
     lines = [f"* pixel run for the column model at {os.environ.get('SIGNOFF_CORNER', 'corner')}"]
     lines += conversion.common_lines(env, root)
-    lines.append("Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 "
-                 f"reset_edge={conversion.RESET_EDGE_S[0]:.3e}")
-    for index, current in enumerate(currents):
+    lines += [conversion.pixel_side(root),
+              "Xrow clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda 0 row_sources clocked=0 "
+              f"reset_edge={conversion.RESET_EDGE_S[0]:.3e}"]
+    for index, current in enumerate([0.0, *currents]):
+        column = "column" if index == 0 else "column_pixel_side"
         lines += [f"Xreference{index} ibias{index} vddh 0 bias_reference",
                   f"Xrail{index} vrst{index} vddh 0 reset_rail",
                   f"Xpd{index} pd{index} 0 photodiode iph={current:.6e} t_on={conversion.EXPOSURE_ON:.6e} "
                   f"t_off={conversion.EXPOSURE_OFF:.6e}",
-                  f"Xcol{index} pd{index} rst_n sel floor_raise ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 column"]
+                  f"Xcol{index} pd{index} rst_n sel floor_raise ibias{index} ramp clk clamp out{index} vrst{index} vddh vdda 0 "
+                  f"{column}"]
     lines += [".control", f"tran 2n {conversion.instant(max(counts) + 1):.6e} 0 20n"]
-    for index in range(len(currents)):
+    for index in range(len(currents) + 1):
         for count in counts:
             for node, name in ((f"xcol{index}.col", "col"), (f"pd{index}", "pd")):
                 lines.append(f"meas tran {name}{index}_{count} find v({node}) at={conversion.instant(count):.6e}")
@@ -87,7 +96,7 @@ def pixel_levels(figures, columns, counts):
     return levels
 
 
-def fit_pixel(currents, levels, reset_count, signal_count, target_drop, exposure_s=EXPOSURE_S):
+def fit_pixel(currents, levels, reset_count, signal_count, target_drop, exposure_s=EXPOSURE_S, whole_dark=None):
     """Pixel parameters from the dark column and the lit column nearest the target drop.
 
     The dark column gives its drift between the decision counts and its level at the clamp release,
@@ -95,7 +104,8 @@ def fit_pixel(currents, levels, reset_count, signal_count, target_drop, exposure
     itself is the lift that the clamp samples and the windows never see (the anti-eclipse floor carries
     a few nA until it falls with the clamp, and the column is still settling from the reset release). The lit column gives the follower gain, column drop over pd
     drop, and the photodiode capacitance, the exposure's charge over the pd drop, both against the dark
-    column.
+    column. Where the lit columns ran without their cores, whole_dark holds the levels of a whole dark
+    column, which then gives the dark terms.
     """
     if len(currents) != len(levels) or len(currents) < 2:
         raise ModelError("the pixel fit needs a dark column and a lit one, one level set each")
@@ -108,6 +118,7 @@ def fit_pixel(currents, levels, reset_count, signal_count, target_drop, exposure
     pd_drop = dark[signal_count][1] - levels[lit][signal_count][1]
     if currents[lit] <= 0 or pd_drop <= 0 or drops[lit] <= 0:
         raise ModelError(f"the lit column did not fall: pd by {pd_drop:.4g} V, column by {drops[lit]:.4g} V")
+    dark = dark if whole_dark is None else whole_dark
     drift = (dark[signal_count][0] - dark[reset_count][0]) / ((signal_count - reset_count) * TICK_S)
     window_level = dark[reset_count][0] - drift * (reset_count - RELEASE_COUNT) * TICK_S
     return {
@@ -539,10 +550,10 @@ def fit(env, root, folder, vdd):
         pixel_log, coupling_log = pixel.result(), coupling.result()
         comparator.result()
 
-    levels = pixel_levels(spice.figures(pixel_log), len(currents), counts)
+    whole_dark, *levels = pixel_levels(spice.figures(pixel_log), len(currents) + 1, counts)
     full = signal_probe(conversion.TARGET_CODES["full"])
     target = (conversion.TARGET_CODES["full"] + 0.5) * LSB_V
-    parameters = fit_pixel(currents, levels, RESET_PROBE, full, target)
+    parameters = fit_pixel(currents, levels, RESET_PROBE, full, target, whole_dark=whole_dark)
     parameters.update(fit_coupling(spice.figures(coupling_log)))
 
     table = measure.read_table(os.path.join(folder, "comparator.txt"))
