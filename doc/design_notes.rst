@@ -322,7 +322,7 @@ Time points spent in the phase generator
    The row decks spend about 207 time points a count, and 170 of them fall in the 2 ns after each clock edge (gain deck cut at 2.5 us, 1x, typical, schematic). At every edge the clock buffer, the phase gate that turns off, its buffer, the 1 um delay inverter, the phase gate that turns on, its buffer and the switch drivers switch one after another over about 0.9 ns, and C1's bottom plate then charges from vref for another 0.7 ns. ngspice holds the step near 12 ps through that whole sequence. The depth of the chain sets the count, not the number of gates or the sharpness of their edges. At 2x, with unit b's four drivers parked, the count is the same (210). A 3 fF wire load on each of the 39 logic nodes slows every edge, so the chain lasts longer and the count rises to 239. A 0.2 ns bench clock edge (5030 points against 5023) and a largest step of 20 ns instead of 5 ns (4% fewer) barely move it. Delay inverters at l = 0.13 um save 12% but shorten the non-overlap gap, so that was not kept. A real cut needs a shallower phase generator, with the non-overlap taken from fewer sequential stages, and has to be checked against the ratio's margin at every corner. The cell is unchanged.
 
 Conversion on the generator off its code centre
-   The code-error benches put the column-line difference at a code centre of the bench ramp's 2 mV. On the generator the slope is its own (2.003 mV at typical, 2.011 mV at fast_hot), so the same exposure lands up to 0.7 LSB off the centre at code 128 and the bound of 0.5 LSB plus the unquantized error no longer holds. The bench first runs the generator alone through the reset window and calibrates to 128.5 times that slope, and the figure takes the slope of the conversion's own signal window. The unquantized error then reads -0.10 LSB at typical and -0.15 LSB at fast_hot (generator_row), which is the generator's window offset: its reset window starts lower than its signal window, so every reset crossing comes late by the same amount.
+   The code-error benches put the column-line difference at a code centre of the bench ramp's 2 mV. On the generator the slope is its own (2.003 mV at typical, 2.011 mV at fast_hot), so the same exposure lands 0.3 LSB off the centre at code 128 at fast_hot (127.80 LSB for 128.5 x 2 mV), and the bound of 0.5 LSB plus the unquantized error no longer holds. The bench first runs the generator alone through the reset window and calibrates to 128.5 times that slope, and the figure takes the slope of the conversion's own signal window. The unquantized error then reads -0.10 LSB at typical and -0.15 LSB at fast_hot (generator_row), which is the generator's window offset: its reset window starts lower than its signal window, so every reset crossing comes late by the same amount.
 
 Two bias references with one name
    The first conversion on the generator stopped with "device already exists", because the generator's reference sources and the column's bias_reference were both instantiated as Xreference. The generator's is Xramp_reference.
