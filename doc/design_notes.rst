@@ -247,7 +247,7 @@ Pixel run dominated by seven idle cores
    The model's pixel run simulated seven whole columns with the clock stopped, and it took most of model_fit's 6 CPU minutes at typical. A run of the lit columns without their cores gave the same follower gain and photodiode capacitance, but its dark column lacked what the core's clamp release puts on the line, and clamp_lift_v read +0.29 mV for -0.11 mV at typical. The run now keeps one whole dark column for the dark terms and runs the seven others without cores. It gives clamp_lift_v -0.116 mV, column_dark_v 1.8919 V and follower_gain 0.83799 at typical, against -0.106 mV, 1.8917 V and 0.8380 before, and the pixel run takes 80 s on the clock. model_agreement then read 0, 0 and 0 LSB at typical and fast_hot, with the unquantized differences within 0.05 LSB (`signoff sim signoff/column.toml model_agreement`, core extracted).
 
 CI over 30 minutes
-   With the model bench in, CI on a clean clone took 34 minutes. signoff starts the benches in the order of the rows, and model_agreement, whose rows come late, started 15.6 minutes in and ran its six ngspice runs one after another for 13 minutes while five cores stood idle. It now runs its three block runs side by side and then its three conversions side by side (6.8 minutes at fast_hot, the same figures), and the Makefile runs the two signoff configurations side by side, so the core's own run fits in the column's tail. CI then took 33 minutes (commit d97b136), because the run is bound by CPU: the column's benches take about 200 CPU minutes, and the machine gave about seven cores' worth. Getting under 30 minutes needs about 30 CPU minutes less, for example from the 20 dark_offset samples (28 CPU minutes) or the three start-up runs (16), and is not done.
+   With the model bench in, CI on a clean clone took 34 minutes. signoff starts the benches in the order of the rows, and model_agreement, whose rows come late, started 15.6 minutes in and ran its six ngspice runs one after another for 13 minutes while five cores stood idle. It now runs its three block runs side by side and then its three conversions side by side (6.8 minutes at fast_hot, the same figures), and the Makefile runs the two signoff configurations side by side, so the core's own run fits in the column's tail. CI then took 33 minutes (commit d97b136), because the run is bound by CPU: the column's benches take about 200 CPU minutes, and the machine gave about seven cores' worth. Getting under 30 minutes needs about 30 CPU minutes less, for example from the 20 dark_offset samples (28 CPU minutes) or the three start-up runs (16), and is not done. With the ramp generator's benches, the conversion on its line, model_fit and two more faults, CI on a clean clone of commit 4b03b5c took 52.5 minutes and 297 CPU minutes (user plus system of .ci/run) on 8 cores, while other runs shared the machine. The conversions' cheaper calibration and shorter rows, the noise and kick-back decks and the model's pixel run without cores cut the old benches, but the generator costs about 200 time points a count in its phase generator (see Ramp generator), so its whole-row benches take 12 CPU minutes a corner and the conversion on its line about as much. CI stays over both aims.
 
 Logic and flow
 --------------
@@ -322,7 +322,7 @@ Time points spent in the phase generator
    The row decks spend about 207 time points a count, and 170 of them fall in the 2 ns after each clock edge (gain deck cut at 2.5 us, 1x, typical, schematic). At every edge the clock buffer, the phase gate that turns off, its buffer, the 1 um delay inverter, the phase gate that turns on, its buffer and the switch drivers switch one after another over about 0.9 ns, and C1's bottom plate then charges from vref for another 0.7 ns. ngspice holds the step near 12 ps through that whole sequence. The depth of the chain sets the count, not the number of gates or the sharpness of their edges. At 2x, with unit b's four drivers parked, the count is the same (210). A 3 fF wire load on each of the 39 logic nodes slows every edge, so the chain lasts longer and the count rises to 239. A 0.2 ns bench clock edge (5030 points against 5023) and a largest step of 20 ns instead of 5 ns (4% fewer) barely move it. Delay inverters at l = 0.13 um save 12% but shorten the non-overlap gap, so that was not kept. A real cut needs a shallower phase generator, with the non-overlap taken from fewer sequential stages, and has to be checked against the ratio's margin at every corner. The cell is unchanged.
 
 Conversion on the generator off its code centre
-   The code-error benches put the column-line difference at a code centre of the bench ramp's 2 mV. On the generator the slope is its own (2.003 mV at typical, 2.011 mV at fast_hot), so the same exposure lands 0.3 LSB off the centre at code 128 at fast_hot (127.80 LSB for 128.5 x 2 mV), and the bound of 0.5 LSB plus the unquantized error no longer holds. The bench first runs the generator alone through the reset window and calibrates to 128.5 times that slope, and the figure takes the slope of the conversion's own signal window. The unquantized error then reads -0.10 LSB at typical and -0.15 LSB at fast_hot (generator_row), which is the generator's window offset: its reset window starts lower than its signal window, so every reset crossing comes late by the same amount.
+   The code-error benches put the column-line difference at a code centre of the bench ramp's 2 mV. On the generator the slope is its own (2.003 mV at typical, 2.011 mV at fast_hot), so the same exposure lands 0.3 LSB off the centre at code 128 at fast_hot (127.80 LSB for 128.5 x 2 mV), and the bound of 0.5 LSB plus the unquantized error no longer holds. The bench first runs the generator alone through the reset window and calibrates to 128.5 times that slope, and the figure takes the slope of the conversion's own signal window. The unquantized error then reads -0.10, +0.08 and -0.14 LSB at typical, slow_cold and fast_hot (generator_row in CI). At typical and fast_hot that is the generator's window offset: its reset window starts lower than its signal window, so every reset crossing comes late by the same amount.
 
 Two bias references with one name
    The first conversion on the generator stopped with "device already exists", because the generator's reference sources and the column's bias_reference were both instantiated as Xreference. The generator's is Xramp_reference.

@@ -18,11 +18,11 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit d97b136, 33 minutes on 8 cores, over the 30-minute aim). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias and load as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit 4b03b5c, 52.5 minutes and 297 CPU minutes on 8 cores with other runs sharing the machine, over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 12.84 uW | typical | extracted core |
+| column_power | at most 20 uW | 12.83 uW | typical | extracted core |
 | counter_power (reported, no limit) | | 11.06 uW | typical | routed netlist, 10% input activity, clock tree left out |
 | comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.75 ns (9.07 typical, 9.90 fast_hot) | slow_cold | extracted core |
 | kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.68 fC | typical | extracted core |
@@ -33,8 +33,8 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | function_typical | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
 | code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
-| code_error_full | within 1 LSB | +0.61 LSB | typical | extracted core |
-| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0008 LSB | typical | extracted core |
+| code_error_full | within 1 LSB | +0.60 LSB | typical | extracted core |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0011 LSB | typical | extracted core |
 | read_noise (estimate from .noise) | at most 1.0 mV rms | 0.81 mV | fast_hot | extracted core |
 | model_dark, model_mid, model_full | within 1 LSB | 0, 0 and 0 LSB at every corner | all | model against extracted core |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL and model in Icarus |
@@ -42,6 +42,16 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | flow_violations | 0 | 0 | | routed logic |
 | dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | extracted core |
 | coupling_gain (project row) | 0.9996 to 1.0004 | 0.99962 (0.99967 typical, 0.99974 fast_hot) | slow_cold | extracted core |
+| model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99962 (0.99967 typical, 0.99974 fast_hot) | slow_cold | model fit from the extracted core |
+| ramp_stability (loop gain in the integrating state, 4.1 and 80 pF lines) | at least 60 deg | 75.0 deg (78.2 fast_hot) | slow_cold | ramp generator schematic |
+| ramp_slope (project row, 1x, signal window, 80 pF line) | 1.90 to 2.10 mV a count | 2.011 mV (1.996 to 2.011) | fast_hot | ramp generator schematic |
+| ramp_ratio (project row, 2x slope over 1x) | 0.4975 to 0.5025 | 0.50233 (0.50192 to 0.50233) | fast_hot | ramp generator schematic |
+| ramp_gain_ratio (project row, the same over 64 counts, the fault's short bench) | 0.4975 to 0.5025 | 0.50154 (0.49993 to 0.50154) | slow_cold | ramp generator schematic |
+| ramp_inl (project row, best-fit line, worse gain) | at most 0.25 LSB | 0.219 LSB (0.040 typical) | fast_hot | ramp generator schematic |
+| ramp_settling (project row, counts 22 to 63 of each window) | at most 0.1 LSB | 0.040 LSB | fast_hot | ramp generator schematic |
+| ramp_power (project row) | at most 150 uW | 109.9 uW | typical | ramp generator schematic |
+| ramp_noise (project row, estimate from .noise with the switched kT/C terms) | at most 0.2 mV rms | 0.065 mV | fast_hot | ramp generator schematic |
+| generator_code_error (project row, mid-scale on the generator at 1x) | within 1 LSB | -0.64 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
 | overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
 | overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.09 V | fast_hot | extracted core |
 | overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.273 typical, 1.182 slow_cold) | fast_hot | extracted core |
@@ -50,7 +60,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core |
 | eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical, 1.183 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows in signoff/pending, with all five planted faults caught (the isolation devices clocked by the wrong phase, C_ramp drawn 10% large, the counter's first count, the sequencer's signal window one count late, and a missing via in the layout, which LVS catches in the core's own run). At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails. Each of the three attempts has its record (records/rail_overshoot_attempt1.txt to attempt3.txt), which the rows name as out of reach.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
 Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.106 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
