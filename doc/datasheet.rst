@@ -579,5 +579,9 @@ These items stand in signoff/pending, each with its best figure. The four rating
      - 1.367 V and 1.370 V at fast_hot against 1.32 V, met at typical (1.273 V and 1.281 V) and slow_cold (1.182 V)
    * - eclipse_lv_gate, eclipse_lv_drain_source
      - 1.367 V and 1.374 V at fast_hot against 1.32 V, met at typical (1.272 V and 1.281 V) and slow_cold (1.183 V)
+   * - ramp_ratio_fast_hot_low
+     - the ramp generator's 2x/1x ratio reads 0.5026 at the ff, 1.08 V, 70 C crossing against 0.5025, while the three sign-off corners meet it (0.5019 to 0.5023); not mended
+   * - sixteen_column_slice
+     - the 16-column slice on the generator, and the 2x gain through the row sequencer, the counter and the model, are not built yet
    * - clamped_idle_current (review finding D4)
      - vdda draws 0.13, 1.8 and 6.7 uA at slow_cold, typical and fast_hot with the clamp high and the clock stopped, so a column parked with the clamp high between rows burns it. Three attempts failed to remove it without loosening the clamp.
