@@ -163,16 +163,16 @@ Balanced SR latch at the operating point
    One of 20 dark_offset samples at slow_cold stopped on "timestep too small" at 108 ns, the first clock edge. The SR latch has no reset, and with its mismatch that sample's operating point settled at the latch's balanced state. The whole-row decks now give the operating point a nodeset of out at 0 V, and the same sample then ran through.
 
 Run stopped before the input crossing
-   The conversions stopped three counts after the signal decision. In the first 20-sample dark_offset run at slow_cold, 9 samples whose comparator offset decided up to four counts early (count 133 with the inputs still 3 mV apart) ended before the input difference crossed zero, and the bench failed them. The runs now go on 24 counts past the decision, which covers an offset of 4.5 sigma.
+   The conversions stopped three counts after the signal decision. In the first 20-sample dark_offset run at slow_cold, 9 samples whose comparator offset decided up to four counts early (count 133 with the inputs still 3 mV apart) ended before the input difference crossed zero, and the bench failed them. The runs now go on up to 24 counts past the decision, which covers an offset of 4.5 sigma, and stop two counts after the crossing (Rows running on past the crossing).
 
 Reset-window margin from the zero crossing
    The interpolated zero crossing of the input difference carries no comparator offset, so over two mismatch samples it stayed at 30.96 to 31.04 counts while the deciding count spread from 29 to 35 (dark_offset at typical). The reset-window margins now take the deciding count.
 
 Timestep too small at the bias pin
-   The power bench stopped at 16 us with "trouble with node ibias" while the reference current came from a bare current source. The benches now feed ibias through bias_reference (benches/row_sources.sp), a current source with 1 GOhm output resistance and 100 fF of line load. Plain decks also run at trtol=2, because at the default of 7 the same deck stopped at a clock edge.
+   The power bench stopped at 16 us with "trouble with node ibias" while the reference current came from a bare current source. The benches now feed ibias through bias_reference (benches/row_sources.sp), a current source with 1 GOhm output resistance and 100 fF of line load. Plain decks also run at trtol=2, because at the default of 7 the same deck stopped at a clock edge. The power deck later went back to 7 (Truncation tolerance of whole rows).
 
 XSPICE truncation tolerance
-   With the counter in d_cosim, ngspice cuts trtol to 1 and a mid-scale conversion took 207,000 iterations. At xtrtol=2 it took 176,000 with the same code (128) and a column difference within 0.001 LSB, and at 7 it stopped twice on "timestep too small". The conversion decks set xtrtol=2.
+   With the counter in d_cosim, ngspice cuts trtol to 1 and a mid-scale conversion took 207,000 iterations. At xtrtol=2 it took 176,000 with the same code (128) and a column difference within 0.001 LSB, and at 7 it stopped twice on "timestep too small". The conversion decks set xtrtol=2, and later 4 (Truncation tolerance of whole rows).
 
 Stop condition firing twice
    The conversion stops once the signal window has decided and then runs three more counts. The first stop condition was still true at resume, so the run stopped again at once. The breakpoints are deleted before the second stop is set.
@@ -229,7 +229,7 @@ Reset crossing moved by the anti-eclipse floor
    Once the anti-eclipse floor was in, model_agreement at fast_hot read +1, +1 and +1 LSB with the unquantized results within 0.04 LSB. The pixel fit took the dark level at the clamp release, where the raised floor still lifts the column by 0.8 mV, so the model's column stood that much high through both windows and its reset crossing came 0.42 counts early, while the transistors' crossing sat 0.04 counts past a clock edge. The fit now takes the window level back from the reset probe along the drift, and the difference at the release is a parameter of its own (clamp_lift_v) that only the clamp sample sees. It reads -0.11, -0.30 and +0.47 mV at typical, slow_cold and fast_hot, since it also takes in the column's settling from the reset release, and model_agreement then read 0, 0 and 0 LSB at every corner.
 
 CI over 30 minutes
-   With the model bench in, CI on a clean clone took 34 minutes. signoff starts the benches in the order of the rows, and model_agreement, whose rows come late, started 15.6 minutes in and ran its six ngspice runs one after another for 13 minutes while five cores stood idle. It now runs its three block runs side by side and then its three conversions side by side (6.8 minutes at fast_hot, the same figures), and the Makefile runs the two signoff configurations side by side, so the core's own run fits in the column's tail. CI then took 33 minutes (commit d97b136), because the run is bound by CPU: the column's benches take about 200 CPU minutes, and the machine gave about seven cores' worth. Getting under 30 minutes needs about 30 CPU minutes less, for example from the 20 dark_offset samples (28 CPU minutes) or the three start-up runs (16), and is not done.
+   With the model bench in, CI on a clean clone took 34 minutes. signoff starts the benches in the order of the rows, and model_agreement, whose rows come late, started 15.6 minutes in and ran its six ngspice runs one after another for 13 minutes while five cores stood idle. It now runs its three block runs side by side and then its three conversions side by side (6.8 minutes at fast_hot, the same figures), and the Makefile runs the two signoff configurations side by side, so the core's own run fits in the column's tail. CI then took 33 minutes (commit d97b136), because the run is bound by CPU: the column's benches take about 200 CPU minutes, and the machine gave about seven cores' worth. Getting under 30 minutes needs about 30 CPU minutes less, for example from the 20 dark_offset samples (28 CPU minutes) or the three start-up runs (16). The changes in the CI time section below take about 75 CPU minutes off.
 
 Logic and flow
 --------------
@@ -251,6 +251,142 @@ Unknown outputs flagged while known
 
 Ramp check of the sequenced row too tight
    At 0.2 mV the check of the bench ramp failed 18 counts, all from the column itself. The select step reaches the ramp line through the clamp (up to 2.1 mV at count 1), the exposure pulls the line 0.22 mV low through the coupling capacitors and 5 kOhm, and the 640 mV step back at count 425 settles over about 50 ns. The tolerance is now 0.5 mV, a quarter count, and those settling counts are skipped.
+
+CI time
+-------
+
+CI is bound by CPU, so its length is the CPU that the benches take over their corners, samples and fault reruns, spread over the cores. Three quarters of it went into whole rows of the column with the counter in the loop: the three conversions at two ramp phases, the model's three conversions, the 20 dark_offset samples, the overexposed and eclipsed rows and the start-up runs. A row spends most of its time points within a few nanoseconds of the clock edges, where the comparator regenerates, and each Newton iteration costs about 0.6 ms, nearly all of it in the PSP models. The entries below say what was cut and what it moved.
+
+The table gives each bench's CPU at typical (user and system, ``signoff sim`` of this branch beside one of the commit before it, at the same time on the shared machine, whose load moves single runs by about 20%) and how often a CI run makes it, with fault reruns and the core's own configuration. dark_offset is per sample. The CI column is the estimate, in CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ngspice runs at one corner, before and after
+     - CPU at typical (s), before
+     - after
+     - Runs in CI
+     - CI (min), before
+     - after
+   * - conversion_full
+     - 3 calibrations, 2 rows; 1 and 2
+     - 790
+     - 458
+     - 3
+     - 39.5
+     - 22.9
+   * - conversion_mid
+     - 3 and 2; 1 and 2
+     - 543
+     - 345
+     - 3
+     - 27.2
+     - 17.3
+   * - conversion_dark
+     - 2 and 2; 1 and 2
+     - 287
+     - 166
+     - 3
+     - 14.3
+     - 8.3
+   * - dark_offset
+     - 1 row
+     - 136
+     - 95
+     - 20
+     - 45.3
+     - 31.7
+   * - model_agreement
+     - 3 block runs and 3 rows, 3 side by side
+     - 1020
+     - 783
+     - 3
+     - 51.0
+     - 39.2
+   * - overexposure, eclipse
+     - 1 row each
+     - 327, 306
+     - 274, 267
+     - 3 each
+     - 31.6
+     - 27.1
+   * - startup
+     - 3
+     - 374
+     - 280
+     - 3
+     - 18.7
+     - 14.0
+   * - power
+     - 1
+     - 240
+     - 173
+     - 1
+     - 4.0
+     - 2.9
+   * - noise
+     - 2; 3
+     - 139
+     - 35
+     - 3
+     - 6.9
+     - 1.8
+   * - kickback
+     - 1 deck, 2 transients
+     - 88
+     - 50
+     - 3 and 3 for the fault
+     - 8.8
+     - 5.0
+   * - kickback_ratio
+     - 1 deck, 2 transients
+     - 130
+     - 74
+     - 3
+     - 6.5
+     - 3.7
+   * - comparator_delay
+     - 1 deck, 3 transients
+     - 82
+     - 57
+     - 3 and 3 in the core's configuration
+     - 8.2
+     - 5.7
+   * - coupling, swing, logic, flow, DRC, LVS
+     - unchanged
+     -
+     -
+     -
+     - 8.4
+     - 8.4
+   * - all
+     -
+     -
+     -
+     -
+     - 270
+     - 188
+
+The last CI run took about 250 CPU minutes, so the same run should now take about 175, and about 200 to 210 with the ramp generator's benches (25 to 35 more). What remains is mostly whole rows, whose time points sit at the clock edges. These figures are estimates from single benches, since no whole CI run was made on this branch.
+
+Stopped clock still setting breakpoints
+   The calibration columns ran with the row's clock at zero amplitude, and its pulse still set four breakpoints a count, so a four-column calibration took 7000 time points over 27 us where 1500 do. The calibration now drives the pixel lines from pixel_row_sources (benches/row_sources.sp), which has no clock.
+
+Calibration aiming finer than its own noise
+   The calibration ran up to three times, 30 to 110 s each, until one column landed within 0.02 LSB of the code centre, yet the conversions then sampled differences up to 0.05 LSB from it, because the clocked row and the stopped calibration run on different time grids. It now makes one run of a dark column and 13 lit ones 8% apart around the typical sensitivity, all without their cores, and interpolates the photocurrent through the three nearest. Without the core the drop of a column moves by 0.02 mV at a 0.5 V drop (0.01 LSB), and the run takes 10 to 30 s. A target outside the columns gets one more run around its estimate.
+
+Rows running on past the crossing
+   Every whole row ran 24 counts past its signal decision, which a mismatch sample needs when its offset decides up to 15 counts early. The rows now check the input difference before each edge from the decision on and stop two counts after it has turned positive, with the 24 counts as the limit. A row at nominal stops about 22 counts sooner, and the waveform up to that point is the same.
+
+Truncation tolerance of whole rows
+   At xtrtol=4 a row takes a sixth fewer iterations than at 2. At 4 the analog errors moved by at most 0.009 LSB (conversion_full at fast_hot, 0.065 to 0.075 LSB) and every code stayed the same. At 1, the XSPICE default, conversion_full at typical read 0.096 LSB, against 0.106 at 2 and 0.101 at 4, so the unquantized figures carry about 0.01 LSB of numerical noise whatever the tolerance. At 7 the same figure read 0.088, so the conversion decks take 4. The start-up and power decks, which have no XSPICE device and whose rows have wide margins, run at trtol=7, which took a third fewer time points and moved no decision count or failure (power by 0.06%). The power deck now runs through at 7, where it once stopped at a clock edge with the bare bias current source.
+
+Fixed steps finer than the edges need
+   The kickback and kickback_ratio decks took at most 0.2 ns steps over their 2.7 and 3.7 us runs, and the comparator noise deck 0.05 ns over 2.3 us, so most of their time points fell where nothing moved. The edges set finer steps of their own. At 1 ns the kick-back figures moved by at most 0.004 fC, and the runs took half as long. The delay bench's two search passes also take 1 ns steps and give the measured pass the same ramp levels. The noise bench's clocked core now runs alone in its own deck at 0.2 ns.
+
+Noise estimate and the integration time
+   The integration noise moved by 0.37% when the integration time moved by 2 ps (0.06%, typical), because the sinc squared window is sampled at each bin's centre on a grid of 20 points a decade, where its lobes fall. The bench's step moved the read noise by at most 0.0023 mV. Note that the integration time comes from two measures printed to 7 digits, so it is known to 1 ps.
 
 Records
 -------

@@ -90,7 +90,7 @@ def calibration_deck(env, root, currents, probe_counts):
     """Columns without their comparator cores, one dark and the rest lit, to find the exposure of a code centre.
 
     The core only couples to the column line through its capacitor, so the settled column levels are the
-    same without it, and the pixel side alone runs about five times faster with no clock.
+    same without it, and the pixel side alone, with no clock to set breakpoints, runs far faster.
     """
     lines = [f"* exposure calibration at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + common_lines(env, root)
     lines += [pixel_side(root),
