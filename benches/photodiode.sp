@@ -5,7 +5,7 @@
 * whole-column runs stopped on timestep too small at a clock edge.
 .option gmin=1e-14
 
-.subckt photodiode pd vss iph=0 idark=1f t_on=8.7u t_off=10.0u
+.subckt photodiode pd vss iph=0 idark=1f t_on=13.7u t_off=15.0u
 
 * junction capacitance of a 3 um x 3 um diode
 * dpantenna, because dantenna's breakdown fit leaks 0.2 to 1.4 nA at 3 V and more, and ddnwpsub stops

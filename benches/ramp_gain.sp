@@ -4,7 +4,7 @@
 * mid count 9, as it does half a count before a signal window, so the window's count 0 is count 10 here.
 .include $ROOT/benches/ramp_sources.sp
 
-.param tick=100n start=100n edge=1n
+.param tick=100n start=5.1u edge=1n
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
 Vclamp clamp_source 0 0
@@ -22,7 +22,7 @@ Xline near line 0 ramp_line
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(line)
-tran 1n 7.5u 0 5n
+tran 1n 12.5u 0 5n
 wrdata ramp_row.txt v(clk) v(line)
 .endc
 .end

@@ -15,7 +15,7 @@ Xline near line 0 ramp_line
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(line) v(vdda) i(vvdda) v(xref.vref_source) i(v.xref.vref)
-tran 1n 42.7u 0 5n
+tran 1n 47.7u 0 5n
 let power = -v(vdda) * i(vvdda) - v(xref.vref_source) * i(v.xref.vref)
 wrdata ramp_row.txt v(clk) v(line) power
 .endc

@@ -1,10 +1,13 @@
 * row drive for whole-column benches
-* Count k starts at 100 ns + k * 100 ns. The clock rises at the start of each count and falls 50 ns later.
+* Count k starts at 5.1 us + k * 100 ns. The clock rises at the start of each count and falls 50 ns later.
+* It runs from 100 ns, so that the column idles for 5 us before count 0 as row_sequencer leaves it
+* between rows: select low with the column line at its floor, rst_n high, the clamp high and the ramp
+* at its clamp level.
 * Digital drivers have 1 ns edges behind 1 kOhm; the ramp comes through the 5 kOhm of the shared ramp line.
 * The row driver slews rst_n up over 20 ns. A 1 ns edge lifts pd 50 to 60 mV at release, which leaves it
 * less than 0.15 V below the reset gate.
 .subckt row_sources clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0 reset_edge=20n
-.param tick=100n start=100n edge=1n
+.param tick=100n start=5.1u edge=1n
 .param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
 
@@ -14,15 +17,15 @@
 .param reset_top={window_start+128m} signal_top={window_start+640m}
 
 * clock and clamp
-Vclk clk_source vss pulse(0 {vdd*clocked} {start} {edge} {edge} {tick/2-edge} {tick})
+Vclk clk_source vss pulse(0 {vdd*clocked} {start-50*tick} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
 Vclamp clamp_source vss pwl(0 {vdd} {t20} {vdd} {t20+edge} 0)
 Rclamp clamp_source clamp 1k
 
-* pixel row lines, rst_n low level vddh - 3.0 V
-Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
+* pixel row lines: rst_n low (at vddh - 3.0 V) and select high from count 0, with 1 ns falling and rising edges
+Vrst rst_source vss pwl(0 {vddh} {start} {vddh} {start+edge} {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
 Rrst rst_source rst_n 1k
-Vsel sel_source vss {vddh}
+Vsel sel_source vss pwl(0 0 {start} 0 {start+edge} {vddh})
 Rsel sel_source sel 1k
 
 * anti-eclipse floor, high at vrst - 0.3 V from the reset rail's driver for counts 10 to 19
@@ -62,11 +65,11 @@ Xline ibias vss cparasitic c=100f
 * pixel row lines alone, for decks without a comparator core: the same rst_n, sel and floor_raise as
 * row_sources, with no clock, whose edges would set breakpoints every count even when it is stopped
 .subckt pixel_row_sources rst_n sel floor_raise vddh vss reset_edge=20n
-.param tick=100n start=100n
+.param tick=100n start=5.1u edge=1n
 .param t10={start+10*tick} t20={start+20*tick}
-Vrst rst_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
+Vrst rst_source vss pwl(0 {vddh} {start} {vddh} {start+edge} {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
 Rrst rst_source rst_n 1k
-Vsel sel_source vss {vddh}
+Vsel sel_source vss pwl(0 0 {start} 0 {start+edge} {vddh})
 Rsel sel_source sel 1k
 Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.5}
 + {t20} {vddh-0.5} {t20+20n} {vddh-3.0})

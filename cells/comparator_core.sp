@@ -28,8 +28,10 @@ XMlevel ivcm ivcm vcm vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 XChold ivcm vss cap_cmim w=6.3u l=6.3u $ 60 fF, supplies the isolation gates' charge at each rising edge
 
 * clamps
-* Plain nmos clamps: vcm sits 0.23 to 0.41 V above vss, so a gate at vdda passes it at every corner.
-* A clamp pmos with its gate at vdda would see 1.68 V once an overexposed column takes inp to -0.36 V.
+* Plain nmos clamps. vcm rests 0.27 V (fast_hot) to 0.45 V (slow_cold) above vss, and when select rises
+* at count 0 the column's 1.3 V rise off its floor, passed on by C_col, lifts it by up to 0.11 V while the
+* clamp on inp returns that charge. A clamp pmos with its gate at vdda would see 1.68 V once an
+* overexposed column takes inp to -0.36 V.
 * At fast_hot an lv nmos with its gate at vss leaks about 90 pA once a bright column has taken inp
 * near vss, so the clamp gates get their own line, kgate, which sits below vss while released.
 XMcn clampb clamp vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drives two gates
@@ -38,8 +40,10 @@ XMcp clampb clamp vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 * wide so that clampd stays within about 12 mV of its rail at fast_hot, where vdda is the lv rating.
 XMdn clampd clampb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds clampd at vss under the first pump strokes
 XMdp clampd clampb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds clampd at vdda while clamped
-XMkpn inp kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, least charge and leakage
-XMknn inn kgate vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as on inp
+* The clamps are 0.4 um long, as the replica's units. At 0.13 um the threshold sits higher: at slow_cold,
+* with vcm lifted to 0.55 V and 0.1 V across it, a 0.15/0.13 clamp passes 20 nA where this one passes 0.78 uA.
+XMkpn inp kgate vcm vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ returns inp within 15 counts at slow_cold
+XMknn inn kgate vcm vss sg13_lv_nmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as on inp
 
 * clamp gate below vss
 * kgate is pulled to vdda while clamped. At release the kick capacitor takes it to about 0.1 V within

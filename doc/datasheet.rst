@@ -153,7 +153,7 @@ Three rules hold at power-up. The clamp stays high from power-up until vddh is g
 Row timing
 ----------
 
-One count is one 100 ns clock period, and count k starts with the rising clock edge at 100 ns + k x 100 ns. A row takes 425 counts, 42.5 us.
+One count is one 100 ns clock period, and a row takes 425 counts, 42.5 us. Between rows the sequencer holds select low and the clamp high, and the clock runs. The benches start each row after 5 us in that state, so count k starts with the rising clock edge at 5.1 us + k x 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ One count is one 100 ns clock period, and count k starts with the rising clock e
     ramp_reset    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾‾
     phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_
 
-The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while the clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp covers every move of pixel_reset_n and select, so a step of the column line never reaches the floating comparator inputs. The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
+The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while the clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp is high through every move of pixel_reset_n and select. When select rises at count 0 the column line climbs about 1.3 V off its floor, C_col passes the step to inp and lifts vcm by up to 0.11 V, and the clamp returns both inputs to vcm within about 15 counts, so at the release they stand at most 0.19 mV apart at slow_cold (release_residual, startup bench, extracted core). The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
 
 Bright, eclipsed and overexposed pixels
 ---------------------------------------

@@ -108,6 +108,9 @@ Long clamp-gate pull-up
 Rail overshoot at fast_hot
    At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so a node a millivolt outside the rails fails the rating rows. On the extracted core latp reaches 1.351 V from latn's precharge, clki dips 40 mV below vss at the clock edge, and sp dips 40 mV below vss while latp sits 10 mV above vdda, which gives 1.367 V gate to source and 1.370 V drain to source (overexposure, fast_hot). Three attempts are recorded. The first replaced the latch and widened the clamp driver, which cut the latch's own peak from 1.49 to 1.34 V. The second resized the latch and slowed the set inverters' release, and out and outb still peaked at 1.329 and 1.336 V. The third sized the clamp driver and the pump diodes, and clampd still dipped 11.6, 6.0 and 5.1 mV below vss for a 1u/2u driver, a 2u/4u driver and a smaller pump diode. A weaker clock buffer pull-up made clkb overshoot too. Every CMOS edge couples through its gate-drain capacitance, and the bench's own clock node peaks at 1.3204 V, so the rows stay unmet at fast_hot and are met at typical and slow_cold. The eclipsed row shows the same edges, at 1.367 V gate to source and 1.374 V drain to source (eclipse, fast_hot).
 
+Clamp too weak for a column rising off its floor
+   At slow_cold a row that starts after select has been low converted wrong. When select rises at count 0 the column line climbs 1.3 V off its floor while the clamp is closed, C_col passes the step to inp (0.99 V), and its charge lifts vcm from 0.445 to 0.49 V. The 0.15/0.13 clamp NMOS, its gate at vdda, then carried only 0.16 to 0.2 uA, so inp came down at about 0.2 V/us and stood 130 mV above inn at the release, and both windows decided on their first evaluation (startup, slow_cold, extracted core: release_residual 130.3 mV, 7 failures). The benches had held select high from time zero, so the column sat at its dark level before the clamp closed. The cause is the clamp's length: at minimum length the kit's threshold sits well above that of the replica's 0.4 um units, and at the same bias a 0.6/0.4 device carries 7.5 times the current of a 0.6/0.13 one (DC deck at slow_cold). The clamps are now 0.3/0.4. With vcm lifted to 0.55 V and 0.1 V across it one passes 0.78 uA, where the old one passed 20 nA, and inp is back within about 15 counts: 0.19 mV between the inputs at the release at slow_cold (startup and conversion_mid, extracted core). A 0.6/0.13 clamp also returned inp (0.27 mV, schematic) but with twice the width on kgate and on the inputs. At fast_hot the 0.4 um device leaks 33 pA, against 0.3 pA, once an overexposed column takes inp to -0.36 V with kgate at -0.6 V; at 0 V on inp both leak 0.3 pA.
+
 Layout of the comparator core
 -----------------------------
 
@@ -197,6 +200,15 @@ Timestep too small in a full-scale conversion
 
 Nine minutes before make convert printed a code
    ``make convert`` ran conversion_mid, the code-error bench, which calibrates the exposure at its corner and converts at two ramp phases, so a first run took 8 min 52 s at typical. It now runs the bench row (tyrslope/row.py), one whole conversion at a stated photocurrent. That row alone took about 4 CPU minutes with the benches' settings, about 190 time points a count, most of them at the two clock edges. It stops four counts after the signal decision instead of 24, and runs at reltol 1e-3, which took it to 2.1 CPU minutes at 1.27 nA with the sampled difference within 0.007 LSB of the run at 1e-4. A larger trtol (7 for 2) did not shorten it, and the largest time step is not what sets the step count.
+
+Rows that started with the column at its dark level
+   Every whole-row bench held select high from time zero with the pixel in reset, so the column line sat at its dark level before the clamp closed, and the clamp never saw select's step (Clamp too weak for a column rising off its floor). Only the sequenced-row record drove select from the sequencer, and only at typical. benches/row_sources.sp now runs the clock from 100 ns and holds select low and rst_n high for 5 us before count 0, as row_sequencer leaves a column between rows, and the start-up bench holds select low until each row's count 0.
+
+Start-up settle check and select's step
+   The start-up bench checks that the clocked levels (ivcm, vcm, kgate) have stopped moving over the 2 us before the first release. With select low until count 0, select's rise lifts vcm by about 0.1 V inside those 2 us in every row. Taking the 2 us before count 0 instead failed at slow_cold (ivcm 23 mV and vcm 21 mV, against 10 and 5 mV), because 5 us after the supplies vcm is still charging both inputs' 2 pF from the replica current. The bench now also runs a settled row, from an operating point at full supply after 5 us of clocked idle, and counts what each clocked level moves over the last 2 us before the release beyond what it moves in that row: 1.2 to 2.3 mV at slow_cold, where the settled row's own vcm moves 8.7 mV (startup, slow_cold, extracted core).
+
+Timestep too small at a start-up row's signal decision
+   With the column rising off its floor, the first power-up order at slow_cold stopped at 22.8 us, its signal decision, on "timestep too small" at ibias, with the largest step at 10 ns. At 5 ns it ran through, as it did at trtol 2 and at 5. The start-up decks now take 5 ns.
 
 d_cosim
 -------

@@ -298,3 +298,21 @@ The plan for the sensor's own ramp generator, a 16-column slice, the column draw
      - medium-low
      - Only the ten count registers are gated. stage, idle_last, decided, the miss flags and valid stay on the running clock.
      - open: the counter's clock is not gated yet
+
+Faults found in landed work
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - slow_cold, a row after select was low: the column's rise left inp 130 mV above inn at the release, and both windows decided at once.
+     - high
+     - Clamp NMOS 0.3/0.4 um, the replica's length, was 0.15/0.13.
+     - release_residual and startup, every corner

@@ -9,12 +9,12 @@ from unittest import mock
 from tyrslope import conversion, spice
 
 
-def phase(result, reset_position, signal_position, difference):
+def phase(result, reset_position, signal_position, difference, residual=0.02):
     analog = signal_position - reset_position
     return {"result": result, "count_result": result, "reset_count": 32, "signal_count": 32 + result,
             "reset_position": reset_position, "signal_position": signal_position, "analog_result": analog,
             "column_diff_lsb": difference, "error_lsb": result - difference, "analog_error_lsb": analog - difference,
-            "column_reset_v": 1.8, "column_signal_v": 1.8 - difference * 2e-3}
+            "column_reset_v": 1.8, "column_signal_v": 1.8 - difference * 2e-3, "release_residual_mv": residual}
 
 
 def printed(kind, phases):
@@ -29,6 +29,12 @@ def printed(kind, phases):
 
 
 class ReportTest(unittest.TestCase):
+    def test_release_residual_takes_the_worse_phase_in_either_order(self):
+        for residuals in ((0.03, 1.4), (1.4, 0.03)):
+            figures = printed("mid", [phase(129, 31.5, 160.2, 128.5, residuals[0]),
+                                      phase(128, 31.0, 159.7, 128.5, residuals[1])])
+            self.assertAlmostEqual(figures["release_residual_mv"], 1.4)
+
     def test_code_error_takes_the_worse_phase(self):
         figures = printed("mid", [phase(129, 31.5, 160.2, 128.5), phase(128, 31.0, 159.7, 128.5)])
         self.assertAlmostEqual(figures["analog_error_lsb"], 0.2)
@@ -79,8 +85,8 @@ class DeckTest(unittest.TestCase):
         deck = conversion.conversion_deck(self.ENV, "/project", "counter.vvp", 0.0, 24e-7, 1.2, 1e-8, until_crossed=True)
         control = deck[deck.index(".control"):]
         self.assertIn("while checks lt 24", control)
-        # samples 1 ns before the next rising edge, edges at 100 ns + k x 100 ns
-        self.assertIn("let sample_at = 1.000000e-07 + (floor((decided_at - 1.000000e-07) / 1.000000e-07) + 1) "
+        # samples 1 ns before the next rising edge, edges at 5.1 us + k x 100 ns
+        self.assertIn("let sample_at = 5.100000e-06 + (floor((decided_at - 5.100000e-06) / 1.000000e-07) + 1) "
                       "* 1.000000e-07 - 1.000000e-09", control)
         self.assertIn("let inputs = v(xcol.xcore.inp)[last] - v(xcol.xcore.inn)[last]", control)
         self.assertIn("let end_at = sample_at + 2.000000e-07", control)

@@ -118,6 +118,37 @@ class ConversionTest(unittest.TestCase):
             measure.conversion(table, VDD, BITS)
 
 
+class ReleaseResidualTest(unittest.TestCase):
+    RELEASE = measure.START_S + measure.RELEASE_COUNT * measure.TICK_S
+
+    def clamped(self, inp, inn):
+        """Inputs that settle to their levels 10 ns before the clamp falls, then jump away after it."""
+        times = [0.0, self.RELEASE - 10e-9, self.RELEASE - 0.5e-9, self.RELEASE + 5e-9]
+        return {"time": times, "v(inp)": [0.96, inp, inp, inp + 0.2], "v(inn)": [0.445, inn, inn, inn - 0.2]}
+
+    def test_known_answer_before_the_release(self):
+        self.assertAlmostEqual(measure.release_residual(self.clamped(0.597, 0.487)), 0.110)
+
+    def test_sign_follows_the_inputs(self):
+        self.assertAlmostEqual(measure.release_residual(self.clamped(0.4455, 0.4425)), 3.0e-3)
+        self.assertAlmostEqual(measure.release_residual(self.clamped(0.4425, 0.4455)), -3.0e-3)
+
+    def test_release_of_a_later_row(self):
+        table = self.clamped(0.5, 0.4)
+        table["time"] = [time + 20e-6 for time in table["time"]]
+        self.assertAlmostEqual(measure.release_residual(table, self.RELEASE + 20e-6), 0.1)
+
+    def test_missing_input_or_short_waveform_fails(self):
+        table = self.clamped(0.5, 0.445)
+        del table["v(inn)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.release_residual(table)
+        table = self.clamped(0.5, 0.445)
+        table["time"] = [0.0, 1e-6, 2e-6, 3e-6]
+        with self.assertRaises(measure.MeasureError):
+            measure.release_residual(table)
+
+
 class ReadTableTest(unittest.TestCase):
     def test_round_trip(self):
         table = synthetic_row(53, 140, 1.7, 1.68, 10)

@@ -7,7 +7,7 @@ import tempfile
 import unittest
 
 from tyrslope import model
-from tyrslope.measure import MeasureError
+from tyrslope.measure import IDLE_S as IDLE, MeasureError
 
 RESET = model.RESET_PROBE
 SIGNAL = 387
@@ -113,9 +113,9 @@ class PixelTest(unittest.TestCase):
 
 
 def row(counts, values):
-    """A clock of 100 ns counts from 100 ns, and a waveform sampled on a 1 ns grid."""
+    """A clock of 100 ns counts from count 0, and a waveform sampled on a 1 ns grid."""
     steps = range(99, 100 + 100 * counts + 1)
-    times = [step * 1e-9 for step in steps]
+    times = [IDLE + step * 1e-9 for step in steps]
     clock = [1.0 if step >= 101 and (step - 101) % 100 < 50 else 0.0 for step in steps]
     return times, clock, [values(time) for time in times]
 
@@ -139,10 +139,10 @@ class ComparatorTest(unittest.TestCase):
             model.threshold({23: -0.3e-3, 24: -0.1e-3, 25: 0.1e-3}, {23: False, 24: True, 25: False})
 
     def test_edges_and_decisions_by_count(self):
-        times, clock, out = row(4, lambda time: 1.2 if time > 260e-9 else 0.0)
+        times, clock, out = row(4, lambda time: 1.2 if time > IDLE + 260e-9 else 0.0)
         rising, falling = model.count_edges(times, clock, 1.2)
-        self.assertAlmostEqual(rising[1], 200.6e-9, delta=1e-12)
-        self.assertAlmostEqual(falling[1], 250.4e-9, delta=1e-12)
+        self.assertAlmostEqual(rising[1], IDLE + 200.6e-9, delta=1e-12)
+        self.assertAlmostEqual(falling[1], IDLE + 250.4e-9, delta=1e-12)
         self.assertEqual(model.decisions(times, out, falling, (0, 3), 1.2), {0: False, 1: False, 2: True, 3: True})
 
     def test_decision_between_levels_fails(self):
@@ -152,7 +152,7 @@ class ComparatorTest(unittest.TestCase):
             model.decisions(times, out, falling, (0, 1), 1.2)
 
     def test_gate_samples_need_every_edge(self):
-        times, clock, diff = row(3, lambda time: time)
+        times, clock, diff = row(3, lambda time: time - IDLE)
         rising, _ = model.count_edges(times, clock, 1.2)
         samples = model.gate_samples(times, diff, rising, (1, 2))
         self.assertAlmostEqual(samples[2], 299.6e-9, delta=1e-12)
@@ -170,7 +170,7 @@ class ComparatorTest(unittest.TestCase):
         self.assertAlmostEqual(model.evaluation_kick(times, negative, rising, (1, 3)), -0.6e-15)
 
     def test_delay_from_the_rising_edge(self):
-        times, clock, out = row(3, lambda time: 1.2 if time >= 209e-9 else 0.0)
+        times, clock, out = row(3, lambda time: 1.2 if time >= IDLE + 209e-9 else 0.0)
         rising, _ = model.count_edges(times, clock, 1.2)
         delay = model.decision_delay(times, clock, out, rising[1], 1.2, "rise")
         self.assertAlmostEqual(delay, 7.9e-9, delta=1e-12)

@@ -1,13 +1,13 @@
 import unittest
 
 from tyrslope import overexposure, ratings
-from tyrslope.measure import MeasureError
+from tyrslope.measure import IDLE_S, MeasureError
 
 VDD = 1.2
 
 
 def row(code, over, valid=VDD):
-    table = {"time": [0.0, 1.1e-6, 3.1e-6], "v(pd)": [3.1, 0.8, 0.9], "v(xcol.col)": [1.9, 1.6, 0.8],
+    table = {"time": [0.0, IDLE_S + 1.1e-6, IDLE_S + 3.1e-6], "v(pd)": [3.1, 0.8, 0.9], "v(xcol.col)": [1.9, 1.6, 0.8],
              "v(xcol.xcore.inn)": [0.36, 0.35, 0.37], "v(xcol.xcore.kgate)": [1.2, 1.2, -0.3], "v(xcol.xcore.inp)": [0.36, -0.31, -0.2],
              "v(valid)": [0.0, 0.0, valid], "v(over)": [0.0, 0.0, VDD * over], "v(g)": [0.0, 1.0, 0.0]}
     for index in range(8):
@@ -24,7 +24,7 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["pd_min_v"], 0.8)
         self.assertAlmostEqual(result["inp_min_v"], -0.31)
         self.assertAlmostEqual(result["inp_max_v"], 0.36)
-        # clamp release at count 20, 2.1 us: halfway from 1.6 V to 0.8 V
+        # clamp release at count 20, 7.1 us: halfway from 1.6 V to 0.8 V
         self.assertAlmostEqual(result["column_at_release_v"], 1.2)
         # only the sample after the release counts: inn 0.37 V over kgate -0.3 V
         self.assertAlmostEqual(result["clamp_gate_drain_max_v"], 0.67)

@@ -156,7 +156,7 @@ class RowFigures(unittest.TestCase):
 def gain_tables(slopes=(2e-3, 1e-3)):
     """The gain bench's run for each gain: a ramp from mid count 9 on."""
     step = TICK_S / 8
-    times = [index * step for index in range(int(7.5e-6 / step) + 1)]
+    times = [index * step for index in range(int((START_S + 7.4e-6) / step) + 1)]
     clock = [VDD if time >= START_S and 1e-9 <= (time - START_S) % TICK_S < TICK_S / 2 else 0.0 for time in times]
     release = START_S + 9.5 * TICK_S
     return {gain: {"time": times, "v(clk)": clock,

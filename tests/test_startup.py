@@ -1,7 +1,7 @@
 import unittest
 
 from tyrslope import startup
-from tyrslope.measure import MeasureError, START_S, TICK_S
+from tyrslope.measure import MeasureError, TICK_S
 
 VDD = 1.2
 
@@ -10,7 +10,7 @@ def dark_row(row_start, reset_count, signal_count, last_count=startup.LAST_COUNT
     """Clock and decision of one row; the decision rises 20 ns into its count and stays up to the window's end."""
     times, clock, out = [0.0], [0.0], [0.0]
     for count in range(-1, last_count + 1):
-        base = row_start + START_S + count * TICK_S
+        base = startup.instant(row_start, count)
         for offset, level in ((0.5e-9, 0.0), (1.5e-9, VDD), (50e-9, VDD), (51e-9, 0.0)):
             times.append(base + offset)
             clock.append(level)
@@ -42,6 +42,16 @@ class Decisions(unittest.TestCase):
         self.assertEqual(startup.wrong_decisions([53, 137], [55, 139]), 2)
         self.assertEqual(startup.wrong_decisions([55, 139], [53, 137]), 2)
         self.assertEqual(startup.wrong_decisions([53, 137], [54, 138]), 0)
+
+
+class Release(unittest.TestCase):
+    def test_residual_at_the_rows_own_release(self):
+        release = startup.instant(9e-6, 20)
+        times = [0.0, release - 5e-9, release - 0.5e-9, release + 5e-9]
+        table = {"time": times, "v(xcol.xcore.inp)": [0.9, 0.50, 0.50, 0.7], "v(xcol.xcore.inn)": [0.44, 0.49, 0.49, 0.3]}
+        self.assertAlmostEqual(startup.release_residual(table, 9e-6), 0.01)
+        with self.assertRaises(MeasureError):
+            startup.release_residual(table, 13e-6)
 
 
 class Levels(unittest.TestCase):
@@ -98,7 +108,7 @@ class Sources(unittest.TestCase):
     def test_reset_released_at_count_ten_of_each_row(self):
         points = startup.reset_points(0.3, 3.3, [(0.0, 1e-6), (5e-6, 6e-6)])
         self.assertEqual(points[0], (0.0, 0.3))
-        self.assertAlmostEqual(points[2][0], START_S + 10 * TICK_S + startup.RESET_EDGE_S)
+        self.assertAlmostEqual(points[2][0], TICK_S + 10 * TICK_S + startup.RESET_EDGE_S)
         self.assertEqual(points[3], (5e-6, 3.3))
         self.assertEqual(points[-1][1], 3.3)
 

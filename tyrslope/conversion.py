@@ -196,6 +196,24 @@ def calibrate(env, root, folder, code, target=None):
 
 ROW_PROBES = ("v(clk)", "v(out)", "v(xcol.col)", "v(xcol.xcore.inp)", "v(xcol.xcore.inn)")
 
+# Probes of the converting column under the short names that tyrslope.measure reads
+SHORT_NAMES = {"v(xcol.col)": "v(col)", "v(xcol.xcore.inp)": "v(inp)", "v(xcol.xcore.inn)": "v(inn)"}
+
+
+def short_names(table):
+    """The table with the converting column's probes under their short names."""
+    missing = [probe for probe in SHORT_NAMES if probe not in table]
+    if missing:
+        raise MeasureError(f"the row wrote no {', '.join(missing)}")
+    for probe, short in SHORT_NAMES.items():
+        table[short] = table.pop(probe)
+    return table
+
+
+def read_row(path):
+    """A row's waveform table, with the converting column's probes under their short names."""
+    return short_names(measure.read_table(path))
+
 
 def conversion_deck(env, root, vvp, photocurrent, stop_margin, vdd, max_step, ramp_shift=0.0, probes=(),
                     exposure=(EXPOSURE_ON, EXPOSURE_OFF), until_crossed=False):
@@ -280,10 +298,10 @@ def run_row(env, root, folder, vvp, photocurrent, vdd, ramp_shift, name):
     """One whole row with the counter in the loop, and its figures."""
     spice.run(conversion_deck(env, root, vvp, photocurrent, STOP_MARGIN_S, vdd, MAX_STEP_S, ramp_shift, until_crossed=True),
               folder, name)
-    table = measure.read_table(os.path.join(folder, "row.txt"))
-    for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
-        table[short] = table.pop(probe)
-    return measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
+    table = read_row(os.path.join(folder, "row.txt"))
+    figures = measure.conversion(table, vdd, [f"v({bit})" for bit in BITS])
+    figures["release_residual_mv"] = abs(measure.release_residual(table)) * 1e3
+    return figures
 
 
 def convert(kind):
@@ -312,8 +330,10 @@ def report(kind, phases):
         for name in ("result", "count_result", "reset_count", "signal_count"):
             print(f"phase{index}_{name} = {figures[name]}")
         for name in ("reset_position", "signal_position", "analog_result", "column_diff_lsb", "error_lsb",
-                     "analog_error_lsb", "column_reset_v", "column_signal_v"):
+                     "analog_error_lsb", "column_reset_v", "column_signal_v", "release_residual_mv"):
             print(f"phase{index}_{name} = {figures[name]:.6f}")
+    # What the clamp left between the inputs after the column's rise off its floor
+    print(f"release_residual_mv = {max(figures['release_residual_mv'] for figures in phases):.6f}")
 
     first = phases[0]
     if kind == "dark_offset":

@@ -124,10 +124,8 @@ def convert(gain=0, code=TARGET_CODE):
     deck = conversion.conversion_deck(env, root, vvp, photocurrent, conversion.STOP_MARGIN_S, vdd,
                                       conversion.MAX_STEP_S, probes=GENERATOR_PROBES)
     spice.run(on_generator(deck, root, gain), folder, "conversion")
-    table = measure.read_table(os.path.join(folder, "row.txt"))
+    table = conversion.read_row(os.path.join(folder, "row.txt"))
     slope = table_slope(table, vdd, SIGNAL_WINDOW)
-    for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
-        table[short] = table.pop(probe)
     figures = measure.conversion(table, vdd, [f"v({bit})" for bit in conversion.BITS])
     return photocurrent, first_slope, slope, figures
 

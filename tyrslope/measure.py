@@ -4,12 +4,18 @@ import math
 
 LSB_V = 2e-3
 TICK_S = 100e-9
-START_S = 100e-9
+# Count 0 of every row bench. Before it the column idles for 5 us with select low and the clock running,
+# as row_sequencer leaves it between rows (benches/row_sources.sp).
+IDLE_S = 5e-6
+START_S = 100e-9 + IDLE_S
 
 SAMPLE_BEFORE_S = 1e-9
 
 RESET_WINDOW = (21, 84)
 SIGNAL_WINDOW = (105, 424)
+
+# The clamp falls at the start of this count
+RELEASE_COUNT = 20
 
 
 class MeasureError(Exception):
@@ -156,6 +162,18 @@ def worst_error(phases):
     analog = largest([phase["analog_error_lsb"] for phase in phases])
     bound = math.copysign(0.5 + abs(analog), analog)
     return largest([phase["error_lsb"] for phase in phases] + [bound]), analog
+
+
+def release_residual(table, release=START_S + RELEASE_COUNT * TICK_S):
+    """Comparator input difference inp - inn 1 ns before the clamp falls, in volts.
+
+    The clamp returns both inputs to vcm, and this difference is what the row then carries as an offset.
+    """
+    missing = [name for name in ("time", "v(inp)", "v(inn)") if name not in table]
+    if missing:
+        raise MeasureError(f"the row holds no {', '.join(missing)}")
+    when = release - SAMPLE_BEFORE_S
+    return value_at(table["time"], table["v(inp)"], when) - value_at(table["time"], table["v(inn)"], when)
 
 
 def signed_result(bits):

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from tyrslope import noise, spice
-from tyrslope.measure import RESET_WINDOW, SIGNAL_WINDOW, MeasureError, count_of, crossings, read_table, value_at
+from tyrslope.measure import RESET_WINDOW, SIGNAL_WINDOW, START_S, TICK_S, MeasureError, count_of, crossings, read_table, value_at
 
 # Window counts: the earliest reset decision falls 22 counts into its window. No signal decision comes
 # before the reset decision, so slope and INL are fitted from count 22 too. Settling is judged where the
@@ -129,7 +129,7 @@ def row_figures(tables, vdd):
 
 
 # Count 0 to the end of count 424, as the column's power bench averages
-ROW_SPAN = (0.1e-6, 42.6e-6)
+ROW_SPAN = (START_S, START_S + 425 * TICK_S)
 
 
 def average(times, values, span):

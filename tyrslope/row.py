@@ -64,10 +64,10 @@ def outputs(table, vdd):
 
 def figures_of(table, vdd):
     """Outputs of the row, with the conversion's own figures where both windows decided."""
-    for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
-        if probe not in table:
-            raise RowError(f"the row wrote no {probe}")
-        table[short] = table.pop(probe)
+    try:
+        conversion.short_names(table)
+    except measure.MeasureError as error:
+        raise RowError(str(error)) from None
     found = outputs(table, vdd)
     if found["reset_decided"] and found["signal_decided"]:
         conversion_figures = measure.conversion(table, vdd, [f"v({bit})" for bit in conversion.BITS])

@@ -212,9 +212,7 @@ def sequenced_row():
 
     stop = ROW_START_S + (LAST_COUNT + 3) * TICK_S
     spice.run(sequenced_deck(env, root, vvp, photocurrent, vdd, stop), folder, "sequenced")
-    table = measure.read_table(os.path.join(folder, "sequenced.txt"))
-    for probe, short in (("v(xcol.col)", "v(col)"), ("v(xcol.xcore.inp)", "v(inp)"), ("v(xcol.xcore.inn)", "v(inn)")):
-        table[short] = table.pop(probe)
+    table = conversion.read_row(os.path.join(folder, "sequenced.txt"))
 
     failures = line_failures(table, vdd, vddh, ROW_START_S, range(-2, LAST_COUNT + 2))
     rise = rise_time(table["time"], table["v(rst_n)"], vddh - 3.0, vddh)

@@ -18,6 +18,7 @@ POWERED_ROW_S = 9e-6
 IDLE_CLAMPED_S = (0.0, 3e-6)
 IDLE_RELEASED_S = (3e-6, 13e-6)
 RESTART_ROW_S = 13e-6
+SETTLED_ROW_S = 5e-6
 
 # Dark row: reset decision half a window in, signal decision the window spacing later
 RESET_DECISION = measure.RESET_WINDOW[0] + 32
@@ -29,9 +30,11 @@ EDGE_S = 1e-9
 RESET_EDGE_S = 20e-9
 CLAMP_LEVEL = 0.364
 
-# Largest error at the first clamp release. The clock-free biases are held against the restarted row,
-# which starts from an operating point; the others, whose clamped level depends on the clock, must have
-# stopped moving over the last 2 us and must agree between the orders.
+# Largest error of the biases at the first clamp release. The clock-free ones are held against the
+# restarted row, which starts from an operating point. The others, whose clamped level depends on the
+# clock, must have stopped moving over the last 2 us and must agree between the orders. select's rise at
+# count 0 moves vcm and ivcm within those 2 us in every row, so what they move counts beyond what they
+# move in a settled row: one after 5 us of clocked idle from an operating point at full supply.
 SETTLE_TOLERANCE_V = {
     "xcol.vbn": 2e-3,
     "xcol.vbc": 5e-3,
@@ -48,8 +51,12 @@ STILL_S = 2e-6
 SUPPLIES = ("vddh", "vrst", "vdda")
 
 
+# A row's count 0 falls one count after its start, at which rst_n falls and the clock restarts
+COUNT_ZERO_S = TICK_S
+
+
 def instant(row_start, count):
-    return row_start + START_S + count * TICK_S
+    return row_start + COUNT_ZERO_S + count * TICK_S
 
 
 def pwl(points):
@@ -134,9 +141,11 @@ def supply_lines(levels, starts):
 
 
 def row_lines(vdd, vddh, starts, rows, clock_windows, releases):
-    """Row driver lines, sel following vddh as it comes up, and the clock, clamp and ramp."""
-    sel = f"{vddh}" if starts.get("vddh") is None else pwl(
-        [(0.0, 0.0), (starts["vddh"], 0.0), (starts["vddh"] + RAMP_S, vddh)])
+    """Row driver lines, and the clock, clamp and ramp.
+
+    sel is low until count 0 of the first row and high from then on, as row_sequencer drives it.
+    """
+    sel = pwl([(0.0, 0.0), (instant(rows[0][0], 0), 0.0), (instant(rows[0][0], 0) + EDGE_S, vddh)])
     return [
         f"Vclk clk_source 0 {pwl(clock_points(vdd, clock_windows))}",
         "Rclk clk_source clk 1k",
@@ -169,7 +178,8 @@ def deck(env, root, title, supplies, rows, probes, stop, corner):
     lines += [".option trtol=7"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               "save time " + " ".join(f"v({node})" for node in probes) + " " + " ".join(f"i(v{name})" for name in SUPPLIES),
-              f"tran 2n {stop:.6e} 0 10n",
+              # A 10 ns largest step stopped a slow_cold row on "timestep too small" at its signal decision.
+              f"tran 2n {stop:.6e} 0 5n",
               "wrdata startup.txt " + " ".join(f"v({node})" for node in probes) + " " + " ".join(f"i(v{name})" for name in SUPPLIES),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -192,22 +202,46 @@ def restart_deck(env, root, levels, vdd, probes, corner):
     return deck(env, root, "idle and a row on the restarted clock", supplies, rows, probes, stop, corner)
 
 
+def settled_deck(env, root, levels, vdd, probes, corner):
+    """A row up to its clamp release after 5 us of clocked idle with select low, from an operating point."""
+    stop = instant(SETTLED_ROW_S, measure.RELEASE_COUNT + 1)
+    supplies = supply_lines(levels, {})
+    # The row's sources run to its end; the run stops after the release.
+    rows = row_lines(vdd, levels["vddh"], {}, [(SETTLED_ROW_S, instant(SETTLED_ROW_S, 425))], [(0.0, stop)],
+                     [(instant(SETTLED_ROW_S, measure.RELEASE_COUNT), stop + TICK_S)])
+    return deck(env, root, "a row after clocked idle", supplies, rows, probes, stop, corner)
+
+
+def release_moves(table, row_start):
+    """Levels at a row's first clamp release, and how far each moved over the STILL_S before it."""
+    release = instant(row_start, measure.RELEASE_COUNT) - EDGE_S
+    measured, earlier = levels_at(table, release), levels_at(table, release - STILL_S)
+    return measured, {node: measured[node] - earlier[node] for node in measured}
+
+
 def shifted(times, offset):
     return [time - offset for time in times]
 
 
 def decisions(table, row_start, vdd):
     """Reset and signal decision counts of the row that starts at row_start."""
-    times = shifted(table["time"], row_start)
+    offset = instant(row_start, 0) - START_S
+    times = shifted(table["time"], offset)
     clock = table["v(clk)"]
     half = vdd / 2
-    rising = [edge for edge in measure.crossings(times, clock, half, "rise") if edge > 0]
-    falling = [edge for edge in measure.crossings(times, clock, half, "fall") if edge > 0]
+    rising = [edge for edge in measure.crossings(times, clock, half, "rise") if edge > row_start - offset]
+    falling = [edge for edge in measure.crossings(times, clock, half, "fall") if edge > row_start - offset]
     found = []
     for window in (measure.RESET_WINDOW, (measure.SIGNAL_WINDOW[0], LAST_COUNT)):
         decided = measure.decision_count(rising, falling, (times, table["v(out)"]), half, window)
         found.append(None if decided is None else decided[0])
     return found
+
+
+def release_residual(table, row_start):
+    """inp - inn 1 ns before the first clamp release of the row that starts at row_start, in volts."""
+    inputs = {"time": table["time"], "v(inp)": table["v(xcol.xcore.inp)"], "v(inn)": table["v(xcol.xcore.inn)"]}
+    return measure.release_residual(inputs, instant(row_start, measure.RELEASE_COUNT))
 
 
 def levels_at(table, when):
@@ -269,14 +303,16 @@ def main():
         column = ["Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column"]
         netlist = ratings.netlist_files([env["SIGNOFF_NETLIST"], os.path.join(root, "cells/column.sp")])
         devices = ratings.devices(netlist, column)
-        probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) | {"clk", "out"})
+        probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) |
+                        {"clk", "out", "xcol.xcore.inp", "xcol.xcore.inn"})
 
         restart = run_deck(restart_deck(env, root, levels, vdd, probes, corner), folder, "restart")
         operating = levels_at(restart, instant(RESTART_ROW_S, 20) - EDGE_S)
         restarted = decisions(restart, RESTART_ROW_S, vdd)
         failures = wrong_decisions(restarted, None)
         figures = {"restart_reset_count": -1 if restarted[0] is None else restarted[0],
-                   "restart_signal_count": -1 if restarted[1] is None else restarted[1]}
+                   "restart_signal_count": -1 if restarted[1] is None else restarted[1],
+                   "restart_release_residual_mv": release_residual(restart, RESTART_ROW_S) * 1e3}
         for name in SUPPLIES:
             figures[f"{name}_idle_clamped_ua"] = average_current(restart, name, (IDLE_CLAMPED_S[1] - 1e-6, IDLE_CLAMPED_S[1])) * 1e6
             figures[f"{name}_idle_released_ua"] = average_current(restart, name, (IDLE_RELEASED_S[1] - 1e-6, IDLE_RELEASED_S[1])) * 1e6
@@ -285,13 +321,19 @@ def main():
         figures["release_margin_mv"] = release_margin(restart, instant(RESTART_ROW_S, 12)) * 1e3
 
         clocked = [node for node in SETTLE_TOLERANCE_V if node not in CLOCK_FREE]
+        settled = run_deck(settled_deck(env, root, levels, vdd, sorted(set(SETTLE_TOLERANCE_V) | {
+            "clk", "out", "xcol.xcore.inp", "xcol.xcore.inn"}), corner), folder, "settled")
+        _, settled_moves = release_moves(settled, SETTLED_ROW_S)
+        figures["settled_release_residual_mv"] = release_residual(settled, SETTLED_ROW_S) * 1e3
+        for node in clocked:
+            figures[f"settled_{node.split('.')[-1]}_moved_mv"] = settled_moves[node] * 1e3
         released = []
         for index, order in enumerate(ORDERS, start=1):
             table = run_deck(order_deck(env, root, order, levels, vdd, probes, corner), folder, f"order{index}")
-            release = instant(POWERED_ROW_S, 20) - EDGE_S
-            measured = levels_at(table, release)
-            earlier = levels_at(table, release - STILL_S)
-            late = unsettled(operating, measured, CLOCK_FREE) + unsettled(earlier, measured, clocked)
+            measured, moves = release_moves(table, POWERED_ROW_S)
+            beyond = {node: moves[node] - settled_moves[node] for node in clocked}
+            late = unsettled(operating, measured, CLOCK_FREE) + [
+                node for node in clocked if abs(beyond[node]) > SETTLE_TOLERANCE_V[node]]
             found = decisions(table, POWERED_ROW_S, vdd)
             wrong = wrong_decisions(found, restarted)
             failures += len(late) + wrong
@@ -300,9 +342,10 @@ def main():
             figures[f"order{index}_wrong_decisions"] = wrong
             figures[f"order{index}_reset_count"] = -1 if found[0] is None else found[0]
             figures[f"order{index}_signal_count"] = -1 if found[1] is None else found[1]
+            figures[f"order{index}_release_residual_mv"] = release_residual(table, POWERED_ROW_S) * 1e3
             for node in SETTLE_TOLERANCE_V:
-                reference = operating if node in CLOCK_FREE else earlier
-                figures[f"order{index}_{node.split('.')[-1]}_mv"] = (measured[node] - reference[node]) * 1e3
+                error = measured[node] - operating[node] if node in CLOCK_FREE else beyond[node]
+                figures[f"order{index}_{node.split('.')[-1]}_mv"] = error * 1e3
             if late:
                 print(f"order {' '.join(order)}: unsettled at the first release: {', '.join(late)}")
             forward = max(forward, well_forward(table))
@@ -310,6 +353,11 @@ def main():
                 for pair, peak in pairs.items():
                     if family not in worst or peak.volts > worst[family][pair].volts:
                         worst.setdefault(family, {})[pair] = peak
+
+        # What the clamp left between the inputs after each row's rise off the column's floor
+        figures["release_residual_mv"] = abs(measure.largest([figures[name] for name in (
+            "restart_release_residual_mv", "settled_release_residual_mv",
+            *(f"order{index}_release_residual_mv" for index in range(1, len(ORDERS) + 1)))]))
 
         disagree = unsettled(released[0], released[-1], clocked)
         failures += len(disagree)

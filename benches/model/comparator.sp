@@ -1,6 +1,6 @@
 * comparator core block run for the column model: release offset, threshold, delay, kick-back and droop
 
-.param tick=100n start=100n edge=1n
+.param tick=100n start=5.1u edge=1n
 .param clamp_level=0.364 dark=1.8 fine=10m swing=0.5
 
 .include $ROOT/benches/row_sources.sp
@@ -14,19 +14,20 @@ Xreference ibias vddh 0 bias_reference
 Xbias ibias vbn vbc vfloor vab ivcm vddh 0 column_bias
 Xab_line vab 0 cparasitic c=0.3p
 
-* clock, clamp released at count 20 after 20 counts of clocking, as in a row
+* count 0 at 5.1 us, as in row_sources; clock from count 0, clamp released at count 20 after 20 counts
+* of clocking, as in a row
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
-Vclamp clamp_source 0 pwl(0 {vdd} 2100n {vdd} {2100n+edge} 0)
+Vclamp clamp_source 0 pwl(0 {vdd} {start+20*tick} {vdd} {start+20*tick+edge} 0)
 Rclamp clamp_source clamp 1k
 
 * ramp: down to the window start as the clamp releases, as in a row, then a slow ramp of 0.5 mV a count
 * over counts 29 to 68 around the clamp level, then parked 0.5 V above it (counts 69 to 73) and 0.5 V
 * below it (counts 74 to 105)
-Vramp ramp_source 0 pwl(0 {clamp_level} 2100n {clamp_level} {2100n+edge} {clamp_level-64m}
-+ 2650n {clamp_level-64m} {2650n+edge} {clamp_level-fine} 2950n {clamp_level-fine}
-+ 6950n {clamp_level+fine} 6960n {clamp_level+fine} {6960n+edge} {clamp_level+swing}
-+ 7460n {clamp_level+swing} {7460n+edge} {clamp_level-swing})
+Vramp ramp_source 0 pwl(0 {clamp_level} {start+20*tick} {clamp_level} {start+20*tick+edge} {clamp_level-64m}
++ {start+25.5*tick} {clamp_level-64m} {start+25.5*tick+edge} {clamp_level-fine} {start+28.5*tick} {clamp_level-fine}
++ {start+68.5*tick} {clamp_level+fine} {start+68.6*tick} {clamp_level+fine} {start+68.6*tick+edge} {clamp_level+swing}
++ {start+73.6*tick} {clamp_level+swing} {start+73.6*tick+edge} {clamp_level-swing})
 Rramp ramp_source ramp 5k
 
 * column line: follower output resistance at 2 uA and the 320-row wire
@@ -46,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(out) v(ramp) v(col) v(ramp_source) v(xcore.inp) v(xcore.inn)
-tran 0.1n 10.7u 0 0.5n
+tran 0.1n 15.7u 0 0.5n
 let diff = v(xcore.inp) - v(xcore.inn)
 let kick = integ((v(ramp) - v(ramp_source)) / 5k)
 linearize diff kick v(clk) v(out) v(ramp) v(col)
