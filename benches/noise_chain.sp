@@ -25,6 +25,10 @@ Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column
 Rtie_p xcol.xcore.inp xcol.xcore.vcm 1G noisy=0
 Rtie_n xcol.xcore.inn xcol.xcore.vcm 1G noisy=0
 Rtie_pd pd vrst 1T noisy=0
+* With the clock stopped the pump stops too, and the pull-up's leakage lifts kgate to 0.39 V at fast_hot,
+* where the 0.4 um clamps conduct and shunt the inputs (alpha 0.437 against 0.453). While converting the
+* pump holds kgate 0.2 to 0.6 V below vss; this noiseless tie holds it at vss, no lower than at any corner.
+Rtie_k xcol.xcore.kgate 0 10Meg noisy=0
 
 * With the clock stopped, kgate and the replica level leave the operating point ill-conditioned, and at
 * slow_cold it needs more than the default 100 Newton iterations.

@@ -23,6 +23,10 @@ Rtie_p xcmp.inp running_vcm 1G noisy=0
 Rtie_n xcmp.inn running_vcm 1G noisy=0
 Rout_p xcmp.latp vdda 10k noisy=0
 Rout_n xcmp.latn vdda 10k noisy=0
+* With the clock held the pump stops, and the pull-up's leakage lifts kgate to 0.39 V at fast_hot, where
+* the 0.4 um clamps conduct. While converting the pump holds kgate 0.2 to 0.6 V below vss; this noiseless
+* tie holds it at vss, no lower than at any corner.
+Rtie_k xcmp.kgate 0 10Meg noisy=0
 
 * The held core's operating point, like the chain's, needs more than 100 Newton iterations at slow_cold.
 .option itl1=1000

@@ -18,9 +18,9 @@ CODE_BITS = [f"code{index}" for index in range(8)]
 # the decision by less than a count at typical.
 STOP_MARGIN_S = 4 * measure.TICK_S
 
-# We loosen reltol from the configuration's 1e-4 to 1e-3 for this run alone, which takes a third off
-# its CPU time. At 1.27 nA it moved both column samples by 0.9 mV and the sampled difference by 0.007 LSB.
-TOLERANCE = ".option reltol=1e-3"
+# We loosen reltol from the configuration's 1e-4 to 2e-4 for this run alone. At 1e-3, which took a third
+# off the CPU time, the row stopped on "timestep too small" in the clocked idle before count 0 at typical.
+TOLERANCE = ".option reltol=2e-4"
 
 
 class RowError(Exception):
