@@ -111,6 +111,9 @@ Rail overshoot at fast_hot
 Clamp too weak for a column rising off its floor
    At slow_cold a row that starts after select has been low converted wrong. When select rises at count 0 the column line climbs 1.3 V off its floor while the clamp is closed, C_col passes the step to inp (0.99 V), and its charge lifts vcm from 0.445 to 0.49 V. The 0.15/0.13 clamp NMOS, its gate at vdda, then carried only 0.16 to 0.2 uA, so inp came down at about 0.2 V/us and stood 130 mV above inn at the release, and both windows decided on their first evaluation (startup, slow_cold, extracted core: release_residual 130.3 mV, 7 failures). The benches had held select high from time zero, so the column sat at its dark level before the clamp closed. The cause is the clamp's length: at minimum length the kit's threshold sits well above that of the replica's 0.4 um units, and at the same bias a 0.6/0.4 device carries 7.5 times the current of a 0.6/0.13 one (DC deck at slow_cold). The clamps are now 0.3/0.4. With vcm lifted to 0.55 V and 0.1 V across it one passes 0.78 uA, where the old one passed 20 nA, and inp is back within about 15 counts: 0.19 mV between the inputs at the release at slow_cold (startup and conversion_mid, extracted core). A 0.6/0.13 clamp also returned inp (0.27 mV, schematic) but with twice the width on kgate and on the inputs. At fast_hot the 0.4 um device leaks 33 pA, against 0.3 pA, once an overexposed column takes inp to -0.36 V with kgate at -0.6 V; at 0 V on inp both leak 0.3 pA.
 
+Clamp conducting after the release at fast_hot
+   With the 0.4 um clamps in the layout as first drawn, the 20-sample dark offset at fast_hot decided 17 to 33 counts into the reset window, against 23 to 45 with the old clamps, its interpolated crossing spread 0.90 counts (sigma) against 0.11, and the model's comparator block at fast_hot decided high at count 30 of its slow ramp, so model_fit failed. On the extracted core kgate reached only 0.47 V at the release (0.14 V on the schematic), because its trunk ran beside clampb's over the core's height: 2.5 fF that rose with clampb while the kick capacitor pulled kgate down. There the 0.4 um clamps, whose threshold is lower, pass about 90 nA for the count or so that the pump takes, and pulled inp 5 mV back towards vcm after the ramp's step. The on-to-off ratio is about 8 for every length from 0.18 to 1 um (0.3 um wide, on at slow_cold with vcm lifted, off at fast_hot with kgate at 0.47 V), so the length was kept and the wiring changed: kgate's trunk now runs between clampd's and the pump's, and kup's track lies between kgate's and clampb's in the clamp band. That leaves 0.78 fF to clampb, kgate at 0.39 V after the release, and inp within 0.4 mV of the old clamps' path (fast_hot, extracted core). A 4-sample dark offset then crossed at 29.9 to 31.1 counts (sigma 0.51) and decided at 31 to 38, and model_fit passed at fast_hot.
+
 Layout of the comparator core
 -----------------------------
 

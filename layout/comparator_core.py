@@ -450,7 +450,7 @@ TRUNK_X = {
     "inp": 1.7, "inn": 2.3,
     "bufp": 4.3, "bufn": mirror(4.3),
     "clkb": 19.0, "clki": 19.5,
-    "vcm": mirror(16.35), "clampb": 6.6, "kgate": 7.2, "clampd": 7.8, "pump": 8.4,
+    "vcm": mirror(16.35), "clampb": 6.6, "clampd": 7.2, "kgate": 7.8, "pump": 8.4,
 }
 # Mirror images of the clock and vcm columns beside the latch and pair, joined to their nets
 # but otherwise idle, so that both halves see the same neighbours. The vcm twin lands on the
@@ -677,8 +677,8 @@ def build():
     core.route(band, "vss", 3)
     core.route(band, "vcm", 4)
     core.route(band, "kgate", 5)
-    core.route(band, "clampb", 6)
-    core.route(band, "kup", 7)
+    core.route(band, "kup", 6)
+    core.route(band, "clampb", 7)
     core.close(band)
 
     # clamp drivers and the clamp gate pump
