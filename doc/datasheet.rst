@@ -199,7 +199,7 @@ The counter reads a missed reset decision as bright, because a reset window can 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d97b136. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d45af8b, whose spec check ended OPEN on the four lv rows only. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
@@ -215,45 +215,45 @@ Figures by corner
      - Limit
      - Source and run
    * - clock to output at 1 mV overdrive (ns)
-     - 9.07
-     - 10.75
-     - 9.90
+     - 9.10
+     - 10.79
+     - 9.99
      - at most 15
      - extracted core, comparator_delay in CI
    * - largest kick-back into the ramp, -0.28 to +0.28 V at the gates (fC)
-     - 0.685
-     - 0.653
-     - 0.629
+     - 0.692
+     - 0.660
+     - 0.638
      - at most 1
      - extracted core, records/kickback_sweep_CORNER.txt
    * - largest kick-back into the column, same sweep (fC)
-     - 0.681
-     - 0.838
-     - 0.457
+     - 0.686
+     - 0.847
+     - 0.463
      - at most 1
      - extracted core, records/kickback_sweep_CORNER.txt
    * - kick-back at balance, ramp and column (fC)
-     - 0.60 and 0.61
+     - 0.61 and 0.61
      - 0.53 and 0.73
-     - 0.60 and 0.44
+     - 0.61 and 0.45
      -
      - extracted core, records/kickback_sweep_CORNER.txt
    * - read noise, both conversions, estimate from .noise (mV rms)
-     - 0.788
-     - 0.680
-     - 0.808
+     - 0.775
+     - 0.682
+     - 0.866
      - at most 1.0
      - extracted core, records/noise_CORNER.txt
    * - dark drift between the decisions (LSB)
      - 0.060
-     - 0.050
-     - 0.095
+     - 0.052
+     - 0.096
      - within 0.25
      - extracted core, conversion_dark in CI
    * - dark offset sigma after CDS, 20 mismatch samples (LSB)
-     - 0.0008
-     - 0.0007
-     - 0.0038
+     - 0.0011
+     - no figure (one sample stopped)
+     - 0.0042
      - at most 0.5
      - extracted core, dark_offset in CI (typical) and records/dark_offset_CORNER.txt
    * - vdda current, clamp high and clock stopped (uA)
@@ -279,7 +279,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - Source and run
    * - column_power, analog at 10 MHz
      - at most 20 uW
-     - 12.84 uW, 2.42 uW of it on vdda
+     - 12.96 uW, 2.40 uW of it on vdda
      - typical
      - extracted core, CI
    * - column_swing, at 3.0 V
@@ -299,12 +299,12 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - extracted core, CI
    * - code_error_full
      - within 1 LSB
-     - +0.61 LSB
-     - typical
+     - +0.62 LSB
+     - slow_cold
      - extracted core, CI
    * - kickback_ratio against a conventional sense amplifier (stretch)
      - at least 3
-     - 3.87
+     - 3.83
      - typical
      - extracted core against a schematic reference, CI
    * - startup, failures over both supply orders
@@ -334,17 +334,17 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - extracted core, CI
    * - largest sg13_hv gate and drain-to-source voltage, eclipsed
      - at most 3.6 V
-     - 3.00 V and 3.11 V
+     - 3.00 V and 3.10 V
      - fast_hot
      - extracted core, CI
    * - largest sg13_lv gate and drain-to-source voltage, eclipsed
      - at most 1.32 V
-     - 1.367 V and 1.374 V, not met
+     - 1.367 V and 1.373 V, not met
      - fast_hot
      - extracted core, CI
    * - coupling_gain, C_ramp/C_col
      - 0.9996 to 1.0004
-     - 0.99962
+     - 0.99961
      - slow_cold
      - extracted core, CI
    * - model_dark, model_mid, model_full, model code minus transistor code
@@ -373,7 +373,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - typical
      - routed netlist at 10% input activity, clock tree left out, CI
 
-The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.106 LSB.
+The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.099 LSB.
 
 The counter's 11.06 uW is nearly all the internal power of its registers (about 0.54 uW each in the flow's power report), which the clock drives through every count of the row. It is reported beside the analog power, which the specification's limit covers, and the column with its counter draws 23.9 uW at typical. Gating the counter's clock outside its windows and after each decision would remove most of it; that is not built.
 
@@ -383,7 +383,7 @@ Kick-back
 .. image:: kickback_sweep.png
    :alt: kick-back into the ramp and the column against the input difference at three corners
 
-The sweep (benches/sweep_kickback.sp) parks a dark column at balance for three counts and then steps the ramp 25 ns before each rising edge, alternating in sign and growing, so the gates sit from about 3 mV to 0.28 V either side of balance. The kick of each evaluation is the peak charge over 70 ns from the edge, taken against a second run whose clock stops after count 24. The largest kick into the ramp comes at the far negative end of the sweep, where the input device on inp is off, and the largest into the column comes 0.1 to 0.2 V on the positive side at typical and slow_cold. Every figure stays under 1 fC, with the least margin into the column at slow_cold (0.838 fC), and agrees with the kickback row in CI (0.68 fC into the ramp at typical and 0.84 fC into the column at slow_cold).
+The sweep (benches/sweep_kickback.sp) parks a dark column at balance for three counts and then steps the ramp 25 ns before each rising edge, alternating in sign and growing, so the gates sit from about 3 mV to 0.28 V either side of balance. The kick of each evaluation is the peak charge over 70 ns from the edge, taken against a second run whose clock stops after count 24. The largest kick into the ramp comes at the far negative end of the sweep, where the input device on inp is off, and the largest into the column comes 0.1 to 0.2 V on the positive side at typical and slow_cold. Every figure stays under 1 fC, with the least margin into the column at slow_cold (0.847 fC), and agrees with the kickback row in CI (0.69 fC into the ramp at typical and 0.85 fC into the column at slow_cold).
 
 Delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -391,7 +391,7 @@ Delay against overdrive
 .. image:: delay_sweep.png
    :alt: clock-to-output delay against overdrive at three corners
 
-The sweep (benches/sweep_delay.sp) sets seven overdrives from 0.5 to 50 mV at the gates, each as a rising and a falling decision, by the same three-pass search as the delay bench. At 1 mV the longer of the two delays is 9.07, 10.75 and 9.90 ns at typical, slow_cold and fast_hot, exactly the comparator_delay row. Rising decisions speed up steadily with overdrive, to 5.0 to 5.7 ns at 50 mV. Falling decisions level off near 7.4 to 8.6 ns at 20 to 50 mV. At -0.5 mV after a high decision the core decided high again at typical and fast_hot (drawn as a cross), so its threshold for a falling decision lies between -0.5 and -1 mV at the gates there. A conversion uses only the first high decision of each window, and a constant offset cancels in CDS, so this does not reach the code.
+The sweep (benches/sweep_delay.sp) sets seven overdrives from 0.5 to 50 mV at the gates, each as a rising and a falling decision, by the same three-pass search as the delay bench. At 1 mV the longer of the two delays is 9.10, 10.79 and 9.99 ns at typical, slow_cold and fast_hot, the comparator_delay row to within 0.001 ns. Rising decisions speed up steadily with overdrive, to 5.0 to 5.7 ns at 50 mV. Falling decisions level off near 7.4 to 8.6 ns at 20 to 50 mV. At -0.5 mV after a high decision the core decided high again at typical and fast_hot (drawn as a cross), so its threshold for a falling decision lies between -0.5 and -1 mV at the gates there. A conversion uses only the first high decision of each window, and a constant offset cancels in CDS, so this does not reach the code.
 
 Noise
 ~~~~~
@@ -399,7 +399,7 @@ Noise
 .. image:: noise_terms.png
    :alt: read noise terms by corner
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise. It takes the chain (pixel, load, bias and ramp source) at the comparator inputs, the comparator's integration noise through its integration window, and the latch outputs' reset kT/C over the integration gain, each through the CDS weighting of the two decisions. The reset kT/C of the photodiode is left out. The comparator's integration noise is the largest term at every corner (0.70, 0.60 and 0.68 mV at typical, slow_cold and fast_hot), the chain gives 0.31, 0.28 and 0.37 mV and the latch reset 0.19, 0.15 and 0.21 mV. The integration window is 3.3 to 4.1 ns. The totals agree with the read_noise row in CI, and the least margin is at fast_hot, 0.81 mV against 1.0 mV.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise is an estimate from .noise. It takes the chain (pixel, load, bias and ramp source) at the comparator inputs, the comparator's integration noise through its integration window, and the latch outputs' reset kT/C over the integration gain, each through the CDS weighting of the two decisions. The reset kT/C of the photodiode is left out. The comparator's integration noise is the largest term at every corner (0.69, 0.60 and 0.76 mV at typical, slow_cold and fast_hot), the chain gives 0.31, 0.28 and 0.34 mV and the latch reset 0.19, 0.15 and 0.22 mV. The integration window is 3.3 to 4.1 ns. The decks tie kgate to vss, its pumped level while converting, since with the clock stopped it would float up to where the clamps conduct. The totals agree with the read_noise row in CI, and the least margin is at fast_hot, 0.87 mV against 1.0 mV.
 
 Transfer curve
 ~~~~~~~~~~~~~~
@@ -407,7 +407,7 @@ Transfer curve
 .. image:: model_transfer.png
    :alt: transfer curve, DNL and INL of the model at three corners
 
-The 256-code transfer curve, DNL and INL come from the real-number model fitted at each corner, with the core extracted (``make transfer``, records/model_transfer_CORNER.txt). The sweep steps the column-line difference by 0.02 LSB and puts each code edge midway between the two points around it, so 0.01 LSB is the record's resolution. The worst DNL is -0.019 LSB at every corner and the worst INL is -0.015, -0.019 and -0.023 LSB at typical, slow_cold and fast_hot, which is the sweep step and not the converter: the model's terms (gain, droop, offset, kick-back) move every code edge alike, to within the step. Linearity on the transistors is shown at three codes by the code_error rows, and the model agrees with them there within 0.04 LSB unquantized.
+The 256-code transfer curve, DNL and INL come from the real-number model fitted at each corner, with the core extracted (``make transfer``, records/model_transfer_CORNER.txt, made before the clamps were lengthened to 0.4 um; the remake ran past signoff's 30-minute time-out on a loaded machine). The sweep steps the column-line difference by 0.02 LSB and puts each code edge midway between the two points around it, so 0.01 LSB is the record's resolution. The worst DNL is -0.019 LSB at every corner and the worst INL is -0.015, -0.019 and -0.023 LSB at typical, slow_cold and fast_hot, which is the sweep step and not the converter: the model's terms (gain, droop, offset, kick-back) move every code edge alike, to within the step. Linearity on the transistors is shown at three codes by the code_error rows, and the model agrees with them there within 0.04 LSB unquantized.
 
 Ramp line
 ---------
@@ -433,7 +433,7 @@ Every column loads the ramp line with about 0.25 pF, C_ramp in series with C_col
 
 Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drives it, so a low source resistance does not remove the kick-back of the other columns. If a fraction f of the columns kicks the line by q more than the rest, the line moves by f x q / 0.25 pF, and that moves the decisions of every column by the same voltage at the column line. The kick into the ramp changes with the input difference by up to 0.25 fC over the sweep, so with half a row at each end of the range the error reaches 0.5 mV (0.25 LSB) at typical, and it depends on the image. This bound takes the peak of each kick, while a decision sees what is left of it at the end of the integration, so the real error is lower.
 
-The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.06 LSB at fast_hot as all 15 aggressors decide, and from -0.22 to +0.22 LSB at slow_cold, where a decided column kicks the line by -0.04 fC and an undecided one by 0.34 fC. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
+The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.05 LSB at fast_hot as all 15 aggressors decide, and by 0.47 LSB at slow_cold, where a decided column kicks the line by -0.03 fC and an undecided one by 0.35 fC. The record made before the clamps were lengthened read 0.22 LSB at slow_cold with about the same kick terms; what doubled it is not yet found. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
 
 Ramp generator
 --------------
@@ -542,7 +542,7 @@ The INL at fast_hot is the 2x window's first counts, where the line sits near 0.
 
 At the fast, hot, 1.08 V crossing (``make ramp-crossing``, records/ramp_fast_hot_low.txt, schematic) the slope is 1.997 mV, the INL 0.057 LSB at 1x and 0.241 LSB at 2x, the settling 0.042 LSB and the power 100.7 uW. The last sample of the 1x signal window sits at 0.826 V, 254 mV below vdda, 0.057 LSB below the fitted line. The ratio reads 0.5026 there, just over the limit of 0.5025 that the three sign-off corners meet.
 
-A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and clamp and by ramp_reset as the row sequencer gives it. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error. It reads -0.60, +0.58 and -0.64 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.14 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit 4b03b5c, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
+A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and clamp and by ramp_reset as the row sequencer gives it. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d45af8b, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
 
 Layout and column pitch
 -----------------------

@@ -16,7 +16,7 @@ The column plan was reviewed before design work against the specification alone.
      - fast_hot, near full scale. With vcm at 0.62 vdda the thin-oxide input gates stay inverted while they float for up to 37 us. A 1.5 um2 gate leaks 277 pA at ff and 70 C, and the two inputs drift apart by about 11 mV at the gates (12 LSB at code 250).
      - high
      - vcm comes from a diode-connected replica of the input device, so the pair sits about 0.1 V above threshold, where gate current is about 30 times lower. Both inputs carry the same gate area and the same capacitance, and each capacitor unit is 300 to 500 fF.
-     - hold bench at fast_hot (``make hold``, records/hold_fast_hot.txt): 0.113 mV of differential droop at the gates over 33 us with the core extracted, against 0.18 mV; conversion_full at every corner
+     - hold bench at fast_hot (``make hold``, records/hold_fast_hot.txt): 0.145 mV of differential droop at the gates over 33 us with the core extracted, against 0.18 mV; conversion_full at every corner
    * - R2
      - typical, vcm 0.744 V. A pair with 0.44 V of overdrive sits in triode through integration and its noise grows about 16 times. At fast_hot the kT terms alone pass 1.0 mV, and the ramp source, latch reset and 1/f terms were missing from the budget.
      - high
@@ -210,7 +210,7 @@ The comparator core as changed for the extracted delay (the replica at 0.2 uA, t
    * - D3
      - The ff, 1.32 V, 0 C crossing with a dark column and the ramp at its top. inp reaches 0.576 V while kgate is still falling 29 us after release (-0.69 V), so the clamp NMOS sees 1.265 V from gate to drain and rising, against 1.32 V. The higher replica current adds about 25 mV to vcm and so to inp.
      - low
-     - None needed on the column as built. Over a whole dark row run to the ramp's top at that crossing, kgate holds at -0.29 V with the clock running, and the clamp NMOS sees at most 0.875 V (inp 0.580 V). The -0.69 V came from a deck of the core alone. The row's largest sg13_lv stress there is the clock-edge overshoot of 1.368 V at the clamp release, the same as in the rail overshoot note.
+     - None needed on the column as built. Over a whole dark row run to the ramp's top at that crossing, kgate holds at -0.29 V with the clock running, and the clamp NMOS sees at most 0.887 V (inp 0.583 V). The -0.69 V came from a deck of the core alone. The row's largest sg13_lv stress there is the clock-edge overshoot of 1.375 V at the clamp release, the same as in the rail overshoot note.
      - ``make dark-row`` (records/dark_row_fast_cold_high.txt, extracted core)
    * - D4
      - ff, clamp high, clock stopped. vdda draws 6.7 uA through the clamp gate's pull-up, kgate at 1.26 V, the pump diode and the pump node at 0.67 V into the other pump diode.

@@ -1,6 +1,9 @@
 # comparator_core layout from the kit's PCells
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 sys.dont_write_bytecode = True
 import klayout.db as db  # noqa: E402
@@ -8,6 +11,11 @@ import klayout.db as db  # noqa: E402
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.append(os.path.join(KIT, "python"))
 sys.path.append(os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them again, so two builds side by side (the planted faults' copies) deleted each other's, and
+# one stopped on a missing /tmp/via_stack_code_pre.py. Each build takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="comparator_core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {

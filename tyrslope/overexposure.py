@@ -10,12 +10,13 @@ from tyrslope.measure import MeasureError, TICK_S
 # to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 20.
 # Dark row: no light, run on to the end of the signal window, where the ramp's top lifts inp the most.
 # Steady light: 85 pA through the whole row, so the column falls about 12 mV/us from the reset release on
-# and the reset window ends with no decision; the row runs to its end.
+# and the reset window ends with no decision; the row runs to its end. At the benches' 7 ns largest step
+# that row stopped on "timestep too small" at count 294 at slow_cold, and ran through at 5 ns.
 CASES = {
-    "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 3 * TICK_S),
-    "eclipse": (100e-9, (1e-9, 1.0), 3 * TICK_S),
-    "dark_row": (0.0, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 330 * TICK_S),
-    "steady": (85e-12, (1e-9, 1.0), 330 * TICK_S),
+    "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 3 * TICK_S, conversion.MAX_STEP_S),
+    "eclipse": (100e-9, (1e-9, 1.0), 3 * TICK_S, conversion.MAX_STEP_S),
+    "dark_row": (0.0, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 330 * TICK_S, conversion.MAX_STEP_S),
+    "steady": (85e-12, (1e-9, 1.0), 330 * TICK_S, 5e-9),
 }
 CODE_BITS = [f"code{index}" for index in range(8)]
 
@@ -26,14 +27,14 @@ def netlist_text(env, root, deck):
 
 
 def run(env, root, folder, vdd, case):
-    photocurrent, exposure, margin = CASES[case]
+    photocurrent, exposure, margin, max_step = CASES[case]
     vvp = logic.build_cosim(folder)
-    plain = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, conversion.MAX_STEP_S, exposure=exposure)
+    plain = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, max_step, exposure=exposure)
     devices = ratings.devices(netlist_text(env, root, plain), ratings.instance_lines(plain))
     probes = sorted(set(ratings.nodes(devices)) | {"pd", "xcol.col", "xcol.xcore.inp", "xcol.xcore.inn", "xcol.xcore.kgate",
                                                      "valid", "over", *CODE_BITS})
-    deck = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, conversion.MAX_STEP_S,
-                                      probes=probes, exposure=exposure)
+    deck = conversion.conversion_deck(env, root, vvp, photocurrent, margin, vdd, max_step, probes=probes,
+                                      exposure=exposure)
     spice.run(deck, folder, case)
     return measure.read_table(os.path.join(folder, "row.txt")), devices
 

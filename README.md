@@ -18,55 +18,56 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-21 (commit 4b03b5c, 52.5 minutes and 297 CPU minutes on 8 cores with other runs sharing the machine, over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit d45af8b, 71.1 minutes and 371 CPU minutes on 8 cores with record runs sharing the machine, over the 30-minute and 150-CPU-minute aims). That run ended SIGNOFF FAIL on the column's fault check alone: the layout build of the C_ramp fault stopped when two builds side by side deleted each other's PCell files in /tmp, while its spec check was OPEN on the four lv rows only. The commit after it gives each layout build a temporary folder of its own (two such builds side by side then passed twice), and CI was not run again. Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 12.83 uW | typical | extracted core |
+| column_power | at most 20 uW | 12.96 uW | typical | extracted core |
 | counter_power (reported, no limit) | | 11.06 uW | typical | routed netlist, 10% input activity, clock tree left out |
-| comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.75 ns (9.07 typical, 9.90 fast_hot) | slow_cold | extracted core |
-| kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.68 fC | typical | extracted core |
-| kickback_column (same sweep) | at most 1 fC | 0.84 fC | slow_cold | extracted core |
-| kickback_ratio (stretch) | at least 3 | 3.87 | typical | extracted core against a schematic reference |
+| comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.79 ns (9.10 typical, 9.99 fast_hot) | slow_cold | extracted core |
+| kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.69 fC | typical | extracted core |
+| kickback_column (same sweep) | at most 1 fC | 0.85 fC | slow_cold | extracted core |
+| kickback_ratio (stretch) | at least 3 | 3.83 | typical | extracted core against a schematic reference |
 | column_swing | at least 550 mV | 1116 mV | slow_cold | schematic (no core) |
 | startup (failures over both supply orders) | 0 | 0 | all | extracted core |
+| release_residual (project row, inp - inn at the first clamp release of rows that start with select low) | at most 1 mV | 0.19 mV (0.07 typical, 0.04 fast_hot) | slow_cold | extracted core |
 | function_typical | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
 | code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
-| code_error_full | within 1 LSB | +0.60 LSB | typical | extracted core |
+| code_error_full | within 1 LSB | +0.62 LSB | slow_cold | extracted core |
 | dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0011 LSB | typical | extracted core |
-| read_noise (estimate from .noise) | at most 1.0 mV rms | 0.81 mV | fast_hot | extracted core |
+| read_noise (estimate from .noise) | at most 1.0 mV rms | 0.87 mV | fast_hot | extracted core |
 | model_dark, model_mid, model_full | within 1 LSB | 0, 0 and 0 LSB at every corner | all | model against extracted core |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL and model in Icarus |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 | 27.47 ns, 0.116 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
-| dark_drift (project row) | within 0.25 LSB | 0.095 LSB | fast_hot | extracted core |
-| coupling_gain (project row) | 0.9996 to 1.0004 | 0.99962 (0.99967 typical, 0.99974 fast_hot) | slow_cold | extracted core |
-| model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99962 (0.99967 typical, 0.99974 fast_hot) | slow_cold | model fit from the extracted core |
+| dark_drift (project row) | within 0.25 LSB | 0.096 LSB | fast_hot | extracted core |
+| coupling_gain (project row) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | extracted core |
+| model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | model fit from the extracted core |
 | ramp_stability (loop gain in the integrating state, 4.1 and 80 pF lines) | at least 60 deg | 75.0 deg (78.2 fast_hot) | slow_cold | ramp generator schematic |
 | ramp_slope (project row, 1x, signal window, 80 pF line) | 1.90 to 2.10 mV a count | 2.011 mV (1.996 to 2.011) | fast_hot | ramp generator schematic |
 | ramp_ratio (project row, 2x slope over 1x) | 0.4975 to 0.5025 | 0.50233 (0.50192 to 0.50233) | fast_hot | ramp generator schematic |
-| ramp_gain_ratio (project row, the same over 64 counts, the fault's short bench) | 0.4975 to 0.5025 | 0.50154 (0.49993 to 0.50154) | slow_cold | ramp generator schematic |
+| ramp_gain_ratio (project row, the same over 64 counts, the fault's short bench) | 0.4975 to 0.5025 | 0.50153 (0.49992 to 0.50153) | slow_cold | ramp generator schematic |
 | ramp_inl (project row, best-fit line, worse gain) | at most 0.25 LSB | 0.219 LSB (0.040 typical) | fast_hot | ramp generator schematic |
 | ramp_settling (project row, counts 22 to 63 of each window) | at most 0.1 LSB | 0.040 LSB | fast_hot | ramp generator schematic |
 | ramp_power (project row) | at most 150 uW | 109.9 uW | typical | ramp generator schematic |
 | ramp_noise (project row, estimate from .noise with the switched kT/C terms) | at most 0.2 mV rms | 0.065 mV | fast_hot | ramp generator schematic |
-| generator_code_error (project row, mid-scale on the generator at 1x) | within 1 LSB | -0.64 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
+| generator_code_error (project row, mid-scale on the generator at 1x) | within 1 LSB | -0.65 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
 | overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
 | overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.09 V | fast_hot | extracted core |
-| overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.273 typical, 1.182 slow_cold) | fast_hot | extracted core |
-| overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.182 slow_cold) | fast_hot | extracted core |
+| overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.281 typical, 1.194 slow_cold) | fast_hot | extracted core |
+| overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.194 slow_cold) | fast_hot | extracted core |
 | eclipse_code, eclipse_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
-| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.11 V | fast_hot | extracted core |
-| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.374 V, not met (1.272 and 1.281 typical, 1.183 slow_cold) | fast_hot | extracted core |
+| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.10 V | fast_hot | extracted core |
+| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.373 V, not met (1.281 and 1.290 typical, 1.193 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. The planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain; in the run above the coupling entry's layout build stopped, as said), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
-Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.106 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.099 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
-The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.37 mV from the chain, 0.68 mV from the comparator's integration and 0.21 mV from its output reset; kick-back at balance of 0.60 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 167 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
+The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted: the hold droop at fast_hot is 0.113 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0007 LSB sigma at slow_cold and 0.0038 LSB at fast_hot, with the reset decision between 22 and 45 counts into the 64-count window (records/dark_offset_*.txt). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.875 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). One mid-scale row driven by the sequencer through d_cosim reads 129 for a column difference of 128.48 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt), and on one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.22 LSB as its neighbours decide, every column staying within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
+Records outside CI, each with the command that made it, all with the core extracted and remade with the 0.3/0.4 um clamps and rows that start after 5 us with select low, except the model transfer: the hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window; at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). One mid-scale row driven by the sequencer through d_cosim reads 129 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the clamp change: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the clamp change, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
 
 The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
@@ -83,7 +84,7 @@ One whole conversion at the typical corner, counter in the loop, at a photocurre
     make convert
     make convert EXPOSURE_NA=2.0
 
-It runs the bench row of records/column_records.toml (tyrslope/row.py) and prints the code, the signed result, the over and under flags and the column-line difference sampled at the two decisions, in LSB. With the default it read code 128 for 128.03 LSB in 2.1 CPU minutes, and at 0 nA code 0 for 0.06 LSB in 1.0 CPU minute (core extracted). The run stops four counts after the signal decision, before valid rises at the window's end, and runs at reltol 1e-3 instead of the configuration's 1e-4, so its figures can differ from the conversion benches' by a few hundredths of an LSB. A photocurrent past full scale runs to the end of the window and reads 255 with over set (3 nA gave result 289 in 2.9 CPU minutes), with no column-line difference, since the signal window never decided.
+It runs the bench row of records/column_records.toml (tyrslope/row.py) and prints the code, the signed result, the over and under flags and the column-line difference sampled at the two decisions, in LSB. With the default it read code 128 for 128.01 LSB in 2.1 CPU minutes, extraction of the core included (core extracted, typical, after 5 us with select low). The run stops four counts after the signal decision, before valid rises at the window's end, and runs at reltol 2e-4 instead of the configuration's 1e-4, so its figures can differ from the conversion benches' by a few hundredths of an LSB. A photocurrent past full scale runs to the end of the window and reads 255 with over set, with no column-line difference, since the signal window never decided.
 
 All tests: the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/, side by side, each one's output printed in turn:
 
