@@ -187,7 +187,7 @@ Operating points of the noise estimate
    With the clamps released the comparator inputs float, and with the reset released so does the photodiode. At slow_cold the operating point of the first noise deck (chain and comparator in one circuit) failed and fell back to a transient start, which put the column line on its floor and printed 2450 mV. Noiseless ties now hold the inputs at vcm (1 GOhm, corner at 160 Hz) and the photodiode at vddh (1 TOhm, corner at 16 Hz), both far below 1/dt where the CDS weighting vanishes, and the chain and the comparator run as two decks, each of which converges alone.
 
 kgate at its stopped-clock level in the noise decks
-   With the 0.4 um clamps the read noise at fast_hot rose from 0.81 to 0.90 mV and the coupling gain fell from 0.453 to 0.437 (``make noise-record``, extracted core). The noise decks hold the clock, so the pump stops and the pull-up's leakage takes kgate to 0.39 V, where the longer clamps, with their lower threshold, conduct and shunt the inputs. While converting the pump holds kgate 0.2 to 0.6 V below vss, so both decks now tie kgate to vss through a noiseless 10 MOhm (1 GOhm left it at 0.35 V).
+   With the 0.4 um clamps the read noise at fast_hot rose from 0.81 to 0.90 mV and the coupling gain fell from 0.453 to 0.437 (``make noise-record``, extracted core). The noise decks hold the clock, so the pump stops and the pull-up's leakage takes kgate to 0.39 V, where the longer clamps, with their lower threshold, conduct and shunt the inputs. While converting the pump holds kgate 0.2 to 0.6 V below vss, so both decks now tie kgate to vss through a noiseless 10 MOhm (1 GOhm left it at 0.35 V). With the tie the coupling gain is 0.453 again and the estimate reads 0.87 mV at fast_hot (noise in CI): the chain part is 0.34 mV, and the comparator's integration part 0.76 mV, since the held comparator's inputs now sit at the running vcm, with 6.6 uA a side and 100 uS of pair gm where the conducting clamps had held them higher (9.1 uA, 124 uS).
 
 Comparator noise at the latch's balanced point
    The first estimate held the clocked comparator at its balanced point and referred the output noise to the input through the regenerative gain. That counted the latch devices, which are off during integration, and gave 2.7 mV at typical. The estimate now holds both outputs just below vdda with noiseless loads, so the pair, isolation devices and latch NMOS sit as in the first nanoseconds of an evaluation, and adds the outputs' reset kT/C divided by the integration gain. It gives 1.2 mV at typical, still over the 1.0 mV limit (listed in signoff/pending).
