@@ -199,7 +199,7 @@ The counter reads a missed reset decision as bright, because a reset window can 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d45af8b, whose spec check ended OPEN on the four lv rows only. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d2f8b9c. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
@@ -542,7 +542,7 @@ The INL at fast_hot is the 2x window's first counts, where the line sits near 0.
 
 At the fast, hot, 1.08 V crossing (``make ramp-crossing``, records/ramp_fast_hot_low.txt, schematic) the slope is 1.997 mV, the INL 0.057 LSB at 1x and 0.241 LSB at 2x, the settling 0.042 LSB and the power 100.7 uW. The last sample of the 1x signal window sits at 0.826 V, 254 mV below vdda, 0.057 LSB below the fitted line. The ratio reads 0.5026 there, just over the limit of 0.5025 that the three sign-off corners meet.
 
-A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and clamp and by ramp_reset as the row sequencer gives it. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d45af8b, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
+A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and clamp and by ramp_reset as the row sequencer gives it. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d2f8b9c, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
 
 Layout and column pitch
 -----------------------

@@ -208,7 +208,7 @@ Nine minutes before make convert printed a code
    ``make convert`` ran conversion_mid, the code-error bench, which calibrates the exposure at its corner and converts at two ramp phases, so a first run took 8 min 52 s at typical. It now runs the bench row (tyrslope/row.py), one whole conversion at a stated photocurrent. That row alone took about 4 CPU minutes with the benches' settings, about 190 time points a count, most of them at the two clock edges. It stops four counts after the signal decision instead of 24, and runs at reltol 1e-3, which took it to 2.1 CPU minutes at 1.27 nA with the sampled difference within 0.007 LSB of the run at 1e-4. A larger trtol (7 for 2) did not shorten it, and the largest time step is not what sets the step count.
 
 Rows that started with the column at its dark level
-   Every whole-row bench held select high from time zero with the pixel in reset, so the column line sat at its dark level before the clamp closed, and the clamp never saw select's step (Clamp too weak for a column rising off its floor). Only the sequenced-row record drove select from the sequencer, and only at typical. benches/row_sources.sp now runs the clock from 100 ns and holds select low and rst_n high for 5 us before count 0, as row_sequencer leaves a column between rows, and the start-up bench holds select low until each row's count 0. The idle adds 50 clocked counts to every row: CI on a clean clone of d45af8b took 371 CPU minutes, against 297 at the last landing, both with other runs sharing the machine.
+   Every whole-row bench held select high from time zero with the pixel in reset, so the column line sat at its dark level before the clamp closed, and the clamp never saw select's step (Clamp too weak for a column rising off its floor). Only the sequenced-row record drove select from the sequencer, and only at typical. benches/row_sources.sp now runs the clock from 100 ns and holds select low and rst_n high for 5 us before count 0, as row_sequencer leaves a column between rows, and the start-up bench holds select low until each row's count 0. The idle adds 50 clocked counts to every row: CI on a clean clone of d2f8b9c took 363 CPU minutes and 54.0 minutes, against 297 and 52.5 at the last landing, which other runs shared.
 
 Start-up settle check and select's step
    The start-up bench checks that the clocked levels (ivcm, vcm, kgate) have stopped moving over the 2 us before the first release. With select low until count 0, select's rise lifts vcm by about 0.1 V inside those 2 us in every row. Taking the 2 us before count 0 instead failed at slow_cold (ivcm 23 mV and vcm 21 mV, against 10 and 5 mV), because 5 us after the supplies vcm is still charging both inputs' 2 pF from the replica current. The bench now also runs a settled row, from an operating point at full supply after 5 us of clocked idle, and counts what each clocked level moves over the last 2 us before the release beyond what it moves in that row: 1.2 to 2.3 mV at slow_cold, where the settled row's own vcm moves 8.7 mV (startup, slow_cold, extracted core).

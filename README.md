@@ -18,7 +18,7 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit d45af8b, 71.1 minutes and 371 CPU minutes on 8 cores with record runs sharing the machine, over the 30-minute and 150-CPU-minute aims). That run ended SIGNOFF FAIL on the column's fault check alone: the layout build of the C_ramp fault stopped when two builds side by side deleted each other's PCell files in /tmp, while its spec check was OPEN on the four lv rows only. The commit after it gives each layout build a temporary folder of its own (two such builds side by side then passed twice), and CI was not run again. Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit d2f8b9c, 54.0 minutes and 363 CPU minutes on 8 cores, over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.10 V | fast_hot | extracted core |
 | eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.373 V, not met (1.281 and 1.290 typical, 1.193 slow_cold) | fast_hot | extracted core |
 
-The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. The planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain; in the run above the coupling entry's layout build stopped, as said), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
+The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
 Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.099 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
