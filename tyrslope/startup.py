@@ -50,6 +50,9 @@ STILL_S = 2e-6
 
 SUPPLIES = ("vddh", "vrst", "vdda")
 
+# Nodes that every deck writes besides the biases: the decisions and the comparator inputs
+ROW_PROBES = ("clk", "out", "xcol.xcore.inp", "xcol.xcore.inn")
+
 
 # A row's count 0 falls one count after its start, at which rst_n falls and the clock restarts
 COUNT_ZERO_S = TICK_S
@@ -303,8 +306,7 @@ def main():
         column = ["Xcol pd rst_n sel floor_raise ibias ramp clk clamp out vrst vddh vdda 0 column"]
         netlist = ratings.netlist_files([env["SIGNOFF_NETLIST"], os.path.join(root, "cells/column.sp")])
         devices = ratings.devices(netlist, column)
-        probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) |
-                        {"clk", "out", "xcol.xcore.inp", "xcol.xcore.inn"})
+        probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) | set(ROW_PROBES))
 
         restart = run_deck(restart_deck(env, root, levels, vdd, probes, corner), folder, "restart")
         operating = levels_at(restart, instant(RESTART_ROW_S, 20) - EDGE_S)
@@ -321,8 +323,8 @@ def main():
         figures["release_margin_mv"] = release_margin(restart, instant(RESTART_ROW_S, 12)) * 1e3
 
         clocked = [node for node in SETTLE_TOLERANCE_V if node not in CLOCK_FREE]
-        settled = run_deck(settled_deck(env, root, levels, vdd, sorted(set(SETTLE_TOLERANCE_V) | {
-            "clk", "out", "xcol.xcore.inp", "xcol.xcore.inn"}), corner), folder, "settled")
+        settled = run_deck(settled_deck(env, root, levels, vdd, sorted(set(SETTLE_TOLERANCE_V) | set(ROW_PROBES)), corner),
+                           folder, "settled")
         _, settled_moves = release_moves(settled, SETTLED_ROW_S)
         figures["settled_release_residual_mv"] = release_residual(settled, SETTLED_ROW_S) * 1e3
         for node in clocked:
@@ -332,8 +334,7 @@ def main():
             table = run_deck(order_deck(env, root, order, levels, vdd, probes, corner), folder, f"order{index}")
             measured, moves = release_moves(table, POWERED_ROW_S)
             beyond = {node: moves[node] - settled_moves[node] for node in clocked}
-            late = unsettled(operating, measured, CLOCK_FREE) + [
-                node for node in clocked if abs(beyond[node]) > SETTLE_TOLERANCE_V[node]]
+            late = unsettled(operating, measured, CLOCK_FREE) + unsettled(settled_moves, moves, clocked)
             found = decisions(table, POWERED_ROW_S, vdd)
             wrong = wrong_decisions(found, restarted)
             failures += len(late) + wrong
