@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row steady-light mismatch ramp-crossing clean
+.PHONY: all rtl unit test signoff convert hold reset-edge crossings dark-row steady-light mismatch ramp-crossing code-step code-step-dark-mid clean FORCE
 
 all: rtl
 
@@ -98,6 +98,43 @@ mismatch: rtl gds
 	  $(SIGNOFF) sim signoff/column.toml dark_offset --corner $$corner --samples 20 --out build/mismatch_$$corner >> records/dark_offset_$$corner.txt 2>&1 \
 	    || echo "exit status $$?" >> records/dark_offset_$$corner.txt; \
 	done
+
+# The code_step bench (worst input over one code step near full scale) at every crossing of vdda 1.08 and
+# 1.32 V, vddh 3.0 and 3.6 V and 0 and 70 C, with the transistors and passives of each sign-off corner.
+# Each crossing is a target of its own, named CORNER-VDDA-VDDH-TEMP, so make -j runs them side by side.
+CODE_STEP_RECORDS := $(foreach corner,typical slow_cold fast_hot,$(foreach vdda,1.08 1.32,$(foreach vddh,3.0 3.6,\
+  $(foreach temp,0 70,records/code_step/$(corner)-$(vdda)-$(vddh)-$(temp).txt))))
+
+code-step: rtl gds
+	$(MAKE) $(CODE_STEP_RECORDS)
+
+records/code_step/%.txt: FORCE
+	@mkdir -p records/code_step
+	@IFS=- read corner vdda vddh temp <<< "$*"; out=build/code_step/$*; \
+	  command="$(SIGNOFF) sim signoff/column.toml code_step --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
+	  echo "$$ $$command" > $@; \
+	  $$command --out $$out >> $@ 2>&1 || echo "exit status $$?" >> $@; \
+	  echo "The bench's own output:" >> $@; \
+	  cat $$out/spec/code_step/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+
+# The same search at the step above the centre of code 0 and of code 128, at the three sign-off corners and
+# at the tt, 1.32 V, 3.6 V, 70 C crossing; each target is named KIND-CORNER-VDDA-VDDH-TEMP.
+CODE_STEP_DARK_MID := $(foreach kind,dark mid,$(foreach crossing,typical-1.32-3.6-70 typical-1.2-3.3-27 \
+  slow_cold-1.08-3.0-0 fast_hot-1.32-3.6-70,records/code_step_dark_mid/$(kind)-$(crossing).txt))
+
+code-step-dark-mid: rtl gds
+	$(MAKE) $(CODE_STEP_DARK_MID)
+
+records/code_step_dark_mid/%.txt: FORCE
+	@mkdir -p records/code_step_dark_mid
+	@IFS=- read kind corner vdda vddh temp <<< "$*"; out=build/code_step_dark_mid/$*; \
+	  command="$(SIGNOFF) sim records/crossings.toml code_step_$$kind --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
+	  echo "$$ $$command" > $@; \
+	  $$command --out $$out >> $@ 2>&1 || echo "exit status $$?" >> $@; \
+	  echo "The bench's own output:" >> $@; \
+	  cat $$out/spec/code_step_$$kind/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+
+FORCE:
 
 clean:
 	rm -rf build

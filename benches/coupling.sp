@@ -10,7 +10,7 @@ Vvddd vddd 0 {vdd}
 Iivcm vddh ivcm 0.3u
 Rivcm vddh ivcm 1G
 
-* clock, clamp released 25 ns before count 20 after 20 counts of clocking, as in a row
+* clock, clamp released 25 ns before count 20 after 20 counts of clocking, about as in a row
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
 Vclamp clamp_source 0 pwl(0 {vdd} 2075n {vdd} {2075n+edge} 0)

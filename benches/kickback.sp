@@ -23,7 +23,7 @@ Rrst rst_source rst_n 1k
 Vsel sel_source 0 {vddh}
 Rsel sel_source sel 1k
 
-* anti-eclipse floor line held low; it is raised only for counts 10 to 19, before anything here is measured
+* anti-eclipse floor line held low; it is raised only for counts 10 to 17 of a row, before anything here is measured
 Vfloor_raise floor_raise_source 0 {vddh-3.0}
 Rfloor_raise floor_raise_source floor_raise 1k
 

@@ -17,7 +17,7 @@ Vrst rst_source 0 pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+edge} {vddh})
 Vsel sel_source 0 {vddh}
 Vramp ramp_source 0 {clamp_level}
 
-* anti-eclipse floor line held low; it is raised only for counts 10 to 19, before anything here is measured
+* anti-eclipse floor line held low; it is raised only for counts 10 to 17 of a row, before anything here is measured
 Vfloor_raise floor_raise_source 0 {vddh-3.0}
 
 * column with comparator_core

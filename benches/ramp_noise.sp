@@ -5,11 +5,11 @@
 
 Vvdda vdda 0 {vdd}
 Vclk clk 0 {vdd}
-Vclamp clamp 0 0
+Vclamp ramp_clamp 0 0
 Vreset ramp_reset 0 0
 Vgain gain 0 0
 Xref vref iramp vdda 0 ramp_reference
-Xgen near vref iramp clk clamp ramp_reset gain vdda 0 ramp_generator
+Xgen near vref iramp clk ramp_clamp ramp_reset gain vdda 0 ramp_generator
 Xline near line 0 ramp_line
 Vmid near hold dc 0.336
 Rhold hold xgen.sum 1G noisy=0

@@ -3,12 +3,12 @@
 * and gain_level (0 for 1x, vdd for 2x) put ahead of this text.
 .include $ROOT/benches/ramp_sources.sp
 
-Xrow clk clamp ramp_reset ramp_row vdd_level={vdd}
+Xrow clk ramp_clamp ramp_reset ramp_row vdd_level={vdd}
 Vgain gain_source 0 {gain_level}
 Rgain gain_source gain 1k
 Vvdda vdda 0 {vdd}
 Xref vref iramp vdda 0 ramp_reference
-Xgen near vref iramp clk clamp ramp_reset gain vdda 0 ramp_generator
+Xgen near vref iramp clk ramp_clamp ramp_reset gain vdda 0 ramp_generator
 Xline near line 0 ramp_line
 
 .control

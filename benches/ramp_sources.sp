@@ -22,25 +22,24 @@ C3 far vss {c/3}
 .ends ramp_line
 
 * row controls from the row sequencer, behind 1 kOhm with 1 ns edges
-* Count k starts at 5.1 us + k * 100 ns, as in row_sources, and the clock starts at count 0. clamp falls
-* at the start of count 20 and rises again after count 424. ramp_reset switches on falling clock edges:
+* Count k starts at 5.1 us + k * 100 ns, as in row_sources, and the clock starts at count 0. ramp_clamp
+* falls at the start of count 20 and rises again after count 424. ramp_reset switches on falling clock edges:
 * low from mid count 20 to mid count 84 (reset window) and from mid count 104 to mid count 424 (signal window).
-.subckt ramp_row clk clamp ramp_reset vdd_level=1.2
+.subckt ramp_row clk ramp_clamp ramp_reset vdd_level=1.2
 .param tick=100n start=5.1u edge=1n
-.param t20={start+20*tick} t425={start+425*tick}
 Vclk clk_source 0 pulse(0 {vdd_level} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
-Vclamp clamp_source 0 pwl(0 {vdd_level} {t20} {vdd_level} {t20+edge} 0 {t425} 0 {t425+edge} {vdd_level})
-Rclamp clamp_source clamp 1k
-Xreset ramp_reset ramp_reset_line vdd_level={vdd_level}
+Xcontrols ramp_clamp ramp_reset ramp_controls vdd_level={vdd_level}
 .ends ramp_row
 
-* ramp_reset alone, for whole-column rows whose clock and clamp come from row_sources
-.subckt ramp_reset_line ramp_reset vdd_level=1.2
+* ramp_clamp and ramp_reset alone, for whole-column rows whose clock and comparator clamp come from row_sources
+.subckt ramp_controls ramp_clamp ramp_reset vdd_level=1.2
 .param tick=100n start=5.1u edge=1n
-.param t20={start+20*tick} t84={start+84*tick} t104={start+104*tick} t424={start+424*tick}
+.param t20={start+20*tick} t84={start+84*tick} t104={start+104*tick} t424={start+424*tick} t425={start+425*tick}
+Vclamp clamp_source 0 pwl(0 {vdd_level} {t20} {vdd_level} {t20+edge} 0 {t425} 0 {t425+edge} {vdd_level})
+Rclamp clamp_source ramp_clamp 1k
 Vreset reset_source 0 pwl(0 {vdd_level} {t20+tick/2} {vdd_level} {t20+tick/2+edge} 0
 + {t84+tick/2} 0 {t84+tick/2+edge} {vdd_level} {t104+tick/2} {vdd_level} {t104+tick/2+edge} 0
 + {t424+tick/2} 0 {t424+tick/2+edge} {vdd_level})
 Rreset reset_source ramp_reset 1k
-.ends ramp_reset_line
+.ends ramp_controls

@@ -4,7 +4,7 @@
 * summing node is brought out as sum, so the loop can be broken between them.
 .include $ROOT/benches/ramp_sources.sp
 
-* Integrating state: clamp and ramp_reset low, clk held high (charge phase). C1 is then off the summing
+* Integrating state: ramp_clamp and ramp_reset low, clk held high (charge phase). C1 is then off the summing
 * node, which gives the larger feedback factor of the two phases.
 * An integrator has no DC feedback through C2, so its output would rest at a rail. A 1 GOhm path from the
 * line to the summing node through a 0.336 V source holds the line at mid-swing, the window start plus half
@@ -14,11 +14,11 @@
 .subckt probed_loop line vdda_level=1.2 load=80p vac=0 iac=0
 Vvdda vdda 0 {vdda_level}
 Vclk clk 0 {vdda_level}
-Vclamp clamp 0 0
+Vclamp ramp_clamp 0 0
 Vreset ramp_reset 0 0
 Vgain gain 0 0
 Xref vref iramp vdda 0 ramp_reference
-Xgen near vref iramp clk clamp ramp_reset gain vdda 0 gate sum ramp_generator_probe
+Xgen near vref iramp clk ramp_clamp ramp_reset gain vdda 0 gate sum ramp_generator_probe
 Xline near line 0 ramp_line c={load}
 Vmid near hold dc 0.336
 Rhold hold sum 1G

@@ -8,7 +8,8 @@
 * less than 0.15 V below the reset gate.
 .subckt row_sources clk clamp rst_n sel floor_raise ramp count_en phase logic_rst_n vddh vdda vss clocked=1 ramp_shift=0 reset_edge=20n
 .param tick=100n start=5.1u edge=1n
-.param t5={start+5*tick} t10={start+10*tick} t20={start+20*tick} t21={start+21*tick}
+.param t5={start+5*tick} t10={start+10*tick} t18={start+18*tick} t19={start+19*tick} t20={start+20*tick}
+.param t21={start+21*tick}
 .param t85={start+85*tick} t95={start+95*tick} t105={start+105*tick} t425={start+425*tick}
 
 * ramp levels
@@ -16,10 +17,10 @@
 .param clamp_level=0.364 window_start={clamp_level-64m+ramp_shift}
 .param reset_top={window_start+128m} signal_top={window_start+640m}
 
-* clock and clamp
+* clock and clamp; the clamp lets go at count 19, a count before the ramp steps to its window start
 Vclk clk_source vss pulse(0 {vdd*clocked} {start-50*tick} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
-Vclamp clamp_source vss pwl(0 {vdd} {t20} {vdd} {t20+edge} 0)
+Vclamp clamp_source vss pwl(0 {vdd} {t19} {vdd} {t19+edge} 0)
 Rclamp clamp_source clamp 1k
 
 * pixel row lines: rst_n low (at vddh - 3.0 V) and select high from count 0, with 1 ns falling and rising edges
@@ -28,11 +29,12 @@ Rrst rst_source rst_n 1k
 Vsel sel_source vss pwl(0 0 {start} 0 {start+edge} {vddh})
 Rsel sel_source sel 1k
 
-* anti-eclipse floor, high at vrst - 0.3 V from the reset rail's driver for counts 10 to 19
-Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.5}
-+ {t20} {vddh-0.5} {t20+20n} {vddh-3.0})
+* anti-eclipse floor, high at vrst - 0.4 V from the reset rail's driver for counts 10 to 17
+Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.6}
++ {t18} {vddh-0.6} {t18+20n} {vddh-3.0})
 Rfloor_raise floor_raise_source floor_raise 1k
 
+* The ramp holds its clamp level until ramp_clamp falls at count 20, then steps to its window start.
 * Ramp starts each window half a count before the first evaluation, so evaluations see window_start + 1 mV, + 3 mV, ...
 Vramp ramp_source vss pwl(0 {clamp_level} {t20} {clamp_level} {t20+edge} {window_start}
 + {t20+tick/2} {window_start} {t85-tick/2} {reset_top} {t85} {window_start}
@@ -66,12 +68,12 @@ Xline ibias vss cparasitic c=100f
 * row_sources, with no clock, whose edges would set breakpoints every count even when it is stopped
 .subckt pixel_row_sources rst_n sel floor_raise vddh vss reset_edge=20n
 .param tick=100n start=5.1u edge=1n
-.param t10={start+10*tick} t20={start+20*tick}
+.param t10={start+10*tick} t18={start+18*tick}
 Vrst rst_source vss pwl(0 {vddh} {start} {vddh} {start+edge} {vddh-3.0} {t10} {vddh-3.0} {t10+reset_edge} {vddh})
 Rrst rst_source rst_n 1k
 Vsel sel_source vss pwl(0 0 {start} 0 {start+edge} {vddh})
 Rsel sel_source sel 1k
-Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.5}
-+ {t20} {vddh-0.5} {t20+20n} {vddh-3.0})
+Vfloor_raise floor_raise_source vss pwl(0 {vddh-3.0} {t10} {vddh-3.0} {t10+20n} {vddh-0.6}
++ {t18} {vddh-0.6} {t18+20n} {vddh-3.0})
 Rfloor_raise floor_raise_source floor_raise 1k
 .ends pixel_row_sources

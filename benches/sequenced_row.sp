@@ -3,7 +3,7 @@
 * clamp rst_n sel floor_raise ramp, then the bridged logic outputs (bit 0 first), then vddh vdda vss.
 
 .subckt column_logic_digital clk logic_rst_n supply_good start decision clamp rst_n sel floor_raise ramp
-+ clamp_n_d pixel_reset_n_d select_d floor_raise_d ramp_reset_n_d count_en_d phase_d
++ clamp_n_d ramp_clamp_n_d pixel_reset_n_d select_d floor_raise_d ramp_reset_n_d count_en_d phase_d
 + result0 result1 result2 result3 result4 result5 result6 result7 result8 result9
 + code0 code1 code2 code3 code4 code5 code6 code7 over under valid vddh vdda vss supply={vdd}
 
@@ -27,14 +27,14 @@ Ain [%vd(clk vss) %vd(logic_rst_n vss) %vd(supply_good vss) %vd(start vss) %vd(d
 
 * d_cosim gives the first node of each list to the vector's most significant bit.
 Alogic [d_clk d_rst_n d_supply_good d_start d_decision]
-+ [d_clamp_n d_pixel_reset_n d_select d_floor_raise d_ramp_reset_n d_count_en d_phase
++ [d_clamp_n d_ramp_clamp_n d_pixel_reset_n d_select d_floor_raise d_ramp_reset_n d_count_en d_phase
 + d_result9 d_result8 d_result7 d_result6 d_result5 d_result4 d_result3 d_result2 d_result1 d_result0
 + d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_over d_under d_valid] logic_vvp
 
-Aout [d_clamp_n d_pixel_reset_n d_select d_floor_raise d_ramp_reset_n d_count_en d_phase
+Aout [d_clamp_n d_ramp_clamp_n d_pixel_reset_n d_select d_floor_raise d_ramp_reset_n d_count_en d_phase
 + d_result0 d_result1 d_result2 d_result3 d_result4 d_result5 d_result6 d_result7 d_result8 d_result9
 + d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_over d_under d_valid]
-+ [%vd(clamp_n_d vss) %vd(pixel_reset_n_d vss) %vd(select_d vss) %vd(floor_raise_d vss) %vd(ramp_reset_n_d vss)
++ [%vd(clamp_n_d vss) %vd(ramp_clamp_n_d vss) %vd(pixel_reset_n_d vss) %vd(select_d vss) %vd(floor_raise_d vss) %vd(ramp_reset_n_d vss)
 + %vd(count_en_d vss) %vd(phase_d vss)
 + %vd(result0 vss) %vd(result1 vss) %vd(result2 vss) %vd(result3 vss) %vd(result4 vss)
 + %vd(result5 vss) %vd(result6 vss) %vd(result7 vss) %vd(result8 vss) %vd(result9 vss)
@@ -43,11 +43,11 @@ Aout [d_clamp_n d_pixel_reset_n d_select d_floor_raise d_ramp_reset_n d_count_en
 
 * Row drivers
 * The pixel lines swing in the vddh domain, rst_n from vddh - 3.0 V and rising over 20 ns, floor_raise
-* from vddh - 3.0 V to vrst - 0.3 V, and every line leaves its driver through 1 kOhm. The clamp driver inverts clamp_n back.
+* from vddh - 3.0 V to vrst - 0.4 V, and every line leaves its driver through 1 kOhm. The clamp driver inverts clamp_n back.
 .model clamp_driver dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n
 .model reset_driver dac_bridge out_low={vddh-3.0} out_high={vddh} out_undef={vddh-1.5} t_rise=20n t_fall=1n
 .model select_driver dac_bridge out_low=0 out_high={vddh} out_undef={vddh/2} t_rise=1n t_fall=1n
-.model floor_driver dac_bridge out_low={vddh-3.0} out_high={vddh-0.5} out_undef={vddh-1.75} t_rise=20n t_fall=20n
+.model floor_driver dac_bridge out_low={vddh-3.0} out_high={vddh-0.6} out_undef={vddh-1.8} t_rise=20n t_fall=20n
 Aclamp [d_clamp_n] [%vd(clamp_source vss)] clamp_driver
 Areset [d_pixel_reset_n] [%vd(rst_source vss)] reset_driver
 Aselect [d_select] [%vd(sel_source vss)] select_driver
@@ -59,11 +59,11 @@ Rfloor floor_source floor_raise 1k
 
 * Ramp generator
 * elapsed integrates 2 mV a count while ramp_reset is low and is discharged within a few ns once it
-* is high. The ramp rests at 0.364 V while clamped and starts its windows 64 mV below. The integrating
+* is high. The ramp rests at 0.364 V while ramp_clamp is high and starts its windows 64 mV below. The integrating
 * capacitor is a plain one, because the kit's parasitic capacitor follows the corner and would move the slope.
 .model ramp_control dac_bridge out_low=1 out_high=0 out_undef=0.5 t_rise=1n t_fall=1n
 Aramp_reset [d_ramp_reset_n] [%vd(ramp_held vss)] ramp_control
-Aramp_clamp [d_clamp_n] [%vd(ramp_clamped vss)] ramp_control
+Aramp_clamp [d_ramp_clamp_n] [%vd(ramp_clamped vss)] ramp_control
 Belapsed vss elapsed i = 2e-3 / 100n * 1p * (1 - v(ramp_held)) - v(elapsed) / 1k * v(ramp_held)
 Celapsed elapsed vss 1p
 Bramp ramp_source vss v = v(ramp_clamped) * 0.364 + (1 - v(ramp_clamped)) * (0.300 + v(elapsed))

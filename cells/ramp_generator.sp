@@ -1,5 +1,5 @@
 * ramp generator: switched-capacitor integrator driving the shared ramp line
-.subckt ramp_generator ramp vref iramp clk clamp ramp_reset gain vdda vss
+.subckt ramp_generator ramp vref iramp clk ramp_clamp ramp_reset gain vdda vss
 
 * bias from iramp
 * iramp (5 uA) is sunk by a unit NMOS mirror. Every bottom device sits behind a cascode at the fold-node
@@ -145,9 +145,9 @@ XMlbpb low_b park_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps
 * reset and level control
 * The reset switch closes only after the shunt has opened, and the shunt closes only after the reset
 * switch has opened, so the line is never shorted to the window start.
-XMh0na hold_b clamp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMh0na hold_b ramp_clamp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMh0nb hold_b ramp_reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMh0pa h0_m clamp vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMh0pa h0_m ramp_clamp vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMh0pb hold_b ramp_reset h0_m vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMh1n hold hold_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMh1p hold hold_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -163,8 +163,8 @@ XMshna shunt hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMshnb shunt hold_d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMshpa sh_m hold vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMshpb shunt hold_d sh_m vdda sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMcl1n clamp_b clamp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMcl1p clamp_b clamp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMcl1n clamp_b ramp_clamp vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMcl1p clamp_b ramp_clamp vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMcl2n clamp_i clamp_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMcl2p clamp_i clamp_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

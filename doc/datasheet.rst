@@ -84,7 +84,7 @@ One column channel has these ports. The pixel lines (pd, rst_n, sel) belong to t
    * - floor_raise
      - vddh
      - input
-     - anti-eclipse floor, low at vddh minus 3.0 V, and high for counts 10 to 19 at vrst minus 0.3 V (within 0.1 V) from the reset rail's driver, so that it follows vrst
+     - anti-eclipse floor, low at vddh minus 3.0 V, and high for counts 10 to 17 at vrst minus 0.4 V (within 0.1 V) from the reset rail's driver, so that it follows vrst
    * - result[9:0]
      - vddd
      - output
@@ -119,7 +119,10 @@ The row sequencer (rtl/row_sequencer.sv) is shared by the columns of a sensor. I
      - row-start strobe
    * - clamp
      - output
-     - high from reset until count 20 and again after the signal window
+     - high from reset until count 19 and again after the signal window
+   * - ramp_clamp
+     - output
+     - high from reset until count 20 and again after the signal window, to the ramp generator, which holds the ramp at its clamp level while it is high
    * - pixel_reset_n
      - output
      - the pixel's rst_n, low for counts 0 to 9
@@ -128,7 +131,7 @@ The row sequencer (rtl/row_sequencer.sv) is shared by the columns of a sensor. I
      - the pixel's sel, high from count 0 to the end of the row
    * - floor_raise
      - output
-     - high for counts 10 to 19, to the row driver of the column's floor_raise line
+     - high for counts 10 to 17, to the row driver of the column's floor_raise line
    * - count_en
      - output
      - counts 21 to 84 and 105 to 424, switched on rising edges
@@ -137,7 +140,7 @@ The row sequencer (rtl/row_sequencer.sv) is shared by the columns of a sensor. I
      - high from count 95 to count 425 of a completed row. A row dropped when vddh goes bad drops phase with count_en, and the counter then leaves valid low.
    * - ramp_reset
      - output
-     - holds the ramp at its window start while high and the clamp is low
+     - holds the ramp at its window start while high and ramp_clamp is low
 
 pixel_reset_n, select and floor_raise swing in the 1.2 V domain at the sequencer. The array's row drivers shift them to the vddh levels of rst_n, sel and floor_raise, with the low level of rst_n and floor_raise at vddh minus 3.0 V so that no sg13_hv gate sees more than 3.0 V. The clamp is shifted from vddd to vdda, and its driver must hold the line high while vddd is down, because unpowered logic would otherwise release the clamp (review finding E4).
 
@@ -163,10 +166,14 @@ One count is one 100 ns clock period, and a row takes 425 counts, 42.5 us. Betwe
      - Step
    * - 0 to 9
      - select and clamp high, pixel_reset_n low. The photodiode is reset to vrst.
-   * - 10 to 19
+   * - 10 to 17
      - pixel_reset_n high and floor_raise high. The column line settles to the reset level with the clamp still high.
+   * - 18
+     - floor_raise falls, with the clamp still high.
+   * - 19
+     - clamp falls. The ramp still stands at its clamp level (0.364 V).
    * - 20
-     - clamp falls, and the ramp steps 64 mV down from its clamp level (0.364 V) to its window start.
+     - ramp_clamp falls, and the ramp steps 64 mV down from its clamp level to its window start.
    * - 21 to 84
      - reset window, 64 counts. ramp_reset is low, the ramp rises 128 mV and the counter counts down until the first high decision.
    * - 85 to 104
@@ -178,21 +185,22 @@ One count is one 100 ns clock period, and a row takes 425 counts, 42.5 us. Betwe
 
 ::
 
-    count         0         10        20 21                    85      95      105                       425
+    count         0         10      18 20 21                   85      95      105                       425
     select        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
     pixel_reset_n __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    clamp         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________________________________________/‾‾‾‾
-    floor_raise   __________/‾‾‾‾‾‾‾‾‾\_______________________________________________________________________
+    clamp         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________________________________/‾‾‾‾
+    ramp_clamp    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________________________________________/‾‾‾‾
+    floor_raise   __________/‾‾‾‾‾‾‾\_________________________________________________________________________
     count_en      _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
     ramp_reset    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾‾
     phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_
 
-The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while the clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp is high through every move of pixel_reset_n and select. When select rises at count 0 the column line climbs about 1.3 V off its floor, C_col passes the step to inp and lifts vcm by up to 0.11 V, and the clamp returns both inputs to vcm within about 15 counts, so at the release they stand at most 0.19 mV apart at slow_cold (release_residual, startup bench, extracted core). The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
+The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while ramp_clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp is high through every move of pixel_reset_n and select. floor_raise falls a count before the clamp, and the ramp steps a count after it, so that neither step reaches the comparator's inputs while the clamp still holds them: a step that arrives as the clamp lets go leaves part of itself on the inputs as an offset that changes from corner to corner (doc/design_notes.rst, Code step near full scale). When select rises at count 0 the column line climbs about 1.3 V off its floor, C_col passes the step to inp and lifts vcm by up to 0.11 V, and the clamp returns both inputs to vcm within about 15 counts, so at the release they stand at most 0.19 mV apart at slow_cold (release_residual, startup bench, extracted core). The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
 
 Bright, eclipsed and overexposed pixels
 ---------------------------------------
 
-A pixel under strong light while its reset level is sampled can empty before the clamp releases at count 20, and a plain 3T column would then sample a level near its floor and read the pixel as black (eclipse). The column load carries an anti-eclipse floor for this, a copy of the pixel follower from vddh to the column line whose gate is floor_raise. For counts 10 to 19 the line sits at vrst minus 0.3 V, so at the load current the copy holds the column 0.27 V below the dark level at every corner. The clamp then samples that level, the column falls to the plain floor once the line drops, both windows end with no decision, and the code reads 255 with over set. At the dark level the copy sits 0.3 V under its own threshold and moves the column by 0.1 to 0.8 mV while the clamp samples, which CDS removes.
+A pixel under strong light while its reset level is sampled can empty before the clamp releases at count 19, and a plain 3T column would then sample a level near its floor and read the pixel as black (eclipse). The column load carries an anti-eclipse floor for this, a copy of the pixel follower from vddh to the column line whose gate is floor_raise. For counts 10 to 17 the line sits at vrst minus 0.4 V, so at the load current the copy holds the column about 0.33 V below the dark level (fast_hot). The line drops a count before the clamp releases, and in that count the column sags only part of the way toward its plain floor, so the clamp still samples a level well below the dark level. The column then falls to the plain floor, 0.55 V further at fast_hot, the reset window ends with no decision, and the code reads 255 with over set, whether or not the signal window decides late. At the dark level the copy sits 0.4 V under its own threshold. At vrst minus 0.3 V its few-nA lift of the dark column (0.6 mV at the tt, 1.32 V, 3.6 V, 70 C crossing) left the column after the floor fell and moved the reset trip with ibias and the corner (doc/design_notes.rst, Code step near full scale).
 
 The counter reads a missed reset decision as bright, because a reset window can end undecided only when the column has fallen below it. A pixel under steady light through the whole row (85 pA, the column falling about 12 mV/us) misses its reset window in this way and reads 255 with over at all three corners (``make steady-light``, records/steady_light_CORNER.txt, extracted core). An overexposed pixel (30 nA between the windows) misses its signal window and also reads 255. The anti-blooming device holds its photodiode near 0.8 V, and the column floor keeps the column line and the select device within their ratings.
 
@@ -373,7 +381,9 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - typical
      - routed netlist at 10% input activity, clock tree left out, CI
 
-The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.099 LSB.
+The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.099 LSB. That bound covers the other inputs of the code only while the reset trip sits half way between two evaluations. The trip moves with the comparator's offset at the release, so the code_step bench searches the inputs on both sides of the step above the centre of code 250: it bisects the step to 0.01 LSB and takes the worst error of every row it ran. Its row, code_step_error, is judged at the tt, 1.32 V, 3.6 V, 70 C crossing, and ``make -j6 code-step`` runs the same search at the 24 crossings of the supplies and temperature with each corner's transistors and passives (records/code_step/, core extracted):
+
+Each crossing's record holds its rows and its worst error.
 
 The counter's 11.06 uW is nearly all the internal power of its registers (about 0.54 uW each in the flow's power report), which the clock drives through every count of the row. It is reported beside the analog power, which the specification's limit covers, and the column with its counter draws 23.9 uW at typical. Gating the counter's clock outside its windows and after each decision would remove most of it; that is not built.
 
@@ -438,7 +448,7 @@ The model's 16-column record puts a victim column at mid-scale and 15 aggressors
 Ramp generator
 --------------
 
-One ramp generator serves a whole sensor, and every column's C_ramp hangs on its line. It is a switched-capacitor integrator in the vdda domain on sg13_lv devices (cells/ramp_generator.sp, schematic, not yet drawn). Once a count, in the clock-low half, a capacitor C1 charged to vref with its top plate at vss is emptied into the summing node of a PMOS-input folded cascode whose feedback capacitor C2 drives the line. Each packet is C1 (vref + window start), so the slope is a ratio of capacitor units times vref. At 2x one of the two C1 units is parked with both plates at vss. A T switch across C2 holds the line at the OTA's reference while clamp or ramp_reset is high, and the reference is the clamp level while clamp is high and the window start otherwise. Both levels come from a divider of eight rhigh units on vref, so the 64 mV clamp step is a ratio too. The comparators evaluate on the rising edge, while the line is nearly still.
+One ramp generator serves a whole sensor, and every column's C_ramp hangs on its line. It is a switched-capacitor integrator in the vdda domain on sg13_lv devices (cells/ramp_generator.sp, schematic, not yet drawn). Once a count, in the clock-low half, a capacitor C1 charged to vref with its top plate at vss is emptied into the summing node of a PMOS-input folded cascode whose feedback capacitor C2 drives the line. Each packet is C1 (vref + window start), so the slope is a ratio of capacitor units times vref. At 2x one of the two C1 units is parked with both plates at vss. A T switch across C2 holds the line at the OTA's reference while ramp_clamp or ramp_reset is high, and the reference is the clamp level while ramp_clamp is high and the window start otherwise. Both levels come from a divider of eight rhigh units on vref, so the 64 mV clamp step is a ratio too. The comparators evaluate on the rising edge, while the line is nearly still.
 
 .. list-table::
    :header-rows: 1
@@ -464,14 +474,14 @@ One ramp generator serves a whole sensor, and every column's C_ramp hangs on its
      - vdda
      - input
      - the 10 MHz counting clock
-   * - clamp
+   * - ramp_clamp
      - vdda
      - input
      - holds the line at the clamp level (0.256 V) while high
    * - ramp_reset
      - vdda
      - input
-     - holds the line at the window start (0.192 V) while high and clamp is low; the line ramps while both are low
+     - holds the line at the window start (0.192 V) while high and ramp_clamp is low; the line ramps while both are low
    * - gain
      - vdda
      - input
@@ -481,7 +491,7 @@ One ramp generator serves a whole sensor, and every column's C_ramp hangs on its
      - supply
      - 1.08 to 1.32 V
 
-The figures below come from the schematic with the array's line (80 pF in three sections of 100 Ohm), vref behind 2 kOhm with 10 pF, iramp with 1 GOhm and 100 fF, and the row sequencer's timing behind 1 kOhm with 1 ns edges. Each is printed by ``signoff sim signoff/column.toml BENCH --corner CORNER``. The line is sampled at every rising clock edge, and slope, INL and settling are fitted from count 22 of a window on, since no decision falls earlier.
+The figures below come from the schematic with the array's line (80 pF in three sections of 100 Ohm), vref behind 2 kOhm with 10 pF, iramp with 1 GOhm and 100 fF, and the row sequencer's timing behind 1 kOhm with 1 ns edges. Each is printed by ``signoff sim signoff/column.toml BENCH --corner CORNER``. The line is sampled at every rising clock edge, and slope, INL and settling are fitted from count 22 of a window on, where the earliest of the 20 mismatch samples of the dark-offset record decided. The line has not settled from the 64 mV clamp step over the reset window's first counts, where a column with a larger offset can decide; these figures do not cover such a decision.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +552,7 @@ The INL at fast_hot is the 2x window's first counts, where the line sits near 0.
 
 At the fast, hot, 1.08 V crossing (``make ramp-crossing``, records/ramp_fast_hot_low.txt, schematic) the slope is 1.997 mV, the INL 0.057 LSB at 1x and 0.241 LSB at 2x, the settling 0.042 LSB and the power 100.7 uW. The last sample of the 1x signal window sits at 0.826 V, 254 mV below vdda, 0.057 LSB below the fitted line. The ratio reads 0.5026 there, just over the limit of 0.5025 that the three sign-off corners meet.
 
-A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and clamp and by ramp_reset as the row sequencer gives it. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d2f8b9c, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
+A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and by ramp_clamp and ramp_reset as the row sequencer gives them. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error, at the centre of code 128. It is not a bound over the other inputs of that code, which it would be only with the reset trip half way between two evaluations. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d2f8b9c, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
 
 Layout and column pitch
 -----------------------

@@ -316,3 +316,8 @@ Faults found in landed work
      - high
      - Clamp NMOS 0.3/0.4 um, the replica's length, was 0.15/0.13.
      - release_residual and startup, every corner
+   * - F2
+     - tt, 1.32 V, 3.6 V, 70 C: 10% more ibias moved the reset trip 0.3 count, and a full-scale code step read +0.95 LSB.
+     - low
+     - Floor at vrst - 0.4 V falls at 18, clamp 19, ramp step 20.
+     - code_step_error

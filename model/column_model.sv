@@ -136,8 +136,8 @@ module column_model #(
     decided_difference_v = 0.0;
   end
 
-  // The clamp samples the column clamp_lift_v away from the level the windows see: the anti-eclipse
-  // floor still lifts it, and the column is still settling from the reset release.
+  // The clamp samples the column clamp_lift_v away from the level the windows see: the column is still
+  // settling from the anti-eclipse floor's fall a count earlier and from the reset release.
   always @(negedge clamp) begin
     integrate();
     column_clamp_v = column_v + clamp_lift_v;

@@ -9,7 +9,7 @@ module column_row_tb #(
   localparam real START_NS = 100.0;
   localparam int  ROW_COUNTS = 430;
 
-  logic clk, clamp, pixel_reset_n, select, ramp_reset;
+  logic clk, clamp, ramp_clamp, pixel_reset_n, select, ramp_reset;
   logic counter_rst_n, count_en, phase;
   logic decision;
   real  source_v, line_v, kick_c, column_charge_c, photocurrent_a;
@@ -21,7 +21,7 @@ module column_row_tb #(
 
   ramp_source #(.STEP_NS(LINE_STEP_NS)) ramp (
       .clk       (clk),
-      .clamp     (clamp),
+      .ramp_clamp(ramp_clamp),
       .ramp_reset(ramp_reset),
       .ramp_v    (source_v)
   );
@@ -88,6 +88,7 @@ module column_row_tb #(
   // which the step here matches in charge.
   task automatic run_row(real exposure_a);
     clamp          = 1'b1;
+    ramp_clamp     = 1'b1;
     pixel_reset_n  = 1'b0;
     select         = 1'b1;
     ramp_reset     = 1'b1;
@@ -100,8 +101,10 @@ module column_row_tb #(
     counter_rst_n = 1'b1;
     wait_until(10);
     pixel_reset_n = 1'b1;
-    wait_until(20);
+    wait_until(19);
     clamp = 1'b0;
+    wait_until(20);
+    ramp_clamp = 1'b0;
     wait_until(20.5);
     ramp_reset = 1'b0;
     wait_until(21, 1.0);
@@ -125,6 +128,7 @@ module column_row_tb #(
     wait_until(425, 1.0);
     count_en = 1'b0;
     clamp = 1'b1;
+    ramp_clamp = 1'b1;
     wait_until(ROW_COUNTS - 1);
   endtask
 

@@ -11,7 +11,7 @@ module ramp_line_tb #(
   localparam real START_NS = 100.0;
   localparam int  ROW_COUNTS = 430;
 
-  logic clk, clamp, pixel_reset_n, select, ramp_reset;
+  logic clk, clamp, ramp_clamp, pixel_reset_n, select, ramp_reset;
   logic counter_rst_n, count_en, phase;
   real  source_v, line_v, kick_total_c, column_charge_c;
   real  row_start_ns;
@@ -29,7 +29,7 @@ module ramp_line_tb #(
 
   ramp_source ramp (
       .clk       (clk),
-      .clamp     (clamp),
+      .ramp_clamp(ramp_clamp),
       .ramp_reset(ramp_reset),
       .ramp_v    (source_v)
   );
@@ -141,6 +141,7 @@ module ramp_line_tb #(
 
   task automatic run_row();
     clamp          = 1'b1;
+    ramp_clamp     = 1'b1;
     pixel_reset_n  = 1'b0;
     select         = 1'b1;
     ramp_reset     = 1'b1;
@@ -153,8 +154,10 @@ module ramp_line_tb #(
     counter_rst_n = 1'b1;
     wait_until(10);
     pixel_reset_n = 1'b1;
-    wait_until(20);
+    wait_until(19);
     clamp = 1'b0;
+    wait_until(20);
+    ramp_clamp = 1'b0;
     wait_until(20.5);
     ramp_reset = 1'b0;
     wait_until(21, 1.0);
@@ -178,6 +181,7 @@ module ramp_line_tb #(
     wait_until(425, 1.0);
     count_en = 1'b0;
     clamp = 1'b1;
+    ramp_clamp = 1'b1;
     wait_until(ROW_COUNTS - 1);
   endtask
 

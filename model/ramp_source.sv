@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Shared ramp of the row: clamp level, window start, and a rise of 2 mV per count
+// Shared ramp of the row: clamp level while ramp_clamp is high, window start, and a rise of 2 mV per count
 module ramp_source #(
     parameter real CLAMP_LEVEL_V  = 0.364,
     parameter real WINDOW_DEPTH_V = 0.064,
@@ -8,7 +8,7 @@ module ramp_source #(
     parameter real STEP_NS        = 1.0
 ) (
     input  logic clk,
-    input  logic clamp,
+    input  logic ramp_clamp,
     input  logic ramp_reset,
     output real  ramp_v
 );
@@ -27,7 +27,7 @@ module ramp_source #(
   initial begin
     #(STEP_NS / 2.0);
     forever begin
-      if (clamp) ramp_v = CLAMP_LEVEL_V;
+      if (ramp_clamp) ramp_v = CLAMP_LEVEL_V;
       else if (ramp_reset) ramp_v = CLAMP_LEVEL_V - WINDOW_DEPTH_V;
       else ramp_v = CLAMP_LEVEL_V - WINDOW_DEPTH_V + SLOPE_V_PER_NS * ($realtime - release_ns);
       #(STEP_NS);

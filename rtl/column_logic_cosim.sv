@@ -3,19 +3,21 @@
 // column_logic for ngspice d_cosim, with one input vector and one output vector
 //
 // d_cosim gives the first node of a bracketed node list to the most significant bit of the vector
-// (digital_in[4], digital_out[27]), so each node list reads in the order of the concatenations below:
+// (digital_in[4], digital_out[28]), so each node list reads in the order of the concatenations below:
 //   inputs  [clk rst_n supply_good start decision]
-//   outputs [clamp_n pixel_reset_n select floor_raise ramp_reset_n count_en phase
+//   outputs [clamp_n ramp_clamp_n pixel_reset_n select floor_raise ramp_reset_n count_en phase
 //            result9 .. result0 code7 .. code0 over under valid]
 // The Icarus shim handles a port of at most 32 bits, so neither vector may grow past that.
-// clamp and ramp_reset leave inverted, because ngspice takes its operating point with every output at 0
-// before Icarus has run, and the bench's drivers then find the clamp high and the ramp held, as after a reset.
+// clamp, ramp_clamp and ramp_reset leave inverted, because ngspice takes its operating point with every
+// output at 0 before Icarus has run, and the bench's drivers then find both clamps high and the ramp held, as
+// after a reset.
 module column_logic_cosim (
     input  wire [ 4:0] digital_in,
-    output wire [27:0] digital_out
+    output wire [28:0] digital_out
 );
 
   wire       clamp;
+  wire       ramp_clamp;
   wire       pixel_reset_n;
   wire       select;
   wire       floor_raise;
@@ -35,6 +37,7 @@ module column_logic_cosim (
       .start        (digital_in[1]),
       .decision     (digital_in[0]),
       .clamp        (clamp),
+      .ramp_clamp   (ramp_clamp),
       .pixel_reset_n(pixel_reset_n),
       .select       (select),
       .floor_raise  (floor_raise),
@@ -48,7 +51,7 @@ module column_logic_cosim (
       .valid        (valid)
   );
 
-  assign digital_out = {~clamp, pixel_reset_n, select, floor_raise, ~ramp_reset, count_en, phase,
+  assign digital_out = {~clamp, ~ramp_clamp, pixel_reset_n, select, floor_raise, ~ramp_reset, count_en, phase,
                         result, code, over, under, valid};
 
 endmodule

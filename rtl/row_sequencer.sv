@@ -3,15 +3,19 @@
 // Row sequencer of one column. A start strobe, sampled on a rising clock edge once vddh is good, makes
 // that edge the start of count 0, and every line of the row is then decoded from the count and
 // registered, so each switches cleanly on a rising edge; ramp_reset alone is registered on the falling
-// edge. Between rows, after a reset and whenever vddh goes bad, the clamp is high, the count windows are
-// shut and the ramp is held at its window start; a start strobe during a row is ignored. phase stays high
-// for one count after a completed row, so the counter can tell its end from a row dropped when vddh goes bad.
+// edge. The floor drops a count before the comparator's clamp lets go, so that the column has taken its
+// step by the release, and ramp_clamp steps the ramp from its clamp level to its window start a count after
+// the release, so that the ramp's step does not arrive while the clamps are letting go. Between rows, after
+// a reset and whenever vddh goes bad, both clamps are high, the count windows are shut and the ramp is held;
+// a start strobe during a row is ignored. phase stays high for one count after a completed row, so the
+// counter can tell its end from a row dropped when vddh goes bad.
 module row_sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic supply_good,
     input  logic start,
     output logic clamp,
+    output logic ramp_clamp,
     output logic pixel_reset_n,
     output logic select,
     output logic floor_raise,
@@ -22,8 +26,9 @@ module row_sequencer (
 
   localparam int RESET_END = 9;
   localparam int FLOOR_START = 10;
-  localparam int FLOOR_END = 19;
-  localparam int RELEASE = 20;
+  localparam int FLOOR_END = 17;
+  localparam int RELEASE = 19;
+  localparam int RAMP_STEP = 20;
   localparam int RESET_WINDOW_START = 21;
   localparam int RESET_WINDOW_END = 84;
   localparam int SIGNAL_PHASE = 95;
@@ -61,6 +66,7 @@ module row_sequencer (
       busy          <= 1'b0;
       count         <= '0;
       clamp         <= 1'b1;
+      ramp_clamp    <= 1'b1;
       pixel_reset_n <= 1'b1;
       select        <= 1'b0;
       floor_raise   <= 1'b0;
@@ -70,6 +76,7 @@ module row_sequencer (
       busy          <= next_busy;
       count         <= next_count;
       clamp         <= ~(next_busy && next_count >= 9'(RELEASE));
+      ramp_clamp    <= ~(next_busy && next_count >= 9'(RAMP_STEP));
       pixel_reset_n <= ~(next_busy && next_count <= 9'(RESET_END));
       select        <= next_busy;
       floor_raise   <= next_busy && next_count >= 9'(FLOOR_START) && next_count <= 9'(FLOOR_END);
@@ -84,7 +91,7 @@ module row_sequencer (
   // half a count after its last, so every evaluation sees the ramp an odd number of mV into the window.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) ramp_reset <= 1'b1;
-    else ramp_reset <= ~(busy && ((count >= 9'(RELEASE) && count < 9'(RESET_WINDOW_END))
+    else ramp_reset <= ~(busy && ((count >= 9'(RAMP_STEP) && count < 9'(RESET_WINDOW_END))
                                   || (count >= 9'(SIGNAL_WINDOW_START - 1) && count < 9'(LAST_COUNT))));
   end
 

@@ -24,8 +24,8 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(result["pd_min_v"], 0.8)
         self.assertAlmostEqual(result["inp_min_v"], -0.31)
         self.assertAlmostEqual(result["inp_max_v"], 0.36)
-        # clamp release at count 20, 7.1 us: halfway from 1.6 V to 0.8 V
-        self.assertAlmostEqual(result["column_at_release_v"], 1.2)
+        # clamp release at count 19, 7.0 us: 0.45 of the way from 1.6 V to 0.8 V
+        self.assertAlmostEqual(result["column_at_release_v"], 1.24)
         # only the sample after the release counts: inn 0.37 V over kgate -0.3 V
         self.assertAlmostEqual(result["clamp_gate_drain_max_v"], 0.67)
         self.assertAlmostEqual(worst["sg13_hv_nmos"]["drain_source"].volts, 3.1)

@@ -216,7 +216,7 @@ class LoopGain(unittest.TestCase):
 
 
 class Probe(unittest.TestCase):
-    CELL = (".subckt ramp_generator ramp vref iramp clk clamp ramp_reset gain vdda vss\n"
+    CELL = (".subckt ramp_generator ramp vref iramp clk ramp_clamp ramp_reset gain vdda vss\n"
             "XMinp fold_p level tail tail sg13_lv_pmos w=50u l=0.5u\n"
             "XMinn fold_n sum tail tail sg13_lv_pmos w=50u\n+ l=0.5u\n"
             "XMreset1 sum reset_on reset_mid vss sg13_lv_nmos w=1u l=0.13u\n"

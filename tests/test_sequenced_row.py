@@ -22,9 +22,9 @@ def sequenced_table(row_start, vdd, vddh, changes=None, step=5e-9):
             "v(sel)": vddh if lines["sel"] else 0.0,
             "v(count_en_d)": vdd if lines["count_en"] else 0.0,
             "v(phase_d)": vdd if lines["phase"] else 0.0,
-            "v(floor_raise)": vddh - 0.5 if lines["floor_raise"] else vddh - 3.0,
+            "v(floor_raise)": vddh - 0.6 if lines["floor_raise"] else vddh - 3.0,
         }
-        ramp = 0.364 if lines["clamp"] else 0.300
+        ramp = 0.364 if lines["ramp_clamp"] else 0.300
         for first, last in ((21, 84), (105, 424)):
             start = row_start + (first - 0.5) * tick
             if start <= when < row_start + (last + 0.5) * tick:
@@ -50,9 +50,9 @@ class SequencedRow(unittest.TestCase):
         self.assertEqual(self.failures(), [])
 
     def test_clamp_released_early(self):
-        found = self.failures({"v(clamp)": lambda count, value: 0.0 if count == 19 else value})
+        found = self.failures({"v(clamp)": lambda count, value: 0.0 if count == 18 else value})
         self.assertEqual(len(found), 1)
-        self.assertIn("count 19: clamp", found[0])
+        self.assertIn("count 18: clamp", found[0])
 
     def test_reset_inverted(self):
         found = self.failures({"v(rst_n)": lambda count, value: 6.3 - 3.0 - value if 0 <= count <= 9 else value})
@@ -105,7 +105,7 @@ class SequencedRow(unittest.TestCase):
     def test_line_edges(self):
         table = sequenced_table(self.ROW_START, 1.2, 3.3)
         edges = sequenced_row.line_edges(table, 1.2, 3.3, self.ROW_START)
-        self.assertEqual(edges, {"reset_release": 10, "clamp_release": 20, "clamp_return": 425,
+        self.assertEqual(edges, {"reset_release": 10, "clamp_release": 19, "clamp_return": 425,
                                  "reset_window_open": 21, "reset_window_close": 85, "signal_window_open": 105,
                                  "signal_window_close": 425, "phase_rise": 95, "select_fall": 425})
 

@@ -46,7 +46,7 @@ class Decisions(unittest.TestCase):
 
 class Release(unittest.TestCase):
     def test_residual_at_the_rows_own_release(self):
-        release = startup.instant(9e-6, 20)
+        release = startup.instant(9e-6, 19)
         times = [0.0, release - 5e-9, release - 0.5e-9, release + 5e-9]
         table = {"time": times, "v(xcol.xcore.inp)": [0.9, 0.50, 0.50, 0.7], "v(xcol.xcore.inn)": [0.44, 0.49, 0.49, 0.3]}
         self.assertAlmostEqual(startup.release_residual(table, 9e-6), 0.01)

@@ -15,8 +15,9 @@ TARGET_CODE = 128
 LINE_F = 80e-12
 LINE_OHM = 300.0
 
-# Evaluations from this count of a window on see a settled line; the earliest reset decision falls
-# 22 counts into its window.
+# Evaluations from this count of a window on see a settled line; the earliest of the 20 mismatch samples
+# of the dark-offset record decided 22 counts into its reset window. A column with a larger offset can
+# decide earlier, on a line still settling from the clamp step.
 SETTLED_COUNT = 22
 
 # The line alone runs through the reset window only: its slope there sets the calibration's target, and
@@ -30,11 +31,11 @@ def generator_lines(root, gain):
     """The generator, its drive and the array's line, on the node the column calls ramp."""
     return [
         f".include {root}/benches/ramp_sources.sp",
-        "Xramp_reset ramp_reset ramp_reset_line vdd_level={vdd}",
+        "Xramp_controls ramp_clamp ramp_reset ramp_controls vdd_level={vdd}",
         f"Vgain gain_source 0 {{{gain}*vdd}}",
         "Rgain gain_source gain 1k",
         "Xramp_reference vref iramp vdda 0 ramp_reference",
-        "Xgenerator line_near vref iramp clk clamp ramp_reset gain vdda 0 ramp_generator",
+        "Xgenerator line_near vref iramp clk ramp_clamp ramp_reset gain vdda 0 ramp_generator",
         f"Xline line_near ramp 0 ramp_line c={LINE_F:.3e} r={LINE_OHM:.1f}",
     ]
 
@@ -42,8 +43,8 @@ def generator_lines(root, gain):
 def on_generator(deck, root, gain):
     """A whole-row deck whose column hangs on the generator's line in place of the bench ramp.
 
-    row_sources still drives the clock, clamp and pixel lines, and its own ramp goes to a node that
-    nothing else touches.
+    row_sources still drives the clock, the comparator's clamp and the pixel lines, ramp_controls drives the
+    generator's ramp_clamp and ramp_reset, and row_sources' own ramp goes to a node that nothing else touches.
     """
     lines = deck.split("\n")
     rows = [index for index, line in enumerate(lines) if line.startswith("Xrow ")]
@@ -59,7 +60,7 @@ def on_generator(deck, root, gain):
 
 
 def line_only_deck(env, root, gain, last_count):
-    """The generator on its line with the row's clock and clamp, no column."""
+    """The generator on its line with the row's clock and ramp controls, no column."""
     lines = [f"* ramp generator alone at {os.environ.get('SIGNOFF_CORNER', 'corner')}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
@@ -99,8 +100,9 @@ def table_slope(table, vdd, window):
 def generator_error(figures, slope):
     """Code error against the sampled column-line difference over the slope of the same run.
 
-    With the difference at a code centre the worst error over every input position is 0.5 LSB plus the
-    unquantized error, so that bound stands beside the observed one and the figure is the larger.
+    The difference is set at a code centre, and 0.5 LSB plus the unquantized error stands beside the
+    observed error; the figure is the larger, at that centre. It bounds the code's other inputs only while
+    the reset trip sits half way between two evaluations.
     """
     difference = (figures["column_reset_v"] - figures["column_signal_v"]) / slope
     observed = figures["result"] - difference

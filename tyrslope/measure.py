@@ -14,8 +14,8 @@ SAMPLE_BEFORE_S = 1e-9
 RESET_WINDOW = (21, 84)
 SIGNAL_WINDOW = (105, 424)
 
-# The clamp falls at the start of this count
-RELEASE_COUNT = 20
+# The clamp falls at the start of this count, a count before the ramp steps to its window start
+RELEASE_COUNT = 19
 
 
 class MeasureError(Exception):
@@ -153,9 +153,10 @@ def worst_error(phases):
     """Code error of a conversion run at two or more ramp phases.
 
     Each phase gives an observed error (result against the sampled difference) and an analog error
-    (unquantized crossings against the same difference). With the difference at a code centre the
-    worst error over every input position is 0.5 LSB plus the analog error, so that bound stands
-    beside the observed errors, and the figure is the one of largest magnitude.
+    (unquantized crossings against the same difference). 0.5 LSB plus the analog error stands beside
+    the observed errors, and the figure is the one of largest magnitude. That bound covers every input
+    within the code only while the reset trip sits half way between two evaluations; the code_step
+    bench searches the inputs beside a code step for the worst.
     """
     if len(phases) < 2:
         raise MeasureError("a code error needs two ramp phases or more")

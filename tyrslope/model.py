@@ -18,7 +18,7 @@ EXPOSURE_S = conversion.EXPOSURE_OFF - conversion.EXPOSURE_ON - 5e-9
 
 # Probe counts of the pixel run: clamp release, the middle of the reset window, and the middle of
 # the signal window shifted by each target code
-RELEASE_COUNT = 20
+RELEASE_COUNT = measure.RELEASE_COUNT
 RESET_PROBE = measure.RESET_WINDOW[0] + 32
 
 # Pixel run photocurrents, the first dark. The column falls about 0.2 V per nA at typical, so the lit
@@ -28,7 +28,7 @@ PIXEL_CURRENTS_A = (0.0, 0.6e-9, 1.2e-9, 1.8e-9, 2.4e-9, 3.0e-9, 3.6e-9)
 # Comparator block run (benches/model/comparator.sp): counts of each segment. A ramp step kicks the
 # column line, which settles through the follower's resistance over three or four counts, so each
 # segment is read after that.
-CLAMPED_COUNT = 19
+CLAMPED_COUNT = measure.RELEASE_COUNT - 1
 HELD_COUNT = 25
 FINE_COUNTS = (30, 68)
 DECIDED_COUNTS = (71, 72)
@@ -102,7 +102,7 @@ def fit_pixel(currents, levels, reset_count, signal_count, target_drop, exposure
     The dark column gives its drift between the decision counts and its level at the clamp release,
     taken back from the reset probe along that drift. What it stands above that level at the release
     itself is the lift that the clamp samples and the windows never see (the anti-eclipse floor carries
-    a few nA until it falls with the clamp, and the column is still settling from the reset release). The lit column gives the follower gain, column drop over pd
+    a few nA until it falls a count before the clamp, and the column is still settling from the reset release). The lit column gives the follower gain, column drop over pd
     drop, and the photodiode capacitance, the exposure's charge over the pd drop, both against the dark
     column. Where the lit columns ran without their cores, whole_dark holds the levels of a whole dark
     column, which then gives the dark terms.
@@ -270,8 +270,7 @@ def fit_comparator(table, vdd, coupling):
     rising, falling = count_edges(times, table["v(clk)"], vdd)
     difference = table["diff"]
 
-    # The ramp steps down as the clamp releases, as in a row. The clamp is still partly on during
-    # the step and takes back a little of it, and that part belongs to the release.
+    # The ramp steps down a count after the clamp releases, as in a row.
     around = {name: [gate_samples(times, table[name], rising, (count, count))[count] for count in (CLAMPED_COUNT, HELD_COUNT)]
               for name in ("diff", "v(ramp)", "v(col)")}
     release = release_offset(around["diff"], around["v(ramp)"], around["v(col)"], coupling)

@@ -7,14 +7,16 @@ from tyrslope import conversion, logic, measure, ratings, spice
 from tyrslope.measure import MeasureError, TICK_S
 
 # Overexposure: 30 nA between the windows. Eclipse: 100 nA from the start of the row, which empties pd
-# to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 20.
+# to the anti-blooming level within 0.4 us of the reset release, long before the clamp samples at count 19.
+# The eclipsed column falls to its plain floor after the release, so its reset window ends with no decision
+# and the counter reads it bright. Its signal window can still decide late, so that row runs to its end.
 # Dark row: no light, run on to the end of the signal window, where the ramp's top lifts inp the most.
 # Steady light: 85 pA through the whole row, so the column falls about 12 mV/us from the reset release on
 # and the reset window ends with no decision; the row runs to its end. At the benches' 7 ns largest step
 # that row stopped on "timestep too small" at count 294 at slow_cold, and ran through at 5 ns.
 CASES = {
     "overexposure": (30e-9, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 3 * TICK_S, conversion.MAX_STEP_S),
-    "eclipse": (100e-9, (1e-9, 1.0), 3 * TICK_S, conversion.MAX_STEP_S),
+    "eclipse": (100e-9, (1e-9, 1.0), 330 * TICK_S, conversion.MAX_STEP_S),
     "dark_row": (0.0, (conversion.EXPOSURE_ON, conversion.EXPOSURE_OFF), 330 * TICK_S, conversion.MAX_STEP_S),
     "steady": (85e-12, (1e-9, 1.0), 330 * TICK_S, 5e-9),
 }
@@ -50,11 +52,11 @@ def figures(table, devices, vdd):
         "pd_min_v": min(table["v(pd)"]),
         "inp_min_v": min(table["v(xcol.xcore.inp)"]),
         "inp_max_v": max(table["v(xcol.xcore.inp)"]),
-        "column_at_release_v": measure.value_at(table["time"], table["v(xcol.col)"], conversion.instant(20)),
+        "column_at_release_v": measure.value_at(table["time"], table["v(xcol.col)"], conversion.instant(measure.RELEASE_COUNT)),
         # The clamp NMOS (review finding D3): its gate on kgate against either input, after the release
         "clamp_gate_drain_max_v": max(max(inp, inn) - gate for time, inp, inn, gate in zip(
             table["time"], table["v(xcol.xcore.inp)"], table["v(xcol.xcore.inn)"], table["v(xcol.xcore.kgate)"])
-            if time > conversion.instant(20)),
+            if time > conversion.instant(measure.RELEASE_COUNT)),
     }
     worst = ratings.stress(table, devices)
     return result, worst

@@ -9,8 +9,9 @@ import sys
 from tyrslope import noise, spice
 from tyrslope.measure import RESET_WINDOW, SIGNAL_WINDOW, START_S, TICK_S, MeasureError, count_of, crossings, read_table, value_at
 
-# Window counts: the earliest reset decision falls 22 counts into its window. No signal decision comes
-# before the reset decision, so slope and INL are fitted from count 22 too. Settling is judged where the
+# Window counts: the earliest of the 20 mismatch samples of the dark-offset record decided 22 counts into
+# its reset window; a column with a larger offset can decide earlier, on a line still settling from the
+# clamp step. No signal decision comes before the reset decision, so slope and INL are fitted from count 22 too. Settling is judged where the
 # reset decisions fall (counts 22 to 63) in both windows, so the residue of the clamp step shows up.
 FIRST_DECISION = 22
 SETTLING_LAST = RESET_WINDOW[1] - RESET_WINDOW[0]

@@ -41,12 +41,13 @@ def expected_lines(count):
     """
     in_row = 0 <= count <= LAST_COUNT
     return {
-        "clamp": not (in_row and count >= 20),
+        "clamp": not (in_row and count >= 19),
+        "ramp_clamp": not (in_row and count >= 20),
         "rst_n": not (in_row and count <= 9),
         "sel": in_row,
         "count_en": in_row and (21 <= count <= 84 or count >= 105),
         "phase": (in_row and count >= 95) or count == LAST_COUNT + 1,
-        "floor_raise": in_row and 10 <= count <= 19,
+        "floor_raise": in_row and 10 <= count <= 17,
         "ramp_reset": not (in_row and (20 <= count <= 83 or 104 <= count <= 423)),
     }
 
@@ -99,7 +100,7 @@ def line_failures(table, vdd, vddh, row_start, counts):
             "sel": (level("v(sel)", late), vddh - 0.1, 0.1),
             "count_en": (level("v(count_en_d)", late), vdd / 2, vdd / 2),
             "phase": (level("v(phase_d)", late), vdd / 2, vdd / 2),
-            "floor_raise": (level("v(floor_raise)", late), vddh - 0.6, reset_low + 0.1),
+            "floor_raise": (level("v(floor_raise)", late), vddh - 0.7, reset_low + 0.1),
         }
         for name, (value, high, low) in checks.items():
             if (expected[name] and value <= high) or (not expected[name] and value >= low):
@@ -162,7 +163,7 @@ def sequenced_deck(env, root, vvp, photocurrent, vdd, stop):
     exposure_off = ROW_START_S + 100 * TICK_S
     strobe = ROW_START_S + (STRAY_STROBE_COUNT - 0.5) * TICK_S
     first_strobe = ROW_START_S - TICK_S / 2
-    bridged = " ".join(["clamp_n_d pixel_reset_n_d select_d floor_raise_d ramp_reset_n_d count_en_d phase_d",
+    bridged = " ".join(["clamp_n_d ramp_clamp_n_d pixel_reset_n_d select_d floor_raise_d ramp_reset_n_d count_en_d phase_d",
                         *SEQUENCED_BITS, *SEQUENCED_CODE_BITS, "over under valid"])
     lines = [f"* sequenced row at {os.environ.get('SIGNOFF_CORNER', 'corner')}"] + conversion.common_lines(env, root)
     lines.append(logic_subcircuit(vvp, root))

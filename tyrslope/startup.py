@@ -86,7 +86,7 @@ def clock_points(vdd, windows):
 
 
 def ramp_points(rows):
-    """The shared ramp: clamp level at rest, and the two windows of each row."""
+    """The shared ramp: clamp level at rest and until count 20, and the two windows of each row."""
     window_start = CLAMP_LEVEL - 64e-3
     points = [(0.0, CLAMP_LEVEL)]
     for start, end in rows:
@@ -119,11 +119,12 @@ def reset_points(low, high, rows):
 
 
 def floor_points(low, high, rows):
-    """Anti-eclipse floor line high for counts 10 to 19 of each row."""
+    """Anti-eclipse floor line high for counts 10 to 17 of each row, so it falls a count before the clamp."""
     points = [(0.0, low)]
+    fall = measure.RELEASE_COUNT - 1
     for start, _ in rows:
         points += [(instant(start, 10), low), (instant(start, 10) + RESET_EDGE_S, high),
-                   (instant(start, 20), high), (instant(start, 20) + RESET_EDGE_S, low)]
+                   (instant(start, fall), high), (instant(start, fall) + RESET_EDGE_S, low)]
     return points
 
 
@@ -158,7 +159,7 @@ def row_lines(vdd, vddh, starts, rows, clock_windows, releases):
         "Rrst rst_source rst_n 1k",
         f"Vsel sel_source 0 {sel}",
         "Rsel sel_source sel 1k",
-        f"Vfloor_raise floor_raise_source 0 {pwl(floor_points(vddh - 3.0, vddh - 0.5, rows))}",
+        f"Vfloor_raise floor_raise_source 0 {pwl(floor_points(vddh - 3.0, vddh - 0.6, rows))}",
         "Rfloor_raise floor_raise_source floor_raise 1k",
         f"Vramp ramp_source 0 {pwl(ramp_points(rows))}",
         "Rramp ramp_source ramp 5k",
@@ -193,7 +194,7 @@ def order_deck(env, root, order, levels, vdd, probes, corner):
     row = POWERED_ROW_S
     stop = instant(row, LAST_COUNT + 1)
     supplies = supply_lines(levels, starts)
-    rows = row_lines(vdd, levels["vddh"], starts, [(row, stop)], [(0.0, stop)], [(instant(row, 20), stop + TICK_S)])
+    rows = row_lines(vdd, levels["vddh"], starts, [(row, stop)], [(0.0, stop)], [(instant(row, measure.RELEASE_COUNT), stop + TICK_S)])
     return deck(env, root, "power-up " + " ".join(order), supplies, rows, probes, stop, corner)
 
 
@@ -201,7 +202,7 @@ def restart_deck(env, root, levels, vdd, probes, corner):
     stop = instant(RESTART_ROW_S, LAST_COUNT + 1)
     supplies = supply_lines(levels, {})
     rows = row_lines(vdd, levels["vddh"], {}, [(RESTART_ROW_S, stop)], [(RESTART_ROW_S, stop)],
-                     [(IDLE_RELEASED_S[0], RESTART_ROW_S), (instant(RESTART_ROW_S, 20), stop + TICK_S)])
+                     [(IDLE_RELEASED_S[0], RESTART_ROW_S), (instant(RESTART_ROW_S, measure.RELEASE_COUNT), stop + TICK_S)])
     return deck(env, root, "idle and a row on the restarted clock", supplies, rows, probes, stop, corner)
 
 
@@ -309,7 +310,7 @@ def main():
         probes = sorted(set(ratings.nodes(devices)) | set(SETTLE_TOLERANCE_V) | set(ROW_PROBES))
 
         restart = run_deck(restart_deck(env, root, levels, vdd, probes, corner), folder, "restart")
-        operating = levels_at(restart, instant(RESTART_ROW_S, 20) - EDGE_S)
+        operating = levels_at(restart, instant(RESTART_ROW_S, measure.RELEASE_COUNT) - EDGE_S)
         restarted = decisions(restart, RESTART_ROW_S, vdd)
         failures = wrong_decisions(restarted, None)
         figures = {"restart_reset_count": -1 if restarted[0] is None else restarted[0],

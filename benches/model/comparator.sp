@@ -14,14 +14,14 @@ Xreference ibias vddh 0 bias_reference
 Xbias ibias vbn vbc vfloor vab ivcm vddh 0 column_bias
 Xab_line vab 0 cparasitic c=0.3p
 
-* count 0 at 5.1 us, as in row_sources; clock from count 0, clamp released at count 20 after 20 counts
+* count 0 at 5.1 us, as in row_sources; clock from count 0, clamp released at count 19 after 19 counts
 * of clocking, as in a row
 Vclk clk_source 0 pulse(0 {vdd} {start} {edge} {edge} {tick/2-edge} {tick})
 Rclk clk_source clk 1k
-Vclamp clamp_source 0 pwl(0 {vdd} {start+20*tick} {vdd} {start+20*tick+edge} 0)
+Vclamp clamp_source 0 pwl(0 {vdd} {start+19*tick} {vdd} {start+19*tick+edge} 0)
 Rclamp clamp_source clamp 1k
 
-* ramp: down to the window start as the clamp releases, as in a row, then a slow ramp of 0.5 mV a count
+* ramp: down to the window start a count after the clamp releases, as in a row, then a slow ramp of 0.5 mV a count
 * over counts 29 to 68 around the clamp level, then parked 0.5 V above it (counts 69 to 73) and 0.5 V
 * below it (counts 74 to 105)
 Vramp ramp_source 0 pwl(0 {clamp_level} {start+20*tick} {clamp_level} {start+20*tick+edge} {clamp_level-64m}

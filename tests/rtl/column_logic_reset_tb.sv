@@ -3,7 +3,7 @@
 // Reset test of the row sequencer and the counter together: no output bit may be X or Z once rst_n is asserted
 module column_logic_reset_tb;
 
-  localparam int WIDTH = 28;
+  localparam int WIDTH = 29;
 
   logic             clk;
   logic             rst_n;
@@ -11,6 +11,7 @@ module column_logic_reset_tb;
   logic             start;
   logic             decision;
   logic             clamp;
+  logic             ramp_clamp;
   logic             pixel_reset_n;
   logic             select;
   logic             floor_raise;
@@ -33,6 +34,7 @@ module column_logic_reset_tb;
       .start        (start),
       .decision     (decision),
       .clamp        (clamp),
+      .ramp_clamp   (ramp_clamp),
       .pixel_reset_n(pixel_reset_n),
       .select       (select),
       .floor_raise  (floor_raise),
@@ -46,7 +48,7 @@ module column_logic_reset_tb;
       .valid        (valid)
   );
 
-  assign outputs = {clamp, pixel_reset_n, select, floor_raise, ramp_reset, count_en, phase,
+  assign outputs = {clamp, ramp_clamp, pixel_reset_n, select, floor_raise, ramp_reset, count_en, phase,
                     result, code, over, under, valid};
 
   // Each output bit is counted once, however often it is seen unknown

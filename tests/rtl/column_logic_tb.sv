@@ -18,6 +18,7 @@ module column_logic_tb;
   logic       supply_good;
   logic       start;
   logic       clamp;
+  logic       ramp_clamp;
   logic       pixel_reset_n;
   logic       select;
   logic       floor_raise;
@@ -40,6 +41,7 @@ module column_logic_tb;
       .supply_good  (supply_good),
       .start        (start),
       .clamp        (clamp),
+      .ramp_clamp   (ramp_clamp),
       .pixel_reset_n(pixel_reset_n),
       .select       (select),
       .floor_raise  (floor_raise),
@@ -50,7 +52,7 @@ module column_logic_tb;
 
   ramp_source ramp (
       .clk       (clk),
-      .clamp     (clamp),
+      .ramp_clamp(ramp_clamp),
       .ramp_reset(ramp_reset),
       .ramp_v    (ramp_v)
   );
@@ -106,20 +108,21 @@ module column_logic_tb;
   // Checked late in each count; ramp_reset is then past its own falling edge.
   // closing marks the count after a completed row, in which phase is still high.
   task automatic check_lines(input bit in_row, input int count, input bit closing = 1'b0);
-    logic [6:0] seen;
-    logic [6:0] expected;
-    seen = {clamp, pixel_reset_n, select, floor_raise, count_en, phase, ramp_reset};
+    logic [7:0] seen;
+    logic [7:0] expected;
+    seen = {clamp, ramp_clamp, pixel_reset_n, select, floor_raise, count_en, phase, ramp_reset};
     expected = {
+      !(in_row && count >= 19),
       !(in_row && count >= 20),
       !(in_row && count <= 9),
       in_row,
-      in_row && count >= 10 && count <= 19,
+      in_row && count >= 10 && count <= 17,
       in_row && ((count >= 21 && count <= 84) || count >= 105),
       (in_row && count >= 95) || closing,
       !(in_row && ((count >= 20 && count <= 83) || (count >= 104 && count <= 423)))
     };
     if (seen !== expected)
-      fail(0, $sformatf("count %0d: clamp pixel_reset_n select floor_raise count_en phase ramp_reset = %b, expected %b",
+      fail(0, $sformatf("count %0d: clamp ramp_clamp pixel_reset_n select floor_raise count_en phase ramp_reset = %b, expected %b",
                         count, seen, expected));
   endtask
 

@@ -35,6 +35,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
 | code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_full | within 1 LSB | +0.62 LSB | slow_cold | extracted core |
+| code_step_error (project row, worst input over the step above code 250) | within 1 LSB | -0.609 LSB (working copy before CI) | tt, 1.32 V, 3.6 V, 70 C | extracted core |
 | dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0011 LSB | typical | extracted core |
 | read_noise (estimate from .noise) | at most 1.0 mV rms | 0.87 mV | fast_hot | extracted core |
 | model_dark, model_mid, model_full | within 1 LSB | 0, 0 and 0 LSB at every corner | all | model against extracted core |
@@ -52,7 +53,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | ramp_settling (project row, counts 22 to 63 of each window) | at most 0.1 LSB | 0.040 LSB | fast_hot | ramp generator schematic |
 | ramp_power (project row) | at most 150 uW | 109.9 uW | typical | ramp generator schematic |
 | ramp_noise (project row, estimate from .noise with the switched kT/C terms) | at most 0.2 mV rms | 0.065 mV | fast_hot | ramp generator schematic |
-| generator_code_error (project row, mid-scale on the generator at 1x) | within 1 LSB | -0.65 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
+| generator_code_error (project row, centre of code 128 on the generator at 1x, the worse of the observed error and 0.5 LSB plus the unquantized error; not a bound over the code's other inputs) | within 1 LSB | -0.65 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
 | overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
 | overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.09 V | fast_hot | extracted core |
 | overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.281 typical, 1.194 slow_cold) | fast_hot | extracted core |
@@ -63,7 +64,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 
 The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
-Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.099 LSB in that run (conversion_full at typical). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.099 LSB in that run (conversion_full at typical). That figure holds at the code centre; it bounds the other inputs of the code only while the reset trip sits half way between two evaluations, and the comparator's threshold moves the trip by part of a count from corner to corner. The project row code_step_error therefore bisects the step above the centre of code 250 to 0.01 LSB and takes the worst error of every row it ran, at the tt, 1.32 V, 3.6 V, 70 C crossing, and `make code-step` runs the same search at 24 crossings (records/code_step/). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
@@ -103,6 +104,8 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make dark-row` | a dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing, for the clamp NMOS's rating |
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
 | `make ramp-crossing` | the ramp generator's whole row at both gains at the ff, 1.08 V, 70 C crossing, for its INL and output headroom (records/ramp_fast_hot_low.txt) |
+| `make -j6 code-step` | the code_step bench (the worst input over one code step near full scale) at the 24 crossings of vdda 1.08 and 1.32 V, vddh 3.0 and 3.6 V and 0 and 70 C with each corner's transistors and passives, one target a crossing (records/code_step/CORNER-VDDA-VDDH-TEMP.txt) |
+| `make -j4 code-step-dark-mid` | the same search at the step above the centre of code 0 and of code 128, at the three corners and at the tt, 1.32 V, 3.6 V, 70 C crossing (records/code_step_dark_mid/KIND-CORNER-VDDA-VDDH-TEMP.txt) |
 | `make layout-png` | the layout picture in doc/ |
 
 ## Datasheet
@@ -143,10 +146,10 @@ doc/datasheet.rst describes the column for a sensor designer, with its ports, ro
 | vss | 0 V | supply | one ground for every domain |
 | ibias | vddh | input | 0.5 uA sunk into the column's reference |
 | ramp | vdda | input | rising ramp, 2 mV a count, shared by every column through 5 kOhm |
-| clk | vdda | input | 10 MHz counting clock, running through the row's 20 clamped counts and on to the signal decision, so that vcm and the pair current settle at their running levels before the release |
+| clk | vdda | input | 10 MHz counting clock, running through the row's 19 clamped counts and on to the signal decision, so that vcm and the pair current settle at their running levels before the release |
 | rst_n | vddh | input | row reset, active low, low level vddh minus 3.0 V, rising over at least 20 ns |
 | sel | vddh | input | row select |
-| floor_raise | vddh | input | anti-eclipse floor, low level vddh minus 3.0 V, high for counts 10 to 19 of every row at vrst minus 0.3 V (within 0.1 V), taken from the reset rail's driver so that it follows vrst when the rail sags |
+| floor_raise | vddh | input | anti-eclipse floor, low level vddh minus 3.0 V, high for counts 10 to 17 of every row at vrst minus 0.4 V (within 0.1 V), taken from the reset rail's driver so that it follows vrst when the rail sags |
 | clamp | vdda | input | clamps both comparator inputs to vcm while high; held high from power-up until vddh is good, and the first row starts at least 5 us after the last supply. The sequencer's clamp is in the vddd domain, so the driver that shifts it to vdda must hold the line high while vddd is down |
 | result[9:0] | vddd | output | signed S minus R, -64 to 320 |
 | code[7:0], over, under | vddd | output | saturating code and its flags |
@@ -156,7 +159,7 @@ One LSB is 2 mV at the column line. The reset window is 64 counts and the signal
 
 ## Row sequencer and logic flow
 
-rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge that samples the strobe, once vddh is good, starts count 0, and every line then follows the row timing above, switched on rising edges, except ramp_reset, which switches on falling edges. Between rows, after a reset and whenever vddh goes bad, the clamp is high, the count windows are shut and the ramp is held. A strobe during a row is ignored. rtl/column_logic.sv puts the sequencer and column_counter together, and is the block that goes through the flow.
+rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge that samples the strobe, once vddh is good, starts count 0, and every line then follows the row timing above, switched on rising edges, except ramp_reset, which switches on falling edges. Between rows, after a reset and whenever vddh goes bad, both clamps are high, the count windows are shut and the ramp is held. A strobe during a row is ignored. floor_raise falls at count 18, the clamp at count 19 and ramp_clamp at count 20, so that neither the floor's step nor the ramp's reaches the comparator's inputs while the clamp still holds them (doc/design_notes.rst, Code step near full scale). rtl/column_logic.sv puts the sequencer and column_counter together, and is the block that goes through the flow.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -164,10 +167,11 @@ rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge t
 | rst_n | input | logic reset, active low, asynchronous |
 | supply_good | input | vddh good from the sensor's power-on detector, synchronized inside over two rising edges |
 | start | input | row-start strobe, sampled on rising edges |
-| clamp | output | high from reset until a row reaches count 20, and again from count 425 |
+| clamp | output | high from reset until a row reaches count 19, and again from count 425 |
+| ramp_clamp | output | high from reset until a row reaches count 20, and again from count 425, to the ramp generator, which holds the ramp at its clamp level while it is high |
 | pixel_reset_n | output | low for counts 0 to 9, to the row driver of rst_n |
 | select | output | high for counts 0 to 424, to the row driver of sel |
-| floor_raise | output | high for counts 10 to 19, to the row driver of the column's anti-eclipse floor line |
+| floor_raise | output | high for counts 10 to 17, to the row driver of the column's anti-eclipse floor line |
 | count_en | output | counts 21 to 84 and 105 to 424 |
 | phase | output | high from count 95 to the end of the row |
 | ramp_reset | output | low from the falling edge of count 20 to that of count 84, and from that of count 104 to that of count 424 |
@@ -178,7 +182,7 @@ The first row can start on the third rising edge after vddh good rises. Two rule
 
 The flow is one script, `make logic-flow` by hand or the command bench logic_flow. It runs column_logic through the kit's stock OpenROAD flow (flow/config.mk, into build/flow or $SIGNOFF_DIR/flow) on two threads, at the slow and fast corners with a 5% derate in the SDC, and then times the routed design at both corners with its extracted parasitics (flow/report.tcl). violations sums the router's DRC, antenna, slew, capacitance and fanout violations. counter_power_uw is the power of the counter's cells in the routed netlist at the typical corner and 10 MHz, with every data input toggling on 10% of the clock cycles and OpenSTA propagating that activity. It leaves out the clock tree, which logic_power_uw (the whole block) includes.
 
-`make sequenced-row` (the bench sequenced_row of records/logic_records.toml, `python3 -m tyrslope.sequenced_row`) converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
+`make sequenced-row` (the bench sequenced_row of records/logic_records.toml, `python3 -m tyrslope.sequenced_row`) converts one mid-scale row on the whole column at the typical corner, with the comparator core extracted, driven by column_logic in Icarus through d_cosim. The row drivers (floor_raise among them), the ramp generator (from ramp_clamp and ramp_reset, through the 5 kOhm of the ramp line) and the sources of clk, start and vddh good sit on the bench side (benches/sequenced_row.sp). The bench raises start again at count 200, which the row ignores. The record (records/sequenced_row_typical.txt) gives the code, the conversion's error, the count at which each line switched, and the number of lines and ramp levels that missed the row timing at any count.
 
 ## Column model
 
@@ -190,7 +194,7 @@ Every parameter comes from three short block runs at the bench's own corner, wit
 |---|---|
 | pixel run, seven whole columns from dark to past full scale with the clock stopped | dark level, drift, follower gain, photodiode capacitance |
 | benches/coupling.sp, opposite steps of the ramp and the column line at the released gates | alpha, C_ramp/C_col |
-| benches/model/comparator.sp, the clamp release with the ramp's step, a slow ramp of 0.5 mV a count, then the gates parked 0.23 V either side | release step, offset, delay and regeneration time, kick-back, droop |
+| benches/model/comparator.sp, the clamp release and the ramp's step a count later, a slow ramp of 0.5 mV a count, then the gates parked 0.23 V either side | release step, offset, delay and regeneration time, kick-back, droop |
 
 The defaults in model/column_model.sv are the fit at typical, and a plusarg named after each parameter in lower case (+alpha=0.4568) sets it.
 
