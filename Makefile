@@ -111,11 +111,11 @@ code-step: rtl gds
 records/code_step/%.txt: FORCE
 	@mkdir -p records/code_step
 	@IFS=- read corner vdda vddh temp <<< "$*"; out=build/code_step/$*; \
-	  command="$(SIGNOFF) sim signoff/column.toml code_step --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
+	  command="$(SIGNOFF) sim records/crossings.toml code_step_full --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
 	  echo "$$ $$command" > $@; \
 	  $$command --out $$out >> $@ 2>&1 || echo "exit status $$?" >> $@; \
 	  echo "The bench's own output:" >> $@; \
-	  cat $$out/spec/code_step/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+	  cat $$out/spec/code_step_full/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
 
 # The same search at the step above the centre of code 0 and of code 128, at the three sign-off corners and
 # at the tt, 1.32 V, 3.6 V, 70 C crossing; each target is named KIND-CORNER-VDDA-VDDH-TEMP.

@@ -195,19 +195,19 @@ One count is one 100 ns clock period, and a row takes 425 counts, 42.5 us. Betwe
     ramp_reset    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾‾
     phase         _____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_
 
-The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while ramp_clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp is high through every move of pixel_reset_n and select. floor_raise falls a count before the clamp, and the ramp steps a count after it, so that neither step reaches the comparator's inputs while the clamp still holds them: a step that arrives as the clamp lets go leaves part of itself on the inputs as an offset that changes from corner to corner (doc/design_notes.rst, Code step near full scale). When select rises at count 0 the column line climbs about 1.3 V off its floor, C_col passes the step to inp and lifts vcm by up to 0.11 V, and the clamp returns both inputs to vcm within about 15 counts, so at the release they stand at most 0.19 mV apart at slow_cold (release_residual, startup bench, extracted core). The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
+The diagram is not to scale, and clk runs through the whole row. The ramp rests at its clamp level while ramp_clamp is high, sits at its window start (0.300 V) while ramp_reset is high, and rises 2 mV a count from the moment ramp_reset falls. count_en switches on rising edges, and ramp_reset falls on the falling edge of count 20 and of count 104 and rises on that of counts 84 and 424. The clamp is high through every move of pixel_reset_n and select. floor_raise falls a count before the clamp lets go, so that the column has taken the floor's step by the release, and the ramp steps a count after it, so that its step does not arrive while the clamps are letting go: a step that arrives then leaves part of itself on the inputs as an offset that changes from corner to corner (doc/design_notes.rst, Code step near full scale). When select rises at count 0 the column line climbs about 1.3 V off its floor, C_col passes the step to inp and lifts vcm by up to 0.11 V, and the clamp returns both inputs to vcm within about 15 counts, so at the release they stand at most 0.21 mV apart at slow_cold (release_residual, startup bench, extracted core, CI). The reset window covers offsets of plus or minus 64 mV at the column line, and the signal window leaves 256 counts of signal beyond the latest reset count.
 
 Bright, eclipsed and overexposed pixels
 ---------------------------------------
 
-A pixel under strong light while its reset level is sampled can empty before the clamp releases at count 19, and a plain 3T column would then sample a level near its floor and read the pixel as black (eclipse). The column load carries an anti-eclipse floor for this, a copy of the pixel follower from vddh to the column line whose gate is floor_raise. For counts 10 to 17 the line sits at vrst minus 0.4 V, so at the load current the copy holds the column about 0.33 V below the dark level (fast_hot). The line drops a count before the clamp releases, and in that count the column sags only part of the way toward its plain floor, so the clamp still samples a level well below the dark level. The column then falls to the plain floor, 0.55 V further at fast_hot, the reset window ends with no decision, and the code reads 255 with over set, whether or not the signal window decides late. At the dark level the copy sits 0.4 V under its own threshold. At vrst minus 0.3 V its few-nA lift of the dark column (0.6 mV at the tt, 1.32 V, 3.6 V, 70 C crossing) left the column after the floor fell and moved the reset trip with ibias and the corner (doc/design_notes.rst, Code step near full scale).
+A pixel under strong light while its reset level is sampled can empty before the clamp releases at count 19, and a plain 3T column would then sample a level near its floor and read the pixel as black (eclipse). The column load carries an anti-eclipse floor for this, a copy of the pixel follower from vddh to the column line whose gate is floor_raise. For counts 10 to 17 the line sits at vrst minus 0.4 V, so at the load current the copy holds the column about 0.33 V below the dark level (fast_hot). The line drops a count before the clamp releases, and in that count the column sags only part of the way toward its plain floor, so the clamp still samples a level well below the dark level. The column then falls to the plain floor, 0.55 V further at fast_hot, the reset window ends with no decision, and the code reads 255 with over set, whether or not the signal window decides late. At the dark level the copy's gate sits 0.4 V below the pixel follower's, so it carries a small fraction of the load current and no longer lifts a dark column as it did with the line at vrst minus 0.3 V (1.1 mV at the tt, 1.32 V, 3.6 V, 70 C crossing with ibias at 0.5 uA; doc/design_notes.rst, Code step near full scale).
 
-The counter reads a missed reset decision as bright, because a reset window can end undecided only when the column has fallen below it. A pixel under steady light through the whole row (85 pA, the column falling about 12 mV/us) misses its reset window in this way and reads 255 with over at all three corners (``make steady-light``, records/steady_light_CORNER.txt, extracted core). An overexposed pixel (30 nA between the windows) misses its signal window and also reads 255. The anti-blooming device holds its photodiode near 0.8 V, and the column floor keeps the column line and the select device within their ratings.
+The counter reads a missed reset decision as bright, because a reset window can end undecided only when the column has fallen below it. A pixel under steady light through the whole row (85 pA, the column falling about 12 mV/us) misses its reset window in this way and reads 255 with over at all three corners (``make steady-light``, records/steady_light_CORNER.txt, extracted core, made before the clamp's release moved to count 19). An overexposed pixel (30 nA between the windows) misses its signal window and also reads 255. The anti-blooming device holds its photodiode near 0.8 V, and the column floor keeps the column line and the select device within their ratings.
 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit d2f8b9c. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit 64bb312. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
@@ -253,17 +253,17 @@ Figures by corner
      - at most 1.0
      - extracted core, records/noise_CORNER.txt
    * - dark drift between the decisions (LSB)
-     - 0.060
+     - 0.059
      - 0.052
      - 0.096
      - within 0.25
      - extracted core, conversion_dark in CI
    * - dark offset sigma after CDS, 20 mismatch samples (LSB)
-     - 0.0011
+     - 0.0010
      - no figure (one sample stopped)
      - 0.0042
      - at most 0.5
-     - extracted core, dark_offset in CI (typical) and records/dark_offset_CORNER.txt
+     - extracted core, dark_offset in CI (typical) and records/dark_offset_CORNER.txt (made before the clamp's release moved to count 19)
    * - vdda current, clamp high and clock stopped (uA)
      - 1.8
      - 0.13
@@ -287,7 +287,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - Source and run
    * - column_power, analog at 10 MHz
      - at most 20 uW
-     - 12.96 uW, 2.40 uW of it on vdda
+     - 12.95 uW, 2.40 uW of it on vdda
      - typical
      - extracted core, CI
    * - column_swing, at 3.0 V
@@ -342,12 +342,12 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - extracted core, CI
    * - largest sg13_hv gate and drain-to-source voltage, eclipsed
      - at most 3.6 V
-     - 3.00 V and 3.10 V
+     - 3.00 V and 3.12 V
      - fast_hot
      - extracted core, CI
    * - largest sg13_lv gate and drain-to-source voltage, eclipsed
      - at most 1.32 V
-     - 1.367 V and 1.373 V, not met
+     - 1.367 V and 1.372 V, not met
      - fast_hot
      - extracted core, CI
    * - coupling_gain, C_ramp/C_col
@@ -357,7 +357,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - extracted core, CI
    * - model_dark, model_mid, model_full, model code minus transistor code
      - within 1 LSB
-     - 0, 0 and 0 LSB, unquantized within 0.04 LSB
+     - dark 0; mid -1 at fast_hot and full -1 at typical and fast_hot (0 elsewhere), with the unquantized results within 0.043 LSB of each other
      - all
      - model against extracted core, CI
    * - logic_bench, logic_reset
@@ -367,7 +367,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - RTL and model in Icarus, CI
    * - flow_setup_slack, flow_hold_slack, slow and fast corners, 5% derate
      - at least 0
-     - 27.47 ns and 0.116 ns
+     - 27.46 ns and 0.125 ns
      -
      - routed logic, CI
    * - flow_violations
@@ -383,7 +383,51 @@ A row is judged at the three corners unless one is named, and the worst corner i
 
 The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.099 LSB. That bound covers the other inputs of the code only while the reset trip sits half way between two evaluations. The trip moves with the comparator's offset at the release, so the code_step bench searches the inputs on both sides of the step above the centre of code 250: it bisects the step to 0.01 LSB and takes the worst error of every row it ran. Its row, code_step_error, is judged at the tt, 1.32 V, 3.6 V, 70 C crossing, and ``make -j6 code-step`` runs the same search at the 24 crossings of the supplies and temperature with each corner's transistors and passives (records/code_step/, core extracted):
 
-Each crossing's record holds its rows and its worst error.
+.. list-table:: Worst code error over the step above the centre of code 250 (LSB)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Transistors and passives, vdda, vddh
+     - 0 C
+     - 70 C
+   * - tt, typical passives, 1.08 V, 3.0 V
+     - +0.681
+     - -0.526
+   * - tt, typical passives, 1.08 V, 3.6 V
+     - +0.679
+     - -0.540
+   * - tt, typical passives, 1.32 V, 3.0 V
+     - +0.516
+     - -0.610
+   * - tt, typical passives, 1.32 V, 3.6 V
+     - +0.516
+     - -0.617 (CI)
+   * - ss, wcs passives, 1.08 V, 3.0 V
+     - -0.579
+     - -0.711
+   * - ss, wcs passives, 1.08 V, 3.6 V
+     - -0.598
+     - not run
+   * - ss, wcs passives, 1.32 V, 3.0 V
+     - +0.514
+     - not run
+   * - ss, wcs passives, 1.32 V, 3.6 V
+     - not run
+     - -0.786
+   * - ff, bcs passives, 1.08 V, 3.0 V
+     - +0.669
+     - not run
+   * - ff, bcs passives, 1.08 V, 3.6 V
+     - +0.668
+     - +0.530
+   * - ff, bcs passives, 1.32 V, 3.0 V
+     - +0.590
+     - +0.550
+   * - ff, bcs passives, 1.32 V, 3.6 V
+     - not run
+     - +0.544
+
+Each record holds the rows of its search and their worst error. The tt, 1.32 V, 3.6 V, 70 C entry is the code_step_error row of the CI run; "not run" marks a crossing with no record yet (signoff/pending, code_step_crossings). The code steps where the column-line difference passes 0.31 to 0.79 LSB above an integer, against 0.5 with the reset trip half way between two evaluations, and the unquantized error is +0.03 to +0.12 LSB. The same search at the step above the centre of code 0 reads -0.52 to -0.71 LSB at typical, slow_cold, fast_hot and the tt, 1.32 V, 3.6 V, 70 C crossing, and at the step above the centre of code 128 -0.62 LSB at slow_cold and -0.67 LSB at that crossing (``make code-step-dark-mid``, records/code_step_dark_mid/, core extracted); the mid-scale search at typical and fast_hot is not run yet.
 
 The counter's 11.06 uW is nearly all the internal power of its registers (about 0.54 uW each in the flow's power report), which the clock drives through every count of the row. It is reported beside the analog power, which the specification's limit covers, and the column with its counter draws 23.9 uW at typical. Gating the counter's clock outside its windows and after each decision would remove most of it; that is not built.
 
@@ -443,7 +487,7 @@ Every column loads the ramp line with about 0.25 pF, C_ramp in series with C_col
 
 Within an evaluation the line is a bare capacitor of N x 0.25 pF, whatever drives it, so a low source resistance does not remove the kick-back of the other columns. If a fraction f of the columns kicks the line by q more than the rest, the line moves by f x q / 0.25 pF, and that moves the decisions of every column by the same voltage at the column line. The kick into the ramp changes with the input difference by up to 0.25 fC over the sweep, so with half a row at each end of the range the error reaches 0.5 mV (0.25 LSB) at typical, and it depends on the image. This bound takes the peak of each kick, while a decision sees what is left of it at the end of the integration, so the real error is lower.
 
-The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.05 LSB at fast_hot as all 15 aggressors decide, and by 0.47 LSB at slow_cold, where a decided column kicks the line by -0.03 fC and an undecided one by 0.35 fC. The record made before the clamps were lengthened read 0.22 LSB at slow_cold with about the same kick terms; what doubled it is not yet found. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
+The model's 16-column record puts a victim column at mid-scale and 15 aggressors at dark or at full scale on one ramp line, and counts how many aggressors have decided when the victim decides (``make ramp-line``, records/ramp_line_CORNER.txt, model fitted at each corner with the core extracted, made before the clamp's release moved to count 19). With the rule's 15 kOhm source, the victim's unquantized result moves by 0.10 LSB at typical and 0.05 LSB at fast_hot as all 15 aggressors decide, and by 0.47 LSB at slow_cold, where a decided column kicks the line by -0.03 fC and an undecided one by 0.35 fC. The record made before the clamps were lengthened read 0.22 LSB at slow_cold with about the same kick terms; what doubled it is not yet found. Every column stays within 1 LSB of its result alone up to 120 kOhm at every corner, eight times the rule. At 240 kOhm the line no longer settles within a count, and a full-scale column stops crossing.
 
 Ramp generator
 --------------
@@ -518,7 +562,7 @@ The figures below come from the schematic with the array's line (80 pF in three 
      - 0.4999
      - 0.4975 to 0.5025
    * - INL against the best-fit line, worse gain (ramp)
-     - 0.040 LSB
+     - 0.041 LSB
      - 0.054 LSB
      - 0.219 LSB
      - 0.25 LSB
@@ -552,7 +596,7 @@ The INL at fast_hot is the 2x window's first counts, where the line sits near 0.
 
 At the fast, hot, 1.08 V crossing (``make ramp-crossing``, records/ramp_fast_hot_low.txt, schematic) the slope is 1.997 mV, the INL 0.057 LSB at 1x and 0.241 LSB at 2x, the settling 0.042 LSB and the power 100.7 uW. The last sample of the 1x signal window sits at 0.826 V, 254 mV below vdda, 0.057 LSB below the fitted line. The ratio reads 0.5026 there, just over the limit of 0.5025 that the three sign-off corners meet.
 
-A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and by ramp_clamp and ramp_reset as the row sequencer gives them. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error, at the centre of code 128. It is not a bound over the other inputs of that code, which it would be only with the reset trip half way between two evaluations. It reads -0.60, +0.58 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.08 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit d2f8b9c, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
+A whole column converts on the generator's line as it does on the bench ramp. The bench generator_row hangs one column, its counter in the loop through d_cosim, on the far end of the array's 80 pF line, with the generator at 1x driven by the row's clock and by ramp_clamp and ramp_reset as the row sequencer gives them. It first runs the generator alone through the reset window, puts the column-line difference at the centre of code 128 for that slope, and then converts. The code is judged against the sampled column-line difference divided by the slope of the conversion's own signal window, and the figure is the worse of the observed error and 0.5 LSB plus the unquantized error, at the centre of code 128. It is not a bound over the other inputs of that code, which it would be only with the reset trip half way between two evaluations. It reads -0.60, +0.57 and -0.65 LSB at typical, slow_cold and fast_hot, against a limit of 1 LSB, with unquantized errors of -0.10, +0.07 and -0.15 LSB (``signoff run signoff/column.toml`` in CI on a clean clone of commit 64bb312, core extracted, generator schematic). The negative unquantized errors at typical and fast_hot match the generator's window offset above, which is the same for every column.
 
 Layout and column pitch
 -----------------------

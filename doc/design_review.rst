@@ -45,7 +45,7 @@ The column plan was reviewed before design work against the specification alone.
    * - R7
      - slow_cold, light during reset sampling. The photodiode empties before the clamp releases, and the code folds back toward 0.
      - low
-     - An anti-eclipse floor in column_load, a copy of the pixel follower whose gate (floor_raise) sits at vrst minus 0.3 V for counts 10 to 19. It holds an emptied column 0.27 V below the dark level at every corner while the clamp samples, so both windows end without a decision and the code reads 255.
+     - An anti-eclipse floor in column_load, a copy of the pixel follower whose gate (floor_raise) was raised to vrst minus 0.3 V for counts 10 to 19 (vrst minus 0.4 V for counts 10 to 17 since F2). It held an emptied column 0.27 V below the dark level at every corner while the clamp sampled, so both windows end without a decision and the code reads 255.
      - eclipse (code, over flag and device ratings, every corner)
    * - R8
      - A dark offset of -3 LSB. S minus R spans -64 to 320, so a saturating code on the same port clips the negative half and the dark rows go blind.
@@ -256,7 +256,7 @@ The anti-eclipse floor (a copy of the pixel follower on a new row line, floor_ra
    * - E5
      - The benches put the raised floor at vddh minus 0.5 V, but the dark level follows vrst. A vrst sag of 0.1, 0.2 and 0.3 V lifts the dark column by 4, 23 and 55 to 62 mV while the clamp samples.
      - low
-     - floor_raise is high at vrst minus 0.3 V within 0.1 V, from the reset rail's driver, so that it follows a sag. The interface table states it. In the benches vrst does not sag (30 uV at 30 nA through the rail's 1 kOhm).
+     - floor_raise is high at vrst minus 0.3 V (0.4 V since F2) within 0.1 V, from the reset rail's driver, so that it follows a sag. The interface table states it. In the benches vrst does not sag (30 uV at 30 nA through the rail's 1 kOhm).
      - by the interface rule; DC decks of the review
 
 Review of the plan beyond the specification

@@ -18,11 +18,11 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit d2f8b9c, 54.0 minutes and 363 CPU minutes on 8 cores, over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit 64bb312, 94 minutes and 449 CPU minutes on 8 cores while record runs at low priority shared every core, over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| column_power | at most 20 uW | 12.96 uW | typical | extracted core |
+| column_power | at most 20 uW | 12.95 uW | typical | extracted core |
 | counter_power (reported, no limit) | | 11.06 uW | typical | routed netlist, 10% input activity, clock tree left out |
 | comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.79 ns (9.10 typical, 9.99 fast_hot) | slow_cold | extracted core |
 | kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.69 fC | typical | extracted core |
@@ -30,37 +30,37 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 | kickback_ratio (stretch) | at least 3 | 3.83 | typical | extracted core against a schematic reference |
 | column_swing | at least 550 mV | 1116 mV | slow_cold | schematic (no core) |
 | startup (failures over both supply orders) | 0 | 0 | all | extracted core |
-| release_residual (project row, inp - inn at the first clamp release of rows that start with select low) | at most 1 mV | 0.19 mV (0.07 typical, 0.04 fast_hot) | slow_cold | extracted core |
+| release_residual (project row, inp - inn at the first clamp release of rows that start with select low) | at most 1 mV | 0.21 mV (0.08 typical, 0.05 fast_hot) | slow_cold | extracted core |
 | function_typical | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
 | code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_full | within 1 LSB | +0.62 LSB | slow_cold | extracted core |
-| code_step_error (project row, worst input over the step above code 250) | within 1 LSB | -0.609 LSB (working copy before CI) | tt, 1.32 V, 3.6 V, 70 C | extracted core |
-| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0011 LSB | typical | extracted core |
+| code_step_error (project row, worst input over the step above code 250) | within 1 LSB | -0.617 LSB | tt, 1.32 V, 3.6 V, 70 C | extracted core |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0010 LSB | typical | extracted core |
 | read_noise (estimate from .noise) | at most 1.0 mV rms | 0.87 mV | fast_hot | extracted core |
-| model_dark, model_mid, model_full | within 1 LSB | 0, 0 and 0 LSB at every corner | all | model against extracted core |
+| model_dark, model_mid, model_full | within 1 LSB | dark 0 at every corner; mid -1 at fast_hot (0 elsewhere); full -1 at typical and fast_hot (0 at slow_cold) | all | model against extracted core |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL and model in Icarus |
-| flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 | 27.47 ns, 0.116 ns | | routed logic |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 | 27.46 ns, 0.125 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 | dark_drift (project row) | within 0.25 LSB | 0.096 LSB | fast_hot | extracted core |
 | coupling_gain (project row) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | extracted core |
 | model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | model fit from the extracted core |
 | ramp_stability (loop gain in the integrating state, 4.1 and 80 pF lines) | at least 60 deg | 75.0 deg (78.2 fast_hot) | slow_cold | ramp generator schematic |
 | ramp_slope (project row, 1x, signal window, 80 pF line) | 1.90 to 2.10 mV a count | 2.011 mV (1.996 to 2.011) | fast_hot | ramp generator schematic |
-| ramp_ratio (project row, 2x slope over 1x) | 0.4975 to 0.5025 | 0.50233 (0.50192 to 0.50233) | fast_hot | ramp generator schematic |
+| ramp_ratio (project row, 2x slope over 1x) | 0.4975 to 0.5025 | 0.50233 (0.50190 to 0.50233) | fast_hot | ramp generator schematic |
 | ramp_gain_ratio (project row, the same over 64 counts, the fault's short bench) | 0.4975 to 0.5025 | 0.50153 (0.49992 to 0.50153) | slow_cold | ramp generator schematic |
-| ramp_inl (project row, best-fit line, worse gain) | at most 0.25 LSB | 0.219 LSB (0.040 typical) | fast_hot | ramp generator schematic |
+| ramp_inl (project row, best-fit line, worse gain) | at most 0.25 LSB | 0.219 LSB (0.041 typical) | fast_hot | ramp generator schematic |
 | ramp_settling (project row, counts 22 to 63 of each window) | at most 0.1 LSB | 0.040 LSB | fast_hot | ramp generator schematic |
 | ramp_power (project row) | at most 150 uW | 109.9 uW | typical | ramp generator schematic |
 | ramp_noise (project row, estimate from .noise with the switched kT/C terms) | at most 0.2 mV rms | 0.065 mV | fast_hot | ramp generator schematic |
-| generator_code_error (project row, centre of code 128 on the generator at 1x, the worse of the observed error and 0.5 LSB plus the unquantized error; not a bound over the code's other inputs) | within 1 LSB | -0.65 LSB (-0.60 typical, +0.58 slow_cold) | fast_hot | extracted core, generator schematic |
+| generator_code_error (project row, centre of code 128 on the generator at 1x, the worse of the observed error and 0.5 LSB plus the unquantized error; not a bound over the code's other inputs) | within 1 LSB | -0.65 LSB (-0.60 typical, +0.57 slow_cold) | fast_hot | extracted core, generator schematic |
 | overexposure_code, overexposure_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
 | overexposure_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.09 V | fast_hot | extracted core |
 | overexposure_lv_gate (project row) | at most 1.32 V | 1.367 V, not met (1.281 typical, 1.194 slow_cold) | fast_hot | extracted core |
 | overexposure_lv_drain_source (project row) | at most 1.32 V | 1.370 V, not met (1.281 typical, 1.194 slow_cold) | fast_hot | extracted core |
 | eclipse_code, eclipse_over (project rows) | 255 and 1 | 255 and 1 | all | extracted core |
-| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.10 V | fast_hot | extracted core |
-| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.373 V, not met (1.281 and 1.290 typical, 1.193 slow_cold) | fast_hot | extracted core |
+| eclipse_hv_gate, _hv_drain_source (project rows) | at most 3.6 V | 3.00 V, 3.12 V | fast_hot | extracted core |
+| eclipse_lv_gate, _lv_drain_source (project rows) | at most 1.32 V | 1.367 V, 1.372 V, not met (1.281 and 1.284 typical, 1.194 slow_cold) | fast_hot | extracted core |
 
 The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
@@ -68,7 +68,7 @@ Each conversion bench sets the column-line difference at a code centre (n + 0.5 
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted and remade with the 0.3/0.4 um clamps and rows that start after 5 us with select low, except the model transfer: the hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt). The 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window; at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). One mid-scale row driven by the sequencer through d_cosim reads 129 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the clamp change: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the clamp change, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
+Records outside CI, each with the command that made it, all with the core extracted. The hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt), and swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt); those benches have row timing of their own. The code_step search reads -0.786 to +0.681 LSB at 19 of the 24 crossings of `make code-step`, the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, and -0.52 to -0.71 LSB at the step above code 0 at four crossings and -0.62 and -0.67 LSB at the step above code 128 at two (records/code_step/ and records/code_step_dark_mid/; the crossings not yet run are listed in signoff/pending). One mid-scale row driven by the sequencer through d_cosim reads 128 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The records that follow convert whole rows and were made before the clamp's release moved to count 19, the floor's fall to count 18 and its level to vrst minus 0.4 V, with rows that start after 5 us with select low: the 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window, and at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the 0.4 um clamps as well: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the 0.4 um clamps, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
 
 The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
@@ -104,7 +104,7 @@ Runs too long for CI write their output, failures included, to records/ with the
 | `make dark-row` | a dark row run to the end of the signal window at the ff, 1.32 V, 0 C crossing, for the clamp NMOS's rating |
 | `make reset-edge` | a dark conversion with a 1 ns rst_n edge at fast_hot, faster than the interface allows |
 | `make ramp-crossing` | the ramp generator's whole row at both gains at the ff, 1.08 V, 70 C crossing, for its INL and output headroom (records/ramp_fast_hot_low.txt) |
-| `make -j6 code-step` | the code_step bench (the worst input over one code step near full scale) at the 24 crossings of vdda 1.08 and 1.32 V, vddh 3.0 and 3.6 V and 0 and 70 C with each corner's transistors and passives, one target a crossing (records/code_step/CORNER-VDDA-VDDH-TEMP.txt) |
+| `make -j6 code-step` | the code_step search (the worst input over one code step near full scale; bench code_step_full of records/crossings.toml, which waits 150 minutes for it) at the 24 crossings of vdda 1.08 and 1.32 V, vddh 3.0 and 3.6 V and 0 and 70 C with each corner's transistors and passives, one target a crossing (records/code_step/CORNER-VDDA-VDDH-TEMP.txt); a search takes about 45 minutes alone and about an hour with seven beside it |
 | `make -j4 code-step-dark-mid` | the same search at the step above the centre of code 0 and of code 128, at the three corners and at the tt, 1.32 V, 3.6 V, 70 C crossing (records/code_step_dark_mid/KIND-CORNER-VDDA-VDDH-TEMP.txt) |
 | `make layout-png` | the layout picture in doc/ |
 
@@ -159,7 +159,7 @@ One LSB is 2 mV at the column line. The reset window is 64 counts and the signal
 
 ## Row sequencer and logic flow
 
-rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge that samples the strobe, once vddh is good, starts count 0, and every line then follows the row timing above, switched on rising edges, except ramp_reset, which switches on falling edges. Between rows, after a reset and whenever vddh goes bad, both clamps are high, the count windows are shut and the ramp is held. A strobe during a row is ignored. floor_raise falls at count 18, the clamp at count 19 and ramp_clamp at count 20, so that neither the floor's step nor the ramp's reaches the comparator's inputs while the clamp still holds them (doc/design_notes.rst, Code step near full scale). rtl/column_logic.sv puts the sequencer and column_counter together, and is the block that goes through the flow.
+rtl/row_sequencer.sv drives one row from a start strobe. The rising clock edge that samples the strobe, once vddh is good, starts count 0, and every line then follows the row timing above, switched on rising edges, except ramp_reset, which switches on falling edges. Between rows, after a reset and whenever vddh goes bad, both clamps are high, the count windows are shut and the ramp is held. A strobe during a row is ignored. floor_raise falls at count 18, the clamp at count 19 and ramp_clamp at count 20, so that the column has taken the floor's step by the release and the ramp's step does not arrive while the clamps are letting go (doc/design_notes.rst, Code step near full scale). rtl/column_logic.sv puts the sequencer and column_counter together, and is the block that goes through the flow.
 
 | Port | Direction | Use |
 |---|---|---|
