@@ -108,14 +108,20 @@ CODE_STEP_RECORDS := $(foreach corner,typical slow_cold fast_hot,$(foreach vdda,
 code-step: rtl gds
 	$(MAKE) $(CODE_STEP_RECORDS)
 
-records/code_step/%.txt: FORCE
-	@mkdir -p records/code_step
-	@IFS=- read corner vdda vddh temp <<< "$*"; out=build/code_step/$*; \
-	  command="$(SIGNOFF) sim records/crossings.toml code_step_full --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
+# One search at one crossing, named by the target's stem: $(1) the records folder, $(2) the bench of
+# records/crossings.toml, $(3) the fields of the stem (corner, vdda, vddh and temp among them).
+define code_step_record
+	@mkdir -p records/$(1)
+	@IFS=- read $(3) <<< "$*"; out=build/$(1)/$*; \
+	  command="$(SIGNOFF) sim records/crossings.toml $(2) --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
 	  echo "$$ $$command" > $@; \
 	  $$command --out $$out >> $@ 2>&1 || echo "exit status $$?" >> $@; \
 	  echo "The bench's own output:" >> $@; \
-	  cat $$out/spec/code_step_full/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+	  cat $$out/spec/$(2)/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+endef
+
+records/code_step/%.txt: FORCE
+	$(call code_step_record,code_step,code_step_full,corner vdda vddh temp)
 
 # The same search at the step above the centre of code 0 and of code 128, at the three sign-off corners and
 # at the tt, 1.32 V, 3.6 V, 70 C crossing; each target is named KIND-CORNER-VDDA-VDDH-TEMP.
@@ -126,13 +132,7 @@ code-step-dark-mid: rtl gds
 	$(MAKE) $(CODE_STEP_DARK_MID)
 
 records/code_step_dark_mid/%.txt: FORCE
-	@mkdir -p records/code_step_dark_mid
-	@IFS=- read kind corner vdda vddh temp <<< "$*"; out=build/code_step_dark_mid/$*; \
-	  command="$(SIGNOFF) sim records/crossings.toml code_step_$$kind --corner $$corner --at vdd=$$vdda --at vddh=$$vddh --at temp=$$temp"; \
-	  echo "$$ $$command" > $@; \
-	  $$command --out $$out >> $@ 2>&1 || echo "exit status $$?" >> $@; \
-	  echo "The bench's own output:" >> $@; \
-	  cat $$out/spec/code_step_$$kind/*/command.log >> $@ 2>/dev/null || echo "no output of the bench" >> $@
+	$(call code_step_record,code_step_dark_mid,code_step_$$kind,kind corner vdda vddh temp)
 
 FORCE:
 
