@@ -407,16 +407,16 @@ The code error of each conversion is the worst of the errors observed at two ram
      - -0.711
    * - ss, wcs passives, 1.08 V, 3.6 V
      - -0.598
-     - not run
+     - -0.733
    * - ss, wcs passives, 1.32 V, 3.0 V
      - +0.514
-     - not run
+     - -0.765
    * - ss, wcs passives, 1.32 V, 3.6 V
-     - not run
+     - +0.506
      - -0.786
    * - ff, bcs passives, 1.08 V, 3.0 V
      - +0.669
-     - not run
+     - +0.538
    * - ff, bcs passives, 1.08 V, 3.6 V
      - +0.668
      - +0.530
@@ -424,10 +424,10 @@ The code error of each conversion is the worst of the errors observed at two ram
      - +0.590
      - +0.550
    * - ff, bcs passives, 1.32 V, 3.6 V
-     - not run
+     - +0.589
      - +0.544
 
-Each record holds the rows of its search and their worst error. The tt, 1.32 V, 3.6 V, 70 C entry is the code_step_error row of the CI run; "not run" marks a crossing with no record yet (signoff/pending, code_step_crossings). The code steps where the column-line difference passes 0.31 to 0.79 LSB above an integer, against 0.5 with the reset trip half way between two evaluations, and the unquantized error is +0.03 to +0.12 LSB. The same search at the step above the centre of code 0 reads -0.52 to -0.71 LSB at typical, slow_cold, fast_hot and the tt, 1.32 V, 3.6 V, 70 C crossing, and at the step above the centre of code 128 -0.62 LSB at slow_cold and -0.67 LSB at that crossing (``make code-step-dark-mid``, records/code_step_dark_mid/, core extracted); the mid-scale search at typical and fast_hot is not run yet.
+Each record holds the rows of its search and their worst error. The tt, 1.32 V, 3.6 V, 70 C entry is the code_step_error row of the CI run of commit 64bb312; every other entry is the worst error in the record of that crossing. All 24 are within 1 LSB, the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, 0.21 LSB inside the limit. The code steps where the column-line difference passes 0.31 to 0.79 LSB above an integer, against 0.5 with the reset trip half way between two evaluations, and the unquantized error is +0.03 to +0.12 LSB. The same search at the step above the centre of code 0 reads -0.52 to -0.71 LSB at typical, slow_cold, fast_hot and the tt, 1.32 V, 3.6 V, 70 C crossing, and at the step above the centre of code 128 -0.53 LSB at typical, -0.62 LSB at slow_cold, +0.51 LSB at fast_hot and -0.67 LSB at that crossing (``make code-step-dark-mid``, records/code_step_dark_mid/, core extracted).
 
 The counter's 11.06 uW is nearly all the internal power of its registers (about 0.54 uW each in the flow's power report), which the clock drives through every count of the row. It is reported beside the analog power, which the specification's limit covers, and the column with its counter draws 23.9 uW at typical. Gating the counter's clock outside its windows and after each decision would remove most of it; that is not built.
 

@@ -115,7 +115,7 @@ Clamp conducting after the release at fast_hot
    With the 0.4 um clamps in the layout as first drawn, the 20-sample dark offset at fast_hot decided 17 to 33 counts into the reset window, against 23 to 45 with the old clamps, its interpolated crossing spread 0.90 counts (sigma) against 0.11, and the model's comparator block at fast_hot decided high at count 30 of its slow ramp, so model_fit failed. On the extracted core kgate reached only 0.47 V at the release (0.14 V on the schematic), because its trunk ran beside clampb's over the core's height: 2.5 fF that rose with clampb while the kick capacitor pulled kgate down. There the 0.4 um clamps, whose threshold is lower, pass about 90 nA for the count or so that the pump takes, and pulled inp 5 mV back towards vcm after the ramp's step. The on-to-off ratio is about 8 for every length from 0.18 to 1 um (0.3 um wide, on at slow_cold with vcm lifted, off at fast_hot with kgate at 0.47 V), so the length was kept and the wiring changed: kgate's trunk now runs between clampd's and the pump's, and kup's track lies between kgate's and clampb's in the clamp band. That leaves 0.78 fF to clampb, kgate at 0.39 V after the release, and inp within 0.4 mV of the old clamps' path (fast_hot, extracted core). A 4-sample dark offset then crossed at 29.9 to 31.1 counts (sigma 0.51) and decided at 31 to 38, and model_fit passed at fast_hot.
 
 Code step near full scale
-   The code-error benches convert at a code centre, where 0.5 LSB plus the analog error bounds every input of the code only while the reset trip sits half way between two evaluations, and nothing held it there. The code_step bench bisects the step above the centre of code 250 to 0.01 LSB and takes the worst error of its rows. On commit 8f29a9f it read +0.683 LSB at the tt, 1.32 V, 3.6 V, 70 C crossing (records/code_step_8f29a9f_typical-1.32-3.6-70.txt), under the 1 LSB that the same crossing misses on another bench (+1.06 LSB near code 218, with ibias from an sg13_hv mirror), and -0.621, -0.609 and +0.877 LSB at typical, slow_cold and fast_hot (signoff sim code_step, core extracted, in a working copy whose logs were not kept). So this bench did not show the miss itself; it showed how easily the trip moves. With ibias at 0.55 uA in place of 0.5 uA the same crossing read +0.948 LSB with the step bracketed to 0.017 LSB (the run was stopped there), and the dark reset crossing moved 0.32 count later (dark_offset, one sample). Three things moved the column or the inputs after the release. The ramp's 64 mV step arrived as the clamp let go, and the clamps, still partly on, took back a part of it that changes with the corner: on a block deck of the core with the row's clamp and ramp (extracted core, not kept) the release offset at fast_hot was 1.26 mV with the step at the release, 0.70 mV with the step 10 ns later, 0.40 mV at 30 ns and 0.10 mV with the clamp released a count earlier (typical 0.43 to 0.056 mV, slow_cold 0.26 to 0.027 mV); releasing the clamp only 50 ns earlier, on the falling edge, did not help at typical and slow_cold. The anti-eclipse floor fell with the clamp, so its lift of the dark column, 1.1 mV at the tt, 1.32 V, 3.6 V, 70 C crossing at 0.5 uA and 1.6 mV at 0.55 uA, left the column after the release. And the column still creeps up after the pixel's reset, 0.6 mV between counts 19 and 30 at that crossing. Attempt 1 released the clamp at count 19, a count before the ramp's step, and left the floor falling at count 20: +0.736, +0.543 and -0.919 LSB at the three corners, worse at fast_hot, where the floor's fall now came after the release (working copy). Attempt 2 also dropped the floor at count 18, with a new sequencer output, ramp_clamp, stepping the ramp at count 20 as the clamp did: +0.569, -0.548 and +0.701 LSB at the three corners (working copy), and 0.531 to 0.728 LSB over 12 of the 24 crossings of ``make code-step`` (records/code_step_attempt2/). The floor's fall a count before the release still left part of its lift to settle after it: the dark reset crossing moved 0.17 count for 10% more ibias. Attempt 3, the design now, keeps attempt 2's timing and lowers floor_raise's high level from vrst minus 0.3 V to vrst minus 0.4 V, so that the floor sits 0.4 V under its threshold at a dark level and its lift no longer counts. The dark reset crossing then moves 0.086 count for 10% more ibias, and the code step at the tt, 1.32 V, 3.6 V, 70 C crossing reads -0.609 LSB at 0.5 uA and -0.590 LSB at 0.55 uA (step bracketed to 0.02 LSB; working copies). Over 19 of the 24 crossings of ``make code-step`` the search reads -0.786 to +0.681 LSB, the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, where the code steps 0.79 LSB above an integer difference (records/code_step/; the others are not run yet and are listed in signoff/pending), and at the steps above codes 0 and 128 -0.52 to -0.71 LSB (records/code_step_dark_mid/). The first runs of that target, six at a time beside a CI run, stopped at the column configuration's 60-minute time-out, so records/crossings.toml now gives the search 150 minutes. What remains is the reset tail and the comparator's own threshold: it decides with its inputs 0.5 to 0.8 count short of their crossing (0.45 to 0.75 mV at the gates, extracted). The analog error near full scale, +0.07 to +0.10 LSB, is mostly C_ramp/C_col (0.99961). An eclipsed column now sags for a count between the floor's fall and the release, to 1.689 V at the release against 1.929 V before at fast_hot, and falls 0.55 V more to its plain floor, so its reset window still ends with no decision and it reads 255 with over (eclipse, fast_hot, extracted core). Its signal window can then decide late, so the eclipse bench now runs that row to its end, as it does the dark row.
+   The code-error benches convert at a code centre, where 0.5 LSB plus the analog error bounds every input of the code only while the reset trip sits half way between two evaluations, and nothing held it there. The code_step bench bisects the step above the centre of code 250 to 0.01 LSB and takes the worst error of its rows. On commit 8f29a9f it read +0.683 LSB at the tt, 1.32 V, 3.6 V, 70 C crossing (records/code_step_8f29a9f_typical-1.32-3.6-70.txt), under the 1 LSB that the same crossing misses on another bench (+1.06 LSB near code 218, with ibias from an sg13_hv mirror), and -0.621, -0.609 and +0.877 LSB at typical, slow_cold and fast_hot (signoff sim code_step, core extracted, in a working copy whose logs were not kept). So this bench did not show the miss itself; it showed how easily the trip moves. With ibias at 0.55 uA in place of 0.5 uA the same crossing read +0.948 LSB with the step bracketed to 0.017 LSB (the run was stopped there), and the dark reset crossing moved 0.32 count later (dark_offset, one sample). Three things moved the column or the inputs after the release. The ramp's 64 mV step arrived as the clamp let go, and the clamps, still partly on, took back a part of it that changes with the corner: on a block deck of the core with the row's clamp and ramp (extracted core, not kept) the release offset at fast_hot was 1.26 mV with the step at the release, 0.70 mV with the step 10 ns later, 0.40 mV at 30 ns and 0.10 mV with the clamp released a count earlier (typical 0.43 to 0.056 mV, slow_cold 0.26 to 0.027 mV); releasing the clamp only 50 ns earlier, on the falling edge, did not help at typical and slow_cold. The anti-eclipse floor fell with the clamp, so its lift of the dark column, 1.1 mV at the tt, 1.32 V, 3.6 V, 70 C crossing at 0.5 uA and 1.6 mV at 0.55 uA, left the column after the release. And the column still creeps up after the pixel's reset, 0.6 mV between counts 19 and 30 at that crossing. Attempt 1 released the clamp at count 19, a count before the ramp's step, and left the floor falling at count 20: +0.736, +0.543 and -0.919 LSB at the three corners, worse at fast_hot, where the floor's fall now came after the release (working copy). Attempt 2 also dropped the floor at count 18, with a new sequencer output, ramp_clamp, stepping the ramp at count 20 as the clamp did: +0.569, -0.548 and +0.701 LSB at the three corners (working copy), and 0.531 to 0.728 LSB over 12 of the 24 crossings of ``make code-step`` (records/code_step_attempt2/). The floor's fall a count before the release still left part of its lift to settle after it: the dark reset crossing moved 0.17 count for 10% more ibias. Attempt 3, the design now, keeps attempt 2's timing and lowers floor_raise's high level from vrst minus 0.3 V to vrst minus 0.4 V, so that the floor sits 0.4 V under its threshold at a dark level and its lift no longer counts. The dark reset crossing then moves 0.086 count for 10% more ibias, and the code step at the tt, 1.32 V, 3.6 V, 70 C crossing reads -0.609 LSB at 0.5 uA and -0.590 LSB at 0.55 uA (step bracketed to 0.02 LSB; working copies). Over the 24 crossings of ``make code-step`` the search reads -0.786 to +0.681 LSB (23 records and the code_step_error row of CI), the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, where the code steps 0.79 LSB above an integer difference (records/code_step/), and at the steps above codes 0 and 128 -0.52 to -0.71 and -0.67 to +0.51 LSB at four crossings each (records/code_step_dark_mid/). The first runs of that target, six at a time beside a CI run, stopped at the column configuration's 60-minute time-out, so records/crossings.toml now gives the search 150 minutes. What remains is the reset tail and the comparator's own threshold: it decides with its inputs 0.5 to 0.8 count short of their crossing (0.45 to 0.75 mV at the gates, extracted). The analog error near full scale, +0.07 to +0.10 LSB, is mostly C_ramp/C_col (0.99961). An eclipsed column now sags for a count between the floor's fall and the release, to 1.689 V at the release against 1.929 V before at fast_hot, and falls 0.55 V more to its plain floor, so its reset window still ends with no decision and it reads 255 with over (eclipse, fast_hot, extracted core). Its signal window can then decide late, so the eclipse bench now runs that row to its end, as it does the dark row.
 
 Layout of the comparator core
 -----------------------------

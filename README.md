@@ -68,7 +68,7 @@ Each conversion bench sets the column-line difference at a code centre (n + 0.5 
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted. The hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt), and swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt); those benches have row timing of their own. The code_step search reads -0.786 to +0.681 LSB at 19 of the 24 crossings of `make code-step`, the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, and -0.52 to -0.71 LSB at the step above code 0 at four crossings and -0.62 and -0.67 LSB at the step above code 128 at two (records/code_step/ and records/code_step_dark_mid/; the crossings not yet run are listed in signoff/pending). One mid-scale row driven by the sequencer through d_cosim reads 128 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The records that follow convert whole rows and were made before the clamp's release moved to count 19, the floor's fall to count 18 and its level to vrst minus 0.4 V, with rows that start after 5 us with select low: the 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window, and at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the 0.4 um clamps as well: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the 0.4 um clamps, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
+Records outside CI, each with the command that made it, all with the core extracted. The hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt), and swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt); those benches have row timing of their own. The code_step search reads -0.786 to +0.681 LSB at the 24 crossings of `make code-step` (23 records and CI's code_step_error row), the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, and -0.52 to -0.71 LSB at the step above code 0 and -0.67 to +0.51 LSB at the step above code 128, each at four crossings (records/code_step/ and records/code_step_dark_mid/). One mid-scale row driven by the sequencer through d_cosim reads 128 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The records that follow convert whole rows and were made before the clamp's release moved to count 19, the floor's fall to count 18 and its level to vrst minus 0.4 V, with rows that start after 5 us with select low: the 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window, and at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the 0.4 um clamps as well: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the 0.4 um clamps, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
 
 The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
 
