@@ -18,7 +18,7 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit 64bb312, 94 minutes and 449 CPU minutes on 8 cores while record runs at low priority shared every core, over the 30-minute and 150-CPU-minute aims). The run on a clean clone of commit 7998fa8 on 2026-12-23, which changes only records and documents, printed the same figures in 86.6 minutes and 416 CPU minutes with nothing else running. Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit 64bb312, 94 minutes and 449 CPU minutes on 8 cores while record runs at low priority shared every core, over the 30-minute and 150-CPU-minute aims). The run on a clean clone of commit 7998fa8 on 2026-12-23, which differs from 64bb312 only in records, documents, records/crossings.toml and the Makefile's record recipes, printed the same figures in 86.6 minutes and 416 CPU minutes with nothing else running. Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
