@@ -605,7 +605,7 @@ Layout and column pitch
    :alt: comparator core layout
    :height: 600px
 
-The drawn comparator core is 19.81 um wide and 164.6 um tall. Its supply spines and capacitor plates reach both sides, so it fits a column pitch of 20.1 um. Most of the height is the four 500 fF capacitor units, in a common-centroid group with the inp units on one diagonal and the C_ref units on the other. The input pair sits below them as a crossed quad with dummies and the vcm replica beside it, with the isolation devices and clamps mirrored about the pair's axis. The pixel, bias and load are not drawn yet.
+The drawn comparator core is 19.85 um wide and 164.6 um tall (19.81 um below the coupling units). Its supply spines and capacitor plates reach both sides, so it fits a column pitch of 20.1 um. The two columns of coupling units keep their Metal5 bottom plates 0.25 um apart, and plates of neighbouring cores at the 20.1 um pitch are also 0.25 um apart. Both meet the kit's rule M5.e, 0.24 um between Metal5 lines wider than 0.39 um over a parallel run of more than 1 um. Most of the height is the four 500 fF capacitor units, in a common-centroid group with the inp units on one diagonal and the C_ref units on the other. The input pair sits below them as a crossed quad with dummies and the vcm replica beside it, with the isolation devices and clamps mirrored about the pair's axis. The pixel, bias and load are not drawn yet.
 
 Changes from the 90 nm original
 -------------------------------

@@ -406,6 +406,9 @@ WIDTH = 19.81
 SPINE = 0.4
 DEVICE_LEFT = 3.2
 AXIS = WIDTH / 2
+# M5.e: Metal5 lines wider than 0.39 um over a parallel run of more than 1 um stand 0.24 um
+# apart; the coupling units' bottom plates are 9.8 um wide and 40 um long side by side
+PLATE_GAP = 0.25
 
 
 # Metal4 trunk columns, each named pair mirrored about the input pair's axis
@@ -777,7 +780,10 @@ def build_caps(core):
     # coupling units in a common centroid: inp units on one diagonal, C_ref on the other
     lane = 4.0
     w, l = CAPS["Ccol"][2], CAPS["Ccol"][3]
-    left, right = 0.6, WIDTH - 0.6 - w
+    # the Metal5 bottom plates stand 0.6 outside each MIM; the two columns of plates keep
+    # PLATE_GAP between them, so the right column reaches 0.04 past WIDTH
+    left = 0.6
+    right = left + w + 2 * 0.6 + PLATE_GAP
     bottom = core.y + 1.64 + 0.6
     lane_y = bottom + l
     top = lane_y + lane

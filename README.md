@@ -68,9 +68,9 @@ Each conversion bench sets the column-line difference at a code centre (n + 0.5 
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
-Records outside CI, each with the command that made it, all with the core extracted. The hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt), and swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt); those benches have row timing of their own. The code_step search reads -0.786 to +0.681 LSB at the 24 crossings of `make code-step` (23 records and CI's code_step_error row), the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, and -0.52 to -0.71 LSB at the step above code 0 and -0.67 to +0.51 LSB at the step above code 128, each at four crossings (records/code_step/ and records/code_step_dark_mid/). One mid-scale row driven by the sequencer through d_cosim reads 128 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The records that follow convert whole rows and were made before the clamp's release moved to count 19, the floor's fall to count 18 and its level to vrst minus 0.4 V, with rows that start after 5 us with select low: the 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window, and at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the 0.4 um clamps as well: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the 0.4 um clamps, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
+Records outside CI, each with the command that made it, all with the core extracted. They were all made with the coupling units' right column of plates 0.04 um left of where it is now; that move changes coupling_gain by at most 0.000002 (the coupling_gain paragraph under Column model). The hold droop at fast_hot is 0.145 mV at the gates over 33 us (records/hold_fast_hot.txt), and swing, comparator_delay and kickback meet their rows at all six supply, temperature and passive crossings, 24 of 24, with the delay at most 10.5 ns and the kick-back at most 0.90 fC (records/crossings.txt); those benches have row timing of their own. The code_step search reads -0.786 to +0.681 LSB at the 24 crossings of `make code-step` (23 records and CI's code_step_error row), the largest -0.786 LSB at the ss, wcs passives, 1.32 V, 3.6 V, 70 C crossing, and -0.52 to -0.71 LSB at the step above code 0 and -0.67 to +0.51 LSB at the step above code 128, each at four crossings (records/code_step/ and records/code_step_dark_mid/). One mid-scale row driven by the sequencer through d_cosim reads 128 for a column difference of 128.46 LSB, with every line switching at its count (records/sequenced_row_typical.txt). The records that follow convert whole rows and were made before the clamp's release moved to count 19, the floor's fall to count 18 and its level to vrst minus 0.4 V, with rows that start after 5 us with select low: the 20-sample dark offset gives 0.0042 LSB sigma at fast_hot, with the reset decision between 22 and 38 counts into the 64-count window, and at slow_cold one of the 20 samples stopped on "timestep too small", so that record holds no figure (records/dark_offset_*.txt; listed in signoff/pending). With a 1 ns rst_n edge at fast_hot the dark column drifts 1.29 LSB, and the dark calibration fails (records/reset_edge_fast_hot.txt). Over a whole dark row at the ff, 1.32 V, 0 C crossing the clamp NMOS sees at most 0.887 V (records/dark_row_fast_cold_high.txt). Under 85 pA of steady light the reset window ends with no decision and the pixel reads 255 with over at the three corners (records/steady_light_*.txt). The model's 256-code transfer keeps DNL and INL within the sweep step of 0.02 LSB at every corner (records/model_transfer_*.txt, made before the 0.4 um clamps as well: the remake ran past signoff's 30-minute time-out on a loaded machine). On one ramp line of 16 columns with a 15 kOhm source the victim moves by at most 0.47 LSB (slow_cold; 0.10 typical, 0.05 fast_hot) as its neighbours decide, against 0.22 LSB before the 0.4 um clamps, and every column stays within 1 LSB up to 120 kOhm (records/ramp_line_*.txt).
 
-The drawn core is 19.8 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um.
+The drawn core is 19.85 um wide and 164.6 um tall, with its supply spines and capacitor plates reaching both sides, so it fits a column pitch of 20.1 um. It is 19.81 um wide below the coupling units. Their right column of Metal5 bottom plates stands 0.25 um from the left one and reaches 0.04 um further, for the kit's rule M5.e (0.24 um between Metal5 lines wider than 0.39 um over a parallel run of more than 1 um). At the 20.1 um pitch the plates of neighbouring cores also stand 0.25 um apart. The sign-off's DRC run does not report M5.e on these plates: it passed with them 0.21 um apart, as did the kit's deck run alone (run_drc.py, deep, flat and tiling modes, on the GDS of commit 85a9d88). The unit tests in tests/test_layout.py stand in for that rule on the plates alone, within one core and to the next core at 20.1 um. For the core's other shapes, one read of the GDS as drawn now (a script that is not kept) found no pair of separate shapes on Metal2 to Metal5 closer than M5.e's figures allow.
 
 ![comparator core layout](doc/comparator_core_layout.png)
 
@@ -218,7 +218,7 @@ With the core extracted and the pixel, bias and load as schematics, the model ag
 
 The bench now runs its three block runs side by side, and then its three conversions, each a single-thread ngspice, so it ends in under 7 minutes (6.8 at fast_hot) with the same figures.
 
-The coupling_gain row holds C_ramp/C_col within 0.04% of 1, the 0.1 LSB at full scale that the code-error budget gives the ratio. The extracted core reads 0.99967, 0.99962 and 0.99974 at typical, slow_cold and fast_hot (`signoff sim signoff/column.toml coupling`), so slow_cold keeps only 0.002% of margin. The planted fault draws C_ramp 10% long in the schematic and the layout, which still pass DRC and LVS, and reads 1.0995 at every corner.
+The coupling_gain row holds C_ramp/C_col within 0.04% of 1, the 0.1 LSB at full scale that the code-error budget gives the ratio. The extracted core reads 0.999645, 0.999611 and 0.999704 at typical, slow_cold and fast_hot (`signoff sim signoff/column.toml coupling --corner typical,slow_cold,fast_hot` on the core as drawn now), so slow_cold keeps only 0.001% of margin. The same command on commit 85a9d88, with the coupling units' right column of plates 0.04 um further left, read 0.999643, 0.999610 and 0.999703. The planted fault draws C_ramp 10% long in the schematic and the layout, which still pass DRC and LVS, and reads 1.0995 at every corner.
 
 Two records use the model, fitted at each corner, and write records/ with the command that made them:
 
