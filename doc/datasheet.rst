@@ -207,7 +207,7 @@ The counter reads a missed reset decision as bright, because a reset window can 
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in CI on a clean clone of commit 64bb312. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
+Unless a row says otherwise, every figure below was simulated with the comparator core extracted from its layout (capacitance only) and the pixel, bias and load as schematics. The sign-off figures come from ``make test`` in ``.ci/run`` on a clean clone of commit 37b628a. The sweep and noise figures come from the records below, made with ``make kickback-sweep``, ``make delay-sweep`` and ``make noise-record``, each of which runs ``signoff sim`` on one bench at one corner and keeps the command at the top of its record. The corners are typical (tt, 1.2 V and 3.3 V, 27 C), slow_cold (ss, 1.08 V and 3.0 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V and 3.6 V, 70 C, bcs passives).
 
 Figures by corner
 ~~~~~~~~~~~~~~~~~
@@ -224,7 +224,7 @@ Figures by corner
      - Source and run
    * - clock to output at 1 mV overdrive (ns)
      - 9.10
-     - 10.79
+     - 10.78
      - 9.99
      - at most 15
      - extracted core, comparator_delay in CI
@@ -259,7 +259,7 @@ Figures by corner
      - within 0.25
      - extracted core, conversion_dark in CI
    * - dark offset sigma after CDS, 20 mismatch samples (LSB)
-     - 0.0010
+     - 0.0011
      - no figure (one sample stopped)
      - 0.0042
      - at most 0.5
@@ -308,11 +308,11 @@ A row is judged at the three corners unless one is named, and the worst corner i
    * - code_error_full
      - within 1 LSB
      - +0.62 LSB
-     - slow_cold
+     - typical
      - extracted core, CI
    * - kickback_ratio against a conventional sense amplifier (stretch)
      - at least 3
-     - 3.83
+     - 3.84
      - typical
      - extracted core against a schematic reference, CI
    * - startup, failures over both supply orders
@@ -381,7 +381,7 @@ A row is judged at the three corners unless one is named, and the worst corner i
      - typical
      - routed netlist at 10% input activity, clock tree left out, CI
 
-The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.099 LSB. That bound covers the other inputs of the code only while the reset trip sits half way between two evaluations. The trip moves with the comparator's offset at the release, so the code_step bench searches the inputs on both sides of the step above the centre of code 250: it bisects the step to 0.01 LSB and takes the worst error of every row it ran. Its row, code_step_error, is judged at the tt, 1.32 V, 3.6 V, 70 C crossing, and ``make -j6 code-step`` runs the same search at the 24 crossings of the supplies and temperature with each corner's transistors and passives (records/code_step/, core extracted):
+The code error of each conversion is the worst of the errors observed at two ramp phases half a count apart and of 0.5 LSB plus the analog error, with the column-line difference set at a code centre. The analog error was at most 0.098 LSB (conversion_full at typical). That bound covers the other inputs of the code only while the reset trip sits half way between two evaluations. The trip moves with the comparator's offset at the release, so the code_step bench searches the inputs on both sides of the step above the centre of code 250: it bisects the step to 0.01 LSB and takes the worst error of every row it ran. Its row, code_step_error, is judged at the tt, 1.32 V, 3.6 V, 70 C crossing, and ``make -j6 code-step`` runs the same search at the 24 crossings of the supplies and temperature with each corner's transistors and passives (records/code_step/, core extracted):
 
 .. list-table:: Worst code error over the step above the centre of code 250 (LSB)
    :header-rows: 1

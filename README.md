@@ -18,33 +18,33 @@ Both coupling capacitors land on the same comparator input, and the other input 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone on 2026-12-22 (commit 64bb312, 94 minutes and 449 CPU minutes on 8 cores while record runs at low priority shared every core, over the 30-minute and 150-CPU-minute aims). The run on a clean clone of commit 7998fa8 on 2026-12-23, which differs from 64bb312 only in records, documents, records/crossings.toml and the Makefile's record recipes, printed the same figures in 86.6 minutes and 416 CPU minutes with nothing else running. Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
+Every figure below comes from `signoff run signoff/column.toml` and `signoff run signoff/comparator_core.toml`, run by `make test` in `.ci/run` on a clean clone of commit 37b628a on 2026-12-24 with an empty HOME, in 81.0 minutes and 405 CPU minutes on 8 cores with nothing else running (over the 30-minute and 150-CPU-minute aims). Every bench simulates the comparator core extracted from its layout (capacitance only), and the pixel, bias, load and ramp generator as schematics. The model rows compare the real-number model, fitted in the same bench, with the transistors. A row is judged at typical, slow_cold and fast_hot unless one corner is named, and the worst corner is given.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | column_power | at most 20 uW | 12.95 uW | typical | extracted core |
 | counter_power (reported, no limit) | | 11.06 uW | typical | routed netlist, 10% input activity, clock tree left out |
-| comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.79 ns (9.10 typical, 9.99 fast_hot) | slow_cold | extracted core |
+| comparator_delay (1 mV overdrive, after 20 clamped counts) | at most 15 ns | 10.78 ns (9.10 typical, 9.99 fast_hot) | slow_cold | extracted core |
 | kickback_ramp (largest over -0.3 to +0.3 V at the gates) | at most 1 fC | 0.69 fC | typical | extracted core |
 | kickback_column (same sweep) | at most 1 fC | 0.85 fC | slow_cold | extracted core |
-| kickback_ratio (stretch) | at least 3 | 3.83 | typical | extracted core against a schematic reference |
+| kickback_ratio (stretch) | at least 3 | 3.84 | typical | extracted core against a schematic reference |
 | column_swing | at least 550 mV | 1116 mV | slow_cold | schematic (no core) |
 | startup (failures over both supply orders) | 0 | 0 | all | extracted core |
 | release_residual (project row, inp - inn at the first clamp release of rows that start with select low) | at most 1 mV | 0.21 mV (0.08 typical, 0.05 fast_hot) | slow_cold | extracted core |
 | function_typical | within 1 LSB | +0.55 LSB | typical | extracted core |
 | code_error_dark | within 1 LSB | -0.51 LSB | fast_hot | extracted core |
 | code_error_mid | within 1 LSB | +0.55 LSB | typical | extracted core |
-| code_error_full | within 1 LSB | +0.62 LSB | slow_cold | extracted core |
+| code_error_full | within 1 LSB | +0.62 LSB (+0.619 slow_cold, +0.569 fast_hot) | typical | extracted core |
 | code_step_error (project row, worst input over the step above code 250) | within 1 LSB | -0.617 LSB | tt, 1.32 V, 3.6 V, 70 C | extracted core |
-| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0010 LSB | typical | extracted core |
+| dark_fpn (20 mismatch samples) | at most 0.5 LSB sigma | 0.0011 LSB | typical | extracted core |
 | read_noise (estimate from .noise) | at most 1.0 mV rms | 0.87 mV | fast_hot | extracted core |
 | model_dark, model_mid, model_full | within 1 LSB | dark 0 at every corner; mid -1 at fast_hot (0 elsewhere); full -1 at typical and fast_hot (0 at slow_cold) | all | model against extracted core |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | RTL and model in Icarus |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5% derate) | at least 0 | 27.46 ns, 0.125 ns | | routed logic |
 | flow_violations | 0 | 0 | | routed logic |
 | dark_drift (project row) | within 0.25 LSB | 0.096 LSB | fast_hot | extracted core |
-| coupling_gain (project row) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | extracted core |
-| model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99961 (0.99964 typical, 0.99970 fast_hot) | slow_cold | model fit from the extracted core |
+| coupling_gain (project row) | 0.9996 to 1.0004 | 0.99961 (0.999645 typical, 0.99970 fast_hot) | slow_cold | extracted core |
+| model_ramp_gain (project row, the model's fitted C_ramp/C_col) | 0.9996 to 1.0004 | 0.99961 (0.999645 typical, 0.99970 fast_hot) | slow_cold | model fit from the extracted core |
 | ramp_stability (loop gain in the integrating state, 4.1 and 80 pF lines) | at least 60 deg | 75.0 deg (78.2 fast_hot) | slow_cold | ramp generator schematic |
 | ramp_slope (project row, 1x, signal window, 80 pF line) | 1.90 to 2.10 mV a count | 2.011 mV (1.996 to 2.011) | fast_hot | ramp generator schematic |
 | ramp_ratio (project row, 2x slope over 1x) | 0.4975 to 0.5025 | 0.50233 (0.50190 to 0.50233) | fast_hot | ramp generator schematic |
@@ -64,7 +64,7 @@ Every figure below comes from `signoff run signoff/column.toml` and `signoff run
 
 The comparator core's own configuration, with DRC, LVS, extraction and its delay row, ends SIGNOFF PASS. The column's ends SIGNOFF OPEN on the four lv rating rows, which name their three attempts' records (records/rail_overshoot_attempt1.txt to attempt3.txt) as out of reach. All seven planted faults are caught: the isolation devices clocked by the wrong phase (kickback_column), C_ramp drawn 10% large (coupling_gain, and the model's fitted model_ramp_gain), the counter's first count and the sequencer's signal window one count late (logic_bench), the ramp generator's gain select wired inverted (ramp_gain_ratio), and a missing via in the layout, which LVS catches in the core's own run. At fast_hot vdda is 1.32 V, the sg13_lv rating itself, so the lv rows of the overexposed and the eclipsed row fail on edge overshoots of 30 to 50 mV past the rails.
 
-Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.099 LSB in that run (conversion_full at typical). That figure holds at the code centre; it bounds the other inputs of the code only while the reset trip sits half way between two evaluations, and the comparator's threshold moves the trip by part of a count from corner to corner. The project row code_step_error therefore bisects the step above the centre of code 250 to 0.01 LSB and takes the worst error of every row it ran, at the tt, 1.32 V, 3.6 V, 70 C crossing, and `make code-step` runs the same search at 24 crossings (records/code_step/). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
+Each conversion bench sets the column-line difference at a code centre (n + 0.5 LSB, code 0 for dark) from a short calibration of the column at its own corner, then converts twice with the ramp shifted half a count between the runs. It also takes the unquantized crossings from the comparator input difference sampled just before each clock edge. The figure is the worst of the two observed errors and of 0.5 LSB plus the analog error. The analog error was at most 0.098 LSB in that run (conversion_full at typical). That figure holds at the code centre; it bounds the other inputs of the code only while the reset trip sits half way between two evaluations, and the comparator's threshold moves the trip by part of a count from corner to corner. The project row code_step_error therefore bisects the step above the centre of code 250 to 0.01 LSB and takes the worst error of every row it ran, at the tt, 1.32 V, 3.6 V, 70 C crossing, and `make code-step` runs the same search at 24 crossings (records/code_step/). dark_fpn judges each sample's unquantized CDS dark level, which a frame average sees once temporal noise dithers the quantizer. The integer result is printed beside it.
 
 The same run printed these figures, which no row judges: read noise parts at fast_hot of 0.34 mV from the chain, 0.76 mV from the comparator's integration and 0.22 mV from its output reset; kick-back at balance of 0.61 fC into the ramp (typical) and 0.73 fC into the column (slow_cold); the lowest pd and inp of an overexposed pixel, 0.77 V and -0.26 V at fast_hot; the reset gate's margin over pd after release, 170 mV at fast_hot; and the idle vdda current with the clock stopped, 1.8 uA at typical and 6.7 uA at fast_hot with the clamp high, and under 30 nA with it released.
 
