@@ -75,12 +75,12 @@ class Gap(unittest.TestCase):
 class DrawnCore(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        folder = tempfile.mkdtemp(prefix="layout_test_")
-        gds = os.path.join(folder, "comparator_core.gds")
         python = os.environ.get("PYTHON_EXE", sys.executable)
-        subprocess.run([python, str(ROOT / "layout" / "comparator_core.py"), gds], check=True, cwd=ROOT)
         layout = db.Layout()
-        layout.read(gds)
+        with tempfile.TemporaryDirectory(prefix="layout_test_") as folder:
+            gds = os.path.join(folder, "comparator_core.gds")
+            subprocess.run([python, str(ROOT / "layout" / "comparator_core.py"), gds], check=True, cwd=ROOT)
+            layout.read(gds)
         top = layout.top_cell()
         region = db.Region(top.begin_shapes_rec(layout.layer(*METAL5)))
         cls.plates = plates(region)
